@@ -1,0 +1,173 @@
+"""Shared plumbing of kabel-octa's command benches (tune, start, passive, loop,
+powerup): the corner that signoff hands over, decks that include its header and
+the blocks' netlist, ngspice runs, and the rule that a bench which finds nothing
+prints nan for its figures and exits non-zero (design review, DR-12).
+
+A bench runs from the project's root. signoff sets SIGNOFF_HEADER (models,
+temperature, vdd and the corner's parameters), SIGNOFF_NETLIST (the blocks of
+this bench, from blocks/), SIGNOFF_DIR (the run folder) and SIGNOFF_CORNER.
+"""
+
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MEAS = ROOT / "meas" / "kabel_meas"
+
+
+class BenchError(Exception):
+    """Something that voids the bench's figures."""
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set: run this bench through signoff (signoff sim or signoff run)")
+    return value
+
+
+def corner():
+    """(name, vdd, vcc, temp) of the corner signoff runs."""
+    return (env("SIGNOFF_CORNER"), float(env("SIGNOFF_VDD")), float(env("SIGNOFF_VCC")), float(env("SIGNOFF_TEMP")))
+
+
+def run_dir():
+    folder = Path(env("SIGNOFF_DIR"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def netlist():
+    """The blocks' netlist: signoff's (the transistors, from blocks/), or, while
+    closing the loop on the IP's behavioural view, behav/ when the environment
+    sets KABEL_VIEW=behav (a development run; signoff never sets it). In the
+    behavioural view a block may still be transistors: KABEL_TRANSISTORS lists
+    the blocks taken from signoff's netlist (the swap, block by block)."""
+    if os.environ.get("KABEL_VIEW") != "behav":
+        return env("SIGNOFF_NETLIST")
+    import re
+    keep = set(os.environ.get("KABEL_TRANSISTORS", "").split())
+    text = Path(env("SIGNOFF_NETLIST")).read_text()
+    parts = ["* the blocks: behavioural view, but for " + (" ".join(sorted(keep)) or "none")]
+    for path in sorted((ROOT / "behav").glob("*.sp")):
+        if path.stem not in keep:
+            parts.append(path.read_text())
+    for name in keep:
+        found = re.search(rf"(?ims)^\.subckt {name}\b.*?^\.ends\b[^\n]*", text)
+        if not found:
+            raise BenchError(f"{name} is not in signoff's netlist of this bench")
+        parts.append(found[0])
+    target = run_dir() / "blocks_view.spice"
+    target.write_text("\n".join(parts) + "\n")
+    return str(target)
+
+
+def deck_head(title):
+    """Title, the corner's header and the blocks' netlist, then the levels above."""
+    return "\n".join([
+        f"* {title}",
+        f".include {env('SIGNOFF_HEADER')}",
+        f".include {netlist()}",
+        f".include {ROOT / 'top' / 'oscillator.sp'}",
+    ])
+
+
+def ngspice(deck_text, name, minutes=60):
+    """Run a deck in the run folder; return its log. Any error raises BenchError."""
+    folder = run_dir()
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    start = time.time()
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice on {name} took more than {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    seconds = time.time() - start
+    bad = [line for line in text.split("\n")
+           if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|"
+                        r"Unable to open|could not find|singular matrix", line)]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {name} (exit {done.returncode}): {bad[:2]}; see {log}")
+    return text, seconds
+
+
+def measured(text, name):
+    """The value of a .meas or print line 'name = number' in an ngspice log; a failed one raises."""
+    found = re.findall(rf"(?mi)^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", text)
+    if not found or re.search(rf"(?mi)^\s*{re.escape(name)}\s*=\s*failed|meas\w*\s+\w+\s+{re.escape(name)}\b.*failed", text):
+        raise BenchError(f"the measure {name} found nothing")
+    return float(found[-1])
+
+
+def kabel_meas(args):
+    """Run the measurement program; return its figures. A non-zero exit raises (DR-12)."""
+    if not MEAS.exists():
+        raise BenchError(f"{MEAS} is not built: run make -C meas")
+    done = subprocess.run([str(MEAS), *map(str, args)], capture_output=True, text=True)
+    values = {m[1]: float(m[2]) for m in re.finditer(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+    if done.returncode != 0 or any(math.isnan(v) for v in values.values()):
+        raise BenchError(f"kabel_meas {args[0]} found nothing: {done.stdout.strip()[-200:]} {done.stderr.strip()[-200:]}")
+    return values
+
+
+def report(figures):
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+    sys.stdout.flush()
+
+
+def main(body, figure_names):
+    """Run body() -> {figure: value}; on a failure print nan for every figure and exit 1."""
+    try:
+        figures = body()
+    except BenchError as error:
+        print(f"# bench failed: {error}", file=sys.stderr)
+        print(f"# bench failed: {error}")
+        report({name: float("nan") for name in figure_names})
+        sys.exit(1)
+    missing = [name for name in figure_names if name not in figures or not math.isfinite(figures[name])]
+    report(figures)
+    if missing:
+        print(f"# no value for {missing}")
+        sys.exit(1)
+
+
+def dac_ends(vdd):
+    """The dac block's DC output at codes 0 and 255, at this corner."""
+    text, _ = ngspice(f"""{deck_head('kabel-octa tune bench: DAC ends')}
+Xdac dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 vt vdd 0 dac
+Vdd vdd 0 {vdd}
+{chr(10).join(f"Vdc{b} dc{b} 0 0" for b in range(8))}
+.control
+op
+let v_dac0 = v(vt)
+print v_dac0
+{chr(10).join(f"alter vdc{b} dc = {vdd}" for b in range(8))}
+op
+let v_dac255 = v(vt)
+print v_dac255
+.endc
+.end
+""", "dac_ends")
+    return measured(text, "v_dac0"), measured(text, "v_dac255")
+
+
+
+def band_sources(code, prefix="vbd", node="bd"):
+    """Voltage sources standing for the logic's band[4:0] outputs."""
+    return "\n".join(f"{prefix}{bit} {node}{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(5))
+
+
+def bias_block():
+    """The bias block, enabled (por_n high), for benches of the oscillator
+    alone: vcs for the buffers; vbb, vbi and vtn for osc_array."""
+    return "Xbias porn vcs vbb vbi vtn vdd vcc 0 bias\nVporn porn 0 {vdd}\n"

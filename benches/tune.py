@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""kabel-octa bench tune: the free-running oscillator's tuning curves (row 1).
+
+For each of the 32 bank codes and each end of the varactor DAC (code 0 and
+code 255: the dac block's DC output at this corner, held on vtune), the
+oscillator (osc_array, coils, the eight
+output buffers loaded by 15 fF a side, the tap buffers) starts from a kick and
+runs 3.2 ns; the frequency is the straight-line fit of output 0's rising
+crossings over 13 periods from 2 ns (14 rising crossings), at 50 time steps a cycle
+(tool notes, ngspice). One ngspice session serves each code's two points (a session of many\nrepeated transients crashed ngspice 45 with a bus error).
+
+Figures (row 1 of the specification):
+  fmin_ghz         lowest frequency: bank code 31 with the DAC at code 0
+  fmax_ghz         highest frequency: bank code 0 with the DAC at code 255
+  overlap_min_mhz  least overlap of adjacent codes' fine ranges: for codes k and
+                   k+1 (k+1 is lower), f(k+1, DAC 255) - f(k, DAC 0)
+and, for the datasheet and the loop: step_max_mhz (largest band step at DAC
+code 0), fine_min_mhz (least fine range of a code), kvco_mhz_per_v (fine range
+of code 16 over the DAC's span). A table of all points goes to tune.csv in the
+run folder.
+"""
+
+import kabel_bench as kb
+
+FIGURES = ["fmin_ghz", "fmax_ghz", "overlap_min_mhz", "step_max_mhz", "fine_min_mhz", "kvco_mhz_per_v"]
+T_STOP = 3.2e-9
+T_FROM = 2.0e-9
+STEP = 1.4e-12
+
+
+def deck(vdd, vcc, code, ends):
+    return f"""{kb.deck_head('kabel-octa tune bench')}
+Xosc o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n t0p t0n t2p t2n
++ bd4 bd3 bd2 bd1 bd0 vtune pp pn mp mn rkp rkn en vbb vtn vbi vcs vdd_osc vdd vcc 0 oscillator
+* vtune held at the DAC's end voltages from the dac block's DC run (its
+* output is a DC level here; its devices need not run in the transient)
+Vtune vtune 0 {ends[0]}
+{kb.band_sources(code)}
+Vdd vdd 0 {vdd}
+Vdo vdd_osc 0 {vdd}
+Vcc vcc 0 {vcc}
+Ven en 0 {vdd}
+{kb.bias_block()}
+* injection and replica at rest, as with the pulse generators idle
+* the kick: one 20 ps reversal of the injection pair's current at 10 ps
+Vpp pp vbi pulse(0 0.3 10p 5p 5p 20p 10)
+Vpn pn vbi pulse(0 -0.3 10p 5p 5p 20p 10)
+Vmp mp vbi 0
+Vmn mn vbi 0
+* serializer loads, 15 fF a side; divider and sampler loads on the taps
+{chr(10).join(f"Cl{k}{s} o{k}{s} 0 15f" for k in range(8) for s in "pn")}
+Ct0p t0p 0 20f
+Ct0n t0n 0 20f
+Ct2p t2p 0 20f
+Ct2n t2n 0 20f
+Rrkp rkp vdd_osc 1meg
+Rrkn rkn vdd_osc 1meg
+.options method=trap
+.control
+set noaskquit
+""" + control(vdd, code, ends) + """
+.endc
+.end
+"""
+
+
+def control(vdd, code, ends):
+    lines = []
+    for end, level in (("lo", ends[0]), ("hi", ends[1])):
+            lines.append(f"alter vtune dc = {level}")
+            lines.append(f"tran {STEP} {T_STOP} 0 {STEP}")
+            lines.append("let d0 = v(o0p)-v(o0n)")
+            lines.append(f"meas tran ta when d0=0 rise=1 from={T_FROM}")
+            lines.append(f"meas tran tb when d0=0 rise=14 from={T_FROM}")
+            lines.append("let per = (tb-ta)/13")
+            lines.append(f"let f_{end}_{code} = 1/per")
+            lines.append(f"print f_{end}_{code}")
+    return "\n".join(lines)
+
+
+def body():
+    name, vdd, vcc, temp = kb.corner()
+    ends = kb.dac_ends(vdd)
+    print(f"# DAC ends at {name}: {ends[0]:.4f} V and {ends[1]:.4f} V")
+    f, seconds = {}, 0.0
+    for code in range(32):
+        text, took = kb.ngspice(deck(vdd, vcc, code, ends), f"tune_{code}")
+        seconds += took
+        for end in ("lo", "hi"):
+            f[code, end] = kb.measured(text, f"f_{end}_{code}")
+    with open(kb.run_dir() / "tune.csv", "w") as out:
+        out.write("code,f_dac0_ghz,f_dac255_ghz\n")
+        for code in range(32):
+            out.write(f"{code},{f[code, 'lo'] / 1e9:.5f},{f[code, 'hi'] / 1e9:.5f}\n")
+    overlaps = [(f[k + 1, "hi"] - f[k, "lo"]) / 1e6 for k in range(31)]
+    steps = [(f[k, "lo"] - f[k + 1, "lo"]) / 1e6 for k in range(31)]
+    fines = [(f[k, "hi"] - f[k, "lo"]) / 1e6 for k in range(32)]
+    if min(steps) <= 0:
+        raise kb.BenchError(f"the bank is not monotonic: least step {min(steps):.1f} MHz")
+    print(f"# tune at {name}: {seconds:.0f} s of ngspice for 64 points")
+    return {
+        "fmin_ghz": min(f[k, "lo"] for k in range(32)) / 1e9,
+        "fmax_ghz": max(f[k, "hi"] for k in range(32)) / 1e9,
+        "overlap_min_mhz": min(overlaps),
+        "step_max_mhz": max(steps),
+        "fine_min_mhz": min(fines),
+        "kvco_mhz_per_v": fines[16] / vdd,
+    }
+
+
+if __name__ == "__main__":
+    kb.main(body, FIGURES)

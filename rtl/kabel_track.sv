@@ -1,0 +1,127 @@
+// kabel_track: the tracking filter of kabel-octa's logic.
+//
+// Integrates the sampler's signs into the 14-bit tracking word (architecture,
+// section Logic, step 4; design review, DR-2). Each CLK125 cycle it takes the
+// four sampler decisions bb[3:0] (1 = the sampled core-2 waveform was
+// positive; bb[3] is the oldest, which the sum does not need), forms the sign
+// sum s = sum(2*bb[i]-1), one of -4, -2, 0, 2, 4, and updates
+//
+//   word <= saturate_14bit(word + POL*GAIN*s)
+//
+// saturating at 0 and 16383 (no wrap). load (priority over en) sets the word
+// to load_word; with neither, the word holds. word_d is the value the
+// register takes at the next clk edge; kabel_ctrl feeds it to the
+// sigma-delta so that the DAC code follows the word without a cycle's lag.
+//
+// Parameters
+//   GAIN  word LSBs a decision, 1..255.
+//   POL   +1 or -1: the sign between a positive sample and a word step. It
+//         depends on the sampler's data polarity and on the DAC's tuning
+//         direction (higher code, higher or lower frequency), neither of
+//         which is measured yet; +1 is a placeholder that the model fits.
+//
+// GAIN from the oscillator gain
+//   K_DAC    oscillator frequency a code of the 8-bit DAC, Hz. Placeholder
+//            0.5 MHz a code until the tune bench measures it (and the value
+//            must come from the extracted oscillator, tool notes, section
+//            IHP SG13G2).
+//   one word LSB     = K_DAC/64                = 7.8125 kHz (placeholder)
+//   step a decision  = GAIN*K_DAC/64
+//   The plan puts the step near 60 kHz (DR-2): GAIN = 60 kHz/7.8125 kHz,
+//   about 8. The specification bounds the tracking bandwidth at 1 MHz, and
+//   the estimate below shows that GAIN = 8 does not meet it; GAIN = 1, the
+//   finest step this word allows, is the default. DR-2's concern, a step fine
+//   enough for the edge wander, is met better by the smaller step.
+//
+// Bandwidth estimate (linearised bang-bang loop)
+//   t      timing error of core 2's zero crossing against the replica's
+//          mid-pulse edge, sigma its rms noise at the sampler.
+//   sampler  P(bb=1) = Phi(t/sigma), slope 1/(sqrt(2*pi)*sigma); the filter
+//          uses the sign 2*bb-1, whose mean has the slope
+//          Ks = 2/(sqrt(2*pi)*sigma).
+//   filter f_dec = 500 MHz decisions a second, each POL*GAIN LSBs: word rate
+//          GAIN*f_dec*Ks*t, then the word's integrator 1/s.
+//   DAC    sigma-delta transparent at low frequency; RC pole f_p = 2 MHz.
+//   injection  the oscillator removes a share beta (0.15..0.25) of its phase
+//          error each reference period T_ref = 2 ns: t = (df/f0)/(s + w_L),
+//          w_L = beta/T_ref (w_L/(2*pi) = 12..20 MHz), static offset
+//          (df/f0)*T_ref/beta as in the plan's oscillator section.
+//   latency  24 ns (three clk cycles: deserialiser, sign sum, sigma-delta).
+//   L(s) = Ks*f_dec*GAIN*(K_DAC/64)/f0 / s / (1+s/w_p) / (s+w_L) * exp(-s*24ns)
+//   Low-frequency crossover:
+//     f_c ~= Ks*f_dec*GAIN*(K_DAC/64)*T_ref/(beta*f0)/(2*pi)
+//   sigma: the reference's -150 dBc/Hz floor between the injection bandwidth
+//   (16 MHz) and 250 MHz, which the replica edge carries and the oscillator
+//   does not, gives sqrt(2*1e-15*234e6)/(2*pi*500 MHz) = 0.22 ps; with the
+//   sampler's own noise, about 0.25 ps. An estimate; the model fits sigma.
+//   Numbers (f0 = 14 GHz, K_DAC = 0.5 MHz placeholder; exact crossover and
+//   closed-loop -3 dB bandwidth from the run `make -C tb bw`):
+//     GAIN beta  sigma   step      f_c approx  f_c     phase margin  f_3dB
+//     1    0.20  0.25ps  7.81 kHz  1.42 MHz    1.21    44 deg        2.22 MHz
+//     1    0.15  0.25ps  7.81 kHz  1.89 MHz    1.50    33 deg        2.67 MHz
+//     1    0.25  0.25ps  7.81 kHz  1.13 MHz    1.01    52 deg        1.86 MHz
+//     8    0.20  0.25ps  62.5 kHz  11.3 MHz    4.46    -30 deg       unstable
+//   So at the placeholder K_DAC the estimate does NOT stay under 1 MHz, even
+//   at GAIN = 1: that needs sigma >= 0.77 ps at beta = 0.15 (0.57 ps at 0.20),
+//   or, at sigma = 0.25 ps, a step under 7.81 kHz * 0.25/0.77 = 2.5 kHz a
+//   decision (the model depends on GAIN/sigma only): a finer word, or
+//   fractional bits below it. This is open and belongs to the plan (DR-2);
+//   the filter here is built as specified.
+//
+// Reset: asynchronous, active low, from kabel_ctrl's synchronised reset; the
+// word resets to mid-range, 8192.
+module kabel_track #(
+    parameter int GAIN = 1,
+    parameter int POL  = 1
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        load,
+    input  logic [13:0] load_word,
+    input  logic        en,
+    input  logic [3:0]  bb,
+    output logic [13:0] word,
+    output logic [13:0] word_d
+);
+
+  if (GAIN < 1 || GAIN > 255) begin : g_gain_check
+    $error("kabel_track: GAIN must be 1..255");
+  end
+  if (POL != 1 && POL != -1) begin : g_pol_check
+    $error("kabel_track: POL must be +1 or -1");
+  end
+
+  // Number of ones in bb, 0..4; s = 2*ones - 4.
+  logic [2:0] ones;
+  assign ones = 3'(bb[0]) + 3'(bb[1]) + 3'(bb[2]) + 3'(bb[3]);
+
+  // POL*GAIN*s, at most 4*255 = 1020 in magnitude: 12 bits signed.
+  localparam logic signed [11:0] STEP = 12'(POL * GAIN);
+  logic signed [11:0] s;
+  logic signed [11:0] delta;
+  assign s     = $signed({8'd0, ones, 1'b0}) - 12'sd4;
+  assign delta = s * STEP;
+
+  // Sum in 16 bits signed: -1020 .. 16383+1020.
+  logic signed [15:0] sum;
+  assign sum = $signed({2'b00, word}) + 16'(delta);
+
+  logic [13:0] sat;
+  always_comb begin
+    if (sum < 16'sd0) sat = 14'd0;
+    else if (sum > 16'sd16383) sat = 14'd16383;
+    else sat = sum[13:0];
+  end
+
+  always_comb begin
+    if (load) word_d = load_word;
+    else if (en) word_d = sat;
+    else word_d = word;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) word <= 14'd8192;
+    else word <= word_d;
+  end
+
+endmodule

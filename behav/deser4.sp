@@ -7,15 +7,17 @@
 * Ports: d clk500 clk125 q3 q2 q1 q0 vdd gnd (vdd and gnd not used).
 * d is sampled on each falling clk500 edge into a 4-bit shift register;
 * on each falling clk125 edge the register is copied to q (q0 the newest,
-* q3 the oldest). Delays: 100 ps in the shift register, 200 ps from the
-* falling clk125 edge to q (rounded from blk_deser4 at tt; not modelled
-* over corners).
+* q3 the oldest). Delays: 240 ps from the falling clk125 edge to q (from
+* blk_deser4 at tt: q changes 3.74 ns before a rising clk125 edge that comes
+* 3.98 ns after the falling one); 100 ps in the shift register, assumed, not
+* measured (it only needs to be well inside the 1 ns half period). Not
+* modelled over corners.
 
 .subckt deser4 d clk500 clk125 q3 q2 q1 q0 vdd gnd
 .model ds_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model ds_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p)
 .model ds_sh d_dff(clk_delay=100p set_delay=100p reset_delay=100p ic=0 rise_delay=1p fall_delay=1p)
-.model ds_ld d_dff(clk_delay=200p set_delay=200p reset_delay=200p ic=0 rise_delay=1p fall_delay=1p)
+.model ds_ld d_dff(clk_delay=240p set_delay=240p reset_delay=240p ic=0 rise_delay=1p fall_delay=1p)
 .model ds_inv d_inverter(rise_delay=1p fall_delay=1p)
 Ain [d clk500 clk125] [dd dc5 dc1] ds_in
 Ainv5 dc5 dc5b ds_inv

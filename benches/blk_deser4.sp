@@ -77,7 +77,7 @@ C21 q21 0 10f
 C20 q20 0 10f
 
 .options method=trap
-.tran 5p 124n
+.tran 10p 124n 0 5p
 
 .control
 run
@@ -88,6 +88,8 @@ let vh = vdd_v/2
 let dt = time[1] - time[0]
 let np = length(time)
 let tck0 = 1n + 15p
+* edge searches start at 20 ns (the first checked clk125 edge is after 24 ns)
+let i0 = floor(20n/dt)
 * ---- edges of clk125 and clk500, as 50% crossing times ----
 let ck = v(c125)
 let c5 = v(c500)
@@ -97,7 +99,7 @@ let t500f = vector(100)*0
 let nr = 0
 let nf = 0
 let n5 = 0
-let i = 1
+let i = i0
 while i lt np
   if ck[i-1] lt vh
     if ck[i] ge vh
@@ -130,7 +132,7 @@ foreach k 1 2
   let nq = 0
   foreach b 0 1 2 3
     let qv = v(q$k$b)
-    let i = 1
+    let i = i0
     while i lt np
       if (qv[i-1] - vh)*(qv[i] - vh) le 0
         if qv[i] ne qv[i-1]
@@ -189,7 +191,7 @@ foreach k 1 2
   let dv = v(d$k)
   let d_setup = 1
   let d_hold = 1
-  let i = 1
+  let i = i0
   while i lt np
     if dv[i-1] lt vh
       let up = dv[i] ge vh

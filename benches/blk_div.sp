@@ -7,7 +7,11 @@ blk_div: div4 -> div7 -> cml2cmos chain of kabel-octa, 14 then 13 and 15 GHz
 * div7's loads, so that share is moved from div7 to cml2cmos below.
 * en starts low (the operating point is taken with the tails off), rises at
 * 1 ns, falls at 12 ns and rises again at 12.2 ns: two starts from
-* different states. The last 40 ns (22-62 ns) are measured.
+* different states. After each start: the time to the first toggle of div4
+* and of div7, the time to the first CMOS output edge, and three whole
+* output periods from the second output edge on (the second start's periods
+* end before 22 ns at every input frequency). The last 40 ns (22-62 ns) give
+* the steady figures.
 * Figures: ratio (input periods per output period over the last 40 ns, mean,
 * least and most of every single period), fout_mhz, duty, supply currents and
 * power by block, start-up times and the first output periods after each
@@ -78,7 +82,7 @@ foreach k 0 1 2
 * ---- every output period over the last 40 ns (20 periods at 14 GHz)
   let np = floor(40e-9/(28*tper)) - 1
   let tr = vector(np+1)
-  let tf = vector(np+1)
+  let tf = vector(np)
   let j = 0
   while j <= np
     let jj = j + 1
@@ -88,7 +92,7 @@ foreach k 0 1 2
     let j = j + 1
   end
   let j = 0
-  while j <= np
+  while j < np
     let ty = -1
     let tstart = tr[j]
     meas tran ty when v(out)=$&vth fall=1 td=$&tstart
@@ -105,7 +109,7 @@ foreach k 0 1 2
     let ratio = -1
     let ratio_min = -1
   end
-  if vecmin(tf) < 0
+  if vecmin(tf[0,np-1]) < 0
     let duty = -1
   end
 * duty of the CML output of div7 (3/7 by design)
@@ -185,25 +189,28 @@ foreach k 0 1 2
     let tb[1] = tb2
     let tb[2] = tb3
     let t_div7[s] = vecmin(tb) - te
-* the first four output rising edges after the start: three whole periods,
-* each must hold 28 input periods (its length in input periods, and that
-* length rounded: the count)
+* the output rising edges after the start: the first one may be the output
+* resolving from the disabled state (not on the clock's grid), so three whole
+* periods from the second edge on must each hold 28 input periods (length in
+* input periods, and that length rounded: the count)
     let e1 = -1
     let e2 = -1
     let e3 = -1
     let e4 = -1
+    let e5 = -1
     meas tran e1 when v(out)=$&vth rise=1 td=$&te
     meas tran e2 when v(out)=$&vth rise=2 td=$&te
     meas tran e3 when v(out)=$&vth rise=3 td=$&te
     meas tran e4 when v(out)=$&vth rise=4 td=$&te
+    meas tran e5 when v(out)=$&vth rise=5 td=$&te
     let t_first[s] = e1 - te
     let sp = vector(3)
-    let sp[0] = e2 - e1
-    let sp[1] = e3 - e2
-    let sp[2] = e4 - e3
+    let sp[0] = e3 - e2
+    let sp[1] = e4 - e3
+    let sp[2] = e5 - e4
     let st_min[s] = vecmin(sp)/tper
     let st_max[s] = vecmax(sp)/tper
-    if e1 < 0
+    if e2 < 0
       let st_min[s] = -1
     end
     let s = s + 1

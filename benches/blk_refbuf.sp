@@ -3,14 +3,14 @@
 * Source: each pad from 1.25 V DC with a 0.4 Vpp square (0.8 Vppd at the
 * sources, 0.4 Vppd at the terminated pads), 500 MHz, 20-80% edges of 40 ps
 * (linear ramps of 66.7 ps), no noise. The square starts at the middle of an
-* edge, so the .op point holds the coupling caps at the wave's mean and the
-* first cycle is already symmetric (a square started at one of its levels
-* leaves a 0.2 V offset on the coupling caps that decays with their 7.7 ns
-* time constant).
+* edge, so the .op point holds the coupling caps at the wave's mean. The
+* figures come from the cycle at 16-18 ns, 6.4 time constants of the 2.5 ns
+* input coupling after the start.
 * Figures: edge_ps (20-80% of the differential output, worse of rise and
 * fall), delay_ps (pad differential crossing to output crossing, mean of both
 * edges), swing_mv (single-ended peak-to-peak of ref_p), duty_pct (share of
-* the period with ref_p > ref_n), power_mw (vcc, one period).
+* the period with ref_p > ref_n), power_mw (vcc, one period). A measurement
+* that finds nothing turns every figure into nan.
 
 .param tedge=66.667p
 Vcc vcc 0 {vcc}
@@ -35,23 +35,39 @@ Cln ref_n 0 30f
 run
 let vin = v(inp) - v(inn)
 let vout = v(ref_p) - v(ref_n)
+let vhi = 1e30
+let vlo = 1e30
+let sphi = 1e30
+let splo = 1e30
+let tr20 = 1e30
+let tr80 = 1e30
+let tf80 = 1e30
+let tf20 = 1e30
+let tinr = 1e30
+let toutr = 1e30
+let tinf = 1e30
+let toutf = 1e30
+let toutr2 = 1e30
+let icc = 1e30
+let vccv = 1e30
 meas tran vhi max vout from=16n to=20n
 meas tran vlo min vout from=16n to=20n
 meas tran sphi max v(ref_p) from=16n to=20n
 meas tran splo min v(ref_p) from=16n to=20n
 let t20 = vlo + 0.2*(vhi - vlo)
 let t80 = vlo + 0.8*(vhi - vlo)
-meas tran tr20 when vout=$&t20 rise=1 td=16n
-meas tran tr80 when vout=$&t80 rise=1 td=16n
-meas tran tf80 when vout=$&t80 fall=1 td=16n
-meas tran tf20 when vout=$&t20 fall=1 td=16n
-meas tran tinr when vin=0 rise=1 td=16n
-meas tran toutr when vout=0 rise=1 td=16n
-meas tran tinf when vin=0 fall=1 td=16n
-meas tran toutf when vout=0 fall=1 td=16n
-meas tran toutr2 when vout=0 rise=2 td=16n
+meas tran tr20 when vout=$&t20 rise=1 td=15.9n
+meas tran tr80 when vout=$&t80 rise=1 td=15.9n
+meas tran tf80 when vout=$&t80 fall=1 td=15.9n
+meas tran tf20 when vout=$&t20 fall=1 td=15.9n
+meas tran tinr when vin=0 rise=1 td=15.9n
+meas tran toutr when vout=0 rise=1 td=15.9n
+meas tran tinf when vin=0 fall=1 td=15.9n
+meas tran toutf when vout=0 fall=1 td=15.9n
+meas tran toutr2 when vout=0 rise=2 td=15.9n
 meas tran icc avg i(Vcc) from=16n to=18n
 meas tran vccv avg v(vcc) from=16n to=18n
+let bad = (vhi gt 1e29) + (vlo gt 1e29) + (sphi gt 1e29) + (splo gt 1e29) + (tr20 gt 1e29) + (tr80 gt 1e29) + (tf80 gt 1e29) + (tf20 gt 1e29) + (tinr gt 1e29) + (toutr gt 1e29) + (tinf gt 1e29) + (toutf gt 1e29) + (toutr2 gt 1e29) + (icc gt 1e29) + (vccv gt 1e29)
 let rise_ps = (tr80 - tr20)*1e12
 let fall_ps = (tf20 - tf80)*1e12
 let edge_ps = rise_ps
@@ -67,12 +83,24 @@ if toutf < toutr
 end
 let duty_pct = 100*(tfo - toutr)/(toutr2 - toutr)
 let power_mw = -icc*vccv*1e3
-print rise_ps fall_ps
-print edge_ps
-print delay_ps
-print swing_mv
-print swingd_mv
-print duty_pct
-print power_mw
+if bad > 0
+  echo "rise_ps = nan"
+  echo "fall_ps = nan"
+  echo "edge_ps = nan"
+  echo "delay_ps = nan"
+  echo "swing_mv = nan"
+  echo "swingd_mv = nan"
+  echo "duty_pct = nan"
+  echo "power_mw = nan"
+else
+  echo "rise_ps = $&rise_ps"
+  echo "fall_ps = $&fall_ps"
+  echo "edge_ps = $&edge_ps"
+  echo "delay_ps = $&delay_ps"
+  echo "swing_mv = $&swing_mv"
+  echo "swingd_mv = $&swingd_mv"
+  echo "duty_pct = $&duty_pct"
+  echo "power_mw = $&power_mw"
+end
 .endc
 .end

@@ -8,7 +8,7 @@
 * after it. dlt is the clock crossing minus the data crossing.
 * Figures:
 *   offset_ps, offset_fall_ps  dlt where the decision flips, for a rising and
-*                    a falling data crossing (bisection to 0.005 ps)
+*                    a falling data crossing (bisection to 3 fs)
 *   flips            sign changes of the decision over dlt = -3..+3 ps in
 *                    0.5 ps steps (1 means one clean flip)
 *   clk_to_q_ps      clock crossing to q crossing, full-size input
@@ -16,10 +16,14 @@
 *                    input 50 mV beyond the flip point (1.9 ps)
 *   tau_ps           regeneration time constant, from resolve times at 50 mV
 *                    and 5 mV
-*   window_ps        metastability window at 1 ns: the dlt span within which
-*                    q is not resolved 1 ns after the edge, from tau
+*   window_log10_ps  metastability window at 1 ns, as log10 of ps: the dlt
+*                    span within which q is not resolved 1 ns after the edge,
+*                    from tau and resolve50 (a noiseless deck resolves any
+*                    input that is not exactly at the flip)
+*   qswing_mv        q's differential level after a full-size decision
 *   power_mw         vcc power, whole block
 * q is loaded by 15 fF a side (a cml2cmos input).
+* A measurement that finds nothing turns every figure into nan.
 
 .param dlt=0 tzc2=1.5n s1=1
 .param td=71.428571p
@@ -69,6 +73,7 @@ let r5 = 0
 let qfull = 0
 let pw = 0
 let k = 0
+let bad = 0
 
 * -- coarse sweep, rising data crossing: the decision must flip once
 let dl = -3e-12
@@ -82,7 +87,11 @@ while k < 13
   tran 0.5p $&tstop 0 0.5p
   let tr = 1.5e-9 + dl + 1e-9
   let qd = v(q_p) - v(q_n)
-    meas tran qv find qd at=$&tr
+  let qv = 1e30
+  meas tran qv find qd at=$&tr
+  if qv > 1e29
+    let bad = 1
+  end
   let qv0 = qv
   if k > 0
     if qv0*prev < 0
@@ -119,7 +128,11 @@ while sgn > -2
       let tr = 1.5e-9 + mid + 1e-9
     end
     let qd = v(q_p) - v(q_n)
+    let qv = 1e30
     meas tran qv find qd at=$&tr
+    if qv > 1e29
+      let bad = 1
+    end
     let qv0 = qv*sgn
     if qv0 > 0
       let hi = mid
@@ -144,10 +157,17 @@ alterparam dlt = 15e-12
 reset
 tran 0.5p 2.6n 0 0.5p
 let qd = v(q_p) - v(q_n)
+let tq = 1e30
+let qf = 1e30
+let icc = 1e30
+let vccv = 1e30
 meas tran tq when qd=0 rise=1 td=1.5n
 meas tran qf find qd at=2.4n
 meas tran icc avg i(Vcc) from=0.6n to=2.6n
 meas tran vccv avg v(vcc) from=0.6n to=2.6n
+if (tq gt 1e29) + (qf gt 1e29) + (icc gt 1e29) + (vccv gt 1e29) > 0
+  let bad = 1
+end
 let ctq = tq - 1.515e-9
 let qfull = qf
 let pw = -icc*vccv*1e3
@@ -162,7 +182,11 @@ tran 0.5p $&tstop 0 0.5p
 let tr = 0.9*qfull
 let tstop = 1.5e-9 + mid
 let qd = v(q_p) - v(q_n)
+let t50 = 1e30
 meas tran t50 when qd=$&tr rise=1 td=$&tstop
+if t50 > 1e29
+  let bad = 1
+end
 let r50 = t50 - tstop
 destroy all
 let mid = off_r + 0.005/26.39e-3*1e-12
@@ -173,7 +197,11 @@ tran 0.5p $&tstop 0 0.5p
 let tr = 0.9*qfull
 let tstop = 1.5e-9 + mid
 let qd = v(q_p) - v(q_n)
+let t5 = 1e30
 meas tran t5 when qd=$&tr rise=1 td=$&tstop
+if t5 > 1e29
+  let bad = 1
+end
 let r5 = t5 - tstop
 destroy all
 
@@ -183,18 +211,31 @@ let flips = nflip
 let clk_to_q_ps = ctq*1e12
 let resolve50_ps = r50*1e12
 let tau_ps = (r5 - r50)/ln(10)*1e12
-* input (in time) that resolves in exactly 1 ns, on either side of the flip
-let window_ps = 2*(0.05/26.39e-3)*exp(-(1000 - resolve50_ps)/tau_ps)
+* input (in time) that resolves in exactly 1 ns, on either side of the flip;
+* printed as its base-10 logarithm (the window itself underflows a double)
+let window_log10_ps = log10(2*(0.05/26.39e-3)) - (1000 - resolve50_ps)/tau_ps/ln(10)
 let qswing_mv = qfull*1e3
 let power_mw = pw
-echo "offset_ps = $&offset_ps"
-echo "offset_fall_ps = $&offset_fall_ps"
-echo "flips = $&flips"
-echo "clk_to_q_ps = $&clk_to_q_ps"
-echo "resolve50_ps = $&resolve50_ps"
-echo "tau_ps = $&tau_ps"
-echo "window_ps = $&window_ps"
-echo "qswing_mv = $&qswing_mv"
-echo "power_mw = $&power_mw"
+if bad > 0
+  echo "offset_ps = nan"
+  echo "offset_fall_ps = nan"
+  echo "flips = nan"
+  echo "clk_to_q_ps = nan"
+  echo "resolve50_ps = nan"
+  echo "tau_ps = nan"
+  echo "window_log10_ps = nan"
+  echo "qswing_mv = nan"
+  echo "power_mw = nan"
+else
+  echo "offset_ps = $&offset_ps"
+  echo "offset_fall_ps = $&offset_fall_ps"
+  echo "flips = $&flips"
+  echo "clk_to_q_ps = $&clk_to_q_ps"
+  echo "resolve50_ps = $&resolve50_ps"
+  echo "tau_ps = $&tau_ps"
+  echo "window_log10_ps = $&window_log10_ps"
+  echo "qswing_mv = $&qswing_mv"
+  echo "power_mw = $&power_mw"
+end
 .endc
 .end

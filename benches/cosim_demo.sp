@@ -2,10 +2,13 @@
 *
 * A plain ngspice deck, no kit models, run by hand. It checks that
 *  (a) at the DC operating point and at t = 0 the dac and band outputs hold
-*      the warm codes (warm_word = 10000, so dac = 156; warm_band = 21);
-*  (b) after the release of rst_n the word tracks the bb pattern: bb = 1111
-*      (s = +4) until 1.006 us raises the dac mean, bb = 0000 (s = -4) after
-*      it lowers it (GAIN = 1, POL = +1, the defaults).
+*      the warm codes (warm_word = 10000, so dac = 156; warm_band = 21),
+*      and until tracking the sigma-delta dithers the warm word, 156.25
+*      codes, between 156 and 157 (it runs from the first clk edge);
+*  (b) after the release of rst_n the word tracks the bb pattern: bb = 0000
+*      (s = -4, a word step of POL*s = +4) until 1.006 us raises the dac
+*      mean, bb = 1111 (POL*s = -4) after it lowers it (GAIN = 1, POL = -1,
+*      the defaults).
 * (a) does NOT hold for the logic's own outputs (raw_*): d_cosim gives no
 * output at the operating point (see the deck-level preset below). Those two
 * checks stay in as listed misses, so this deck ends "cosim_demo: FAIL" with
@@ -28,7 +31,7 @@
 * Expected, from the logic's timing: clk rises at 4 ns + 8 ns k; rst_n rises
 * at 38 ns; the synchroniser releases at the edges of 44 and 52 ns; TRACK from
 * the edge at 60 ns with word 10000; each later edge adds s LSBs (GAIN = 1;
-* s = +4 up to the edge at 1.004 us, -4 from the edge at 1.012 us). Word
+* POL*s = +4 up to the edge at 1.004 us, -4 from the edge at 1.012 us). Word
 * 10420..10468 over 0.9..1.0 us, dac mean near 10444/64 = 163.2; word
 * 9524..9476 over 2.9..3.0 us, dac mean near 9500/64 = 148.4 (tolerance 0.5
 * code each).
@@ -41,8 +44,8 @@ vhi vhi 0 dc 1.2
 vclk aclk 0 pulse(0 1.2 4n 50p 50p 3.95n 8n)
 * rst_n: released at 38 ns, between clock edges
 vrst arst 0 pwl(0 0 38n 0 38.05n 1.2)
-* bb[3:0]: all ones until 1.006 us, then all zeros
-vbb abb 0 pwl(0 1.2 1.006u 1.2 1.00605u 0)
+* bb[3:0]: all zeros until 1.006 us, then all ones
+vbb abb 0 pwl(0 0 1.006u 0 1.00605u 1.2)
 * div_clk and div_state: unused by this issue, held low
 vdiv adiv 0 dc 0
 * warm and the stored codes, one source a bit
@@ -308,12 +311,12 @@ else
     echo "FAIL: the logic's own outputs reach the preset only after 0.5 ns"
     let fails = fails + 1
   end
-  if abs(pre_dac_min - 156) > 0.01 | abs(pre_dac_max - 156) > 0.01
-    echo "FAIL: deck dac left 156 before tracking"
+  if abs(pre_dac_min - 156) > 0.01 | abs(pre_dac_max - 157) > 0.01
+    echo "FAIL: deck dac left the warm word's codes 156..157 before tracking"
     let fails = fails + 1
   end
-  if abs(raw_dac_min - 156) > 0.01 | abs(raw_dac_max - 156) > 0.01
-    echo "FAIL: the logic's dac left 156 before tracking"
+  if abs(raw_dac_min - 156) > 0.01 | abs(raw_dac_max - 157) > 0.01
+    echo "FAIL: the logic's dac left the warm word's codes 156..157 before tracking"
     let fails = fails + 1
   end
   if ddiff_max > 0.01 | bdiff_max > 0.01

@@ -62,9 +62,22 @@ def netlist():
         if not found:
             raise BenchError(f"{name} is not in signoff's netlist of this bench")
         parts.append(found[0])
+    # subcircuits inside a block's file that are no block of their own
+    # (osc_core in osc_array's file) come along
+    cells = {path.stem for path in (ROOT / "behav").glob("*.sp")}
+    for found in re.finditer(r"(?ims)^\.subckt (\S+)\b.*?^\.ends\b[^\n]*", text):
+        if found[1].lower() not in cells:
+            parts.append(found[0])
     target = run_dir() / "blocks_view.spice"
     target.write_text("\n".join(parts) + "\n")
     return str(target)
+
+
+# A numerical aid in every bench deck: 10 Gohm from each node to ground, 100
+# pA a volt, far below any bias current here. Without it the operating point
+# of the oscillator with the transistor bias block failed at fast_cold (start
+# bench, bank code 0) by every route ngspice has (doc/failures.md).
+SHUNT = ".options rshunt=1e10"
 
 
 def deck_head(title):
@@ -74,11 +87,15 @@ def deck_head(title):
         f".include {env('SIGNOFF_HEADER')}",
         f".include {netlist()}",
         f".include {ROOT / 'top' / 'oscillator.sp'}",
+        SHUNT,
     ])
 
 
 def ngspice(deck_text, name, minutes=60):
-    """Run a deck in the run folder; return its log. Any error raises BenchError."""
+    """Run a deck in the run folder; return its log. Any error raises BenchError.
+    (ngspice's 'singular matrix' warning alone is not one: a switch tree's
+    nodes behind open switches float at DC and gmin holds them; an operating
+    point that then fails says so as an error.)"""
     folder = run_dir()
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
@@ -94,7 +111,7 @@ def ngspice(deck_text, name, minutes=60):
     seconds = time.time() - start
     bad = [line for line in text.split("\n")
            if re.search(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|"
-                        r"Unable to open|could not find|singular matrix", line)]
+                        r"Unable to open|could not find", line)]
     if done.returncode != 0 or bad:
         raise BenchError(f"ngspice failed on {name} (exit {done.returncode}): {bad[:2]}; see {log}")
     return text, seconds
@@ -167,7 +184,28 @@ def band_sources(code, prefix="vbd", node="bd"):
     return "\n".join(f"{prefix}{bit} {node}{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(5))
 
 
+# Where the bias block's outputs settle in the whole deck, by corner (the
+# deck's operating point with the bias block's por_n on vdd, 2026-12-20,
+# doc/notes/deckop.md): a .nodeset that starts ngspice's Newton iteration
+# near the bias loop's point. It only seeds the solver; the operating point
+# is the circuit's. With rshunt and without it, the whole deck's operating
+# point failed at tt; with both it converged (doc/failures.md).
+BIAS_SEED = {"tt": (1.0931, 1.1450, 1.0926, 0.7035),
+             "slow_hot": (1.0102, 1.0654, 1.0087, 0.7607),
+             "fast_cold": (1.1482, 1.2005, 1.1480, 0.6659)}
+
+
+def bias_nodeset(prefix=""):
+    """.nodeset of vbb, vcs, vbi and vtn at this corner (prefix: the bias
+    block's level, e.g. 'xtop.')."""
+    name = corner()[0]
+    if name not in BIAS_SEED:
+        raise BenchError(f"no operating-point seed for corner {name}")
+    values = dict(zip(("vbb", "vcs", "vbi", "vtn"), BIAS_SEED[name]))
+    return ".nodeset " + " ".join(f"v({prefix}{node})={v}" for node, v in values.items()) + "\n"
+
+
 def bias_block():
     """The bias block, enabled (por_n high), for benches of the oscillator
     alone: vcs for the buffers; vbb, vbi and vtn for osc_array."""
-    return "Xbias porn vcs vbb vbi vtn vdd vcc 0 bias\nVporn porn 0 {vdd}\n"
+    return "Xbias porn vcs vbb vbi vtn vdd vcc 0 bias\nVporn porn 0 {vdd}\n" + bias_nodeset()

@@ -8,21 +8,31 @@ The procedure (issue: first closed loop; design review DR-9, DR-10):
    that band (secant steps), then the 14-bit word whose DAC average gives that
    vtune (the DAC's DC levels at the two codes around it).
 2. Pre-run: the whole deck with the logic's outputs held at the preset
-   (injection enabled), started from .op with a small asymmetry on core 0 that
-   starts the oscillator; the reference stays static until 4 ns, then gives
-   six isolated rising edges, (43 + k/6) oscillator periods apart. From it:
-   the free-running frequency (if it misses 28 x fref by more than 0.3 MHz,
-   the word is corrected by the fitted slope and the pre-run repeated, twice
-   at most), the oscillator's phase, the delay from a reference edge to the
-   injection pulse's centre, and the kick of each isolated injection against
-   its phase: the phase response, whose stable zero is the locked phase and
-   whose slope there is beta.
+   (injection enabled), started from .op and a 20 ps kick of current into
+   core 0's base; the reference rests at its mean until 4.2 ns, then runs
+   at (f + 70 MHz)/28 for 10 periods, so that the injection slips once
+   across the oscillator's period. From it: the free-running frequency (if
+   it misses 28 x fref by more than 0.3 MHz, the word is corrected by the
+   fitted slope and the pre-run's free-running part repeated, twice at
+   most), the oscillator's
+   phase, the delay from a reference edge to the injection pulse's centre,
+   and the kick of each injection against its phase: the phase response,
+   whose stable zero is the locked phase and whose slope there is beta.
 3. The run: the whole deck with the logic in d_cosim, warm-started at the
    preset, the same start; the reference, periodic from its first rising
    edge, is delayed so that the first injection lands on the locked phase
-   predicted from the pre-run. 40 reference cycles from that edge; trap
-   integration at 200 steps an oscillator cycle. Cycles 0-10 settle, 30 are
-   measured.
+   predicted from the pre-run. 40 reference cycles from that edge. Cycles
+   0-10 settle, 30 are measured.
+
+Time steps (DR-10): trap integration at 50 steps an oscillator cycle (1.43
+ps), in the pre-runs and the run. At 200 steps the whole deck costs about
+40 ms of ngspice a step (ngspice's rusage over a 0.4 ns transient of the
+whole deck with the bias, refbuf, pulsegen and sampler behavioural, tt,
+2026-12-20): 2.6 hours for the run alone, beyond CI's time. The cycles are
+never cut. The dj measure
+interpolates crossings between steps: on the behavioural view the same run
+gave dj 0.309 ps at 200 steps and 0.330 ps at 50, dj4 0.319 and 0.343 ps,
+spur -63.5 and -65.3 dBc (loop, KABEL_VIEW=behav, tt, 2026-12-20).
 
 Figures of the run (last 30 reference cycles, the eight outputs at 15 fF a side):
   freq_err_ppm      |f - 28 fref| / (28 fref), straight-line fit of edge times,
@@ -35,7 +45,7 @@ Figures of the run (last 30 reference cycles, the eight outputs at 15 fF a side)
   power_mw          mean power from the three rails at the pads
   settle_slope_ppm  slope of the phase error over cycles 0-10, as ppm
   ripple_osc_mv     peak-to-peak of vdd_osc on the die (DR-11)
-  bb_mean           mean of the sampler's sign (+1 = core 2 inverted positive)
+  bb_mean           mean of the sampler's sign (+1 = core 3 inverted positive)
   null_offset_ps    mean time of the sampler data's crossing after its clock
                     edge: the sampler null against the injection null (DR-3)
   p_<block>_mw      power by block, from the probes in each block's supply
@@ -59,7 +69,7 @@ CYCLES = 40
 SETTLE = 10
 FIGURES = ["freq_err_ppm", "spur_dbc", "dj_pp_ps", "dj4_pp_ps", "power_mw", "settle_slope_ppm", "ripple_osc_mv",
            "bb_mean", "null_offset_ps", "beta", "s_per_cycle"]
-STEPS_PER_CYCLE = 200
+STEPS_PER_CYCLE = 50
 
 
 # ---------------------------------------------------------------- helpers
@@ -85,7 +95,7 @@ def read_wave(path, names):
 # ---------------------------------------------------------------- 1. preset
 def osc_deck(vdd, vcc, band, vt, t_stop, step):
     return f"""{kb.deck_head('kabel-octa loop bench: free-running oscillator')}
-Xosc o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n t0p t0n t2p t2n
+Xosc o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n t0p t0n tsp tsn
 + bd4 bd3 bd2 bd1 bd0 vtune pp pn mp mn rkp rkn en vbb vtn vbi vcs vdd_osc vdd vcc 0 oscillator
 {kb.band_sources(band)}
 Vtune vtune 0 {vt}
@@ -101,8 +111,8 @@ Vmn mn vbi 0
 {chr(10).join(f"Cl{k}{s} o{k}{s} 0 15f" for k in range(8) for s in "pn")}
 Ct0p t0p 0 20f
 Ct0n t0n 0 20f
-Ct2p t2p 0 20f
-Ct2n t2n 0 20f
+Ctsp tsp 0 20f
+Ctsn tsn 0 20f
 Rrkp rkp vdd_osc 200
 Rrkn rkn vdd_osc 200
 .options method=trap
@@ -187,95 +197,167 @@ def word_for(vt, levels):
 
 # ---------------------------------------------------------------- 2. pre-run
 WAVES = ["o0p", "o0n", "o1p", "o1n", "o2p", "o2n", "o3p", "o3n", "o4p", "o4n", "o5p", "o5n", "o6p", "o6n", "o7p", "o7n",
-         "xtop.xosc.b2p", "xtop.xosc.b2n", "xtop.pls_p", "xtop.pls_n", "xtop.t2n", "xtop.t2p", "xtop.ck_p", "xtop.ck_n",
+         "xtop.xosc.b2p", "xtop.xosc.b2n", "xtop.pls_p", "xtop.pls_n", "xtop.tsn", "xtop.tsp", "xtop.ck_p", "xtop.ck_n",
          "xtop.q_p", "xtop.q_n", "vdd_osc", "vtune", "inp", "inn"]
 
 
-def kick_line(vbb):
-    """A small asymmetry at the operating point that starts the oscillator."""
-    return f".ic v(xtop.xosc.b0p)={vbb + 0.03:.4f}"
+def kick_line():
+    """The start: 1 mA for 20 ps into core 0's base-coil end b0p, out of b0n
+    (about 0.1 V on the base tank), from 10 ps. A current, not an .ic: the
+    base coil is a short at DC, so a forced base voltage fights the coil's
+    few ohms and the transient's operating point failed (doc/failures.md)."""
+    return "Ikick xtop.xosc.b0n xtop.xosc.b0p pwl(0 0 10p 0 12p 1m 30p 1m 32p 0)"
 
 
-def sparse_reference(t_edges, width=0.9e-9):
-    """Isolated rising edges (each followed by a falling edge 0.9 ns later)."""
-    r = ld.T_REF_EDGE
-    pts_p, pts_n = ["0 1.05"], ["0 1.45"]
-    for te in t_edges:
-        a = te - r / 2
-        pts_p += [f"{a:.6e} 1.05", f"{a + r:.6e} 1.45", f"{a + width:.6e} 1.45", f"{a + width + r:.6e} 1.05"]
-        pts_n += [f"{a:.6e} 1.45", f"{a + r:.6e} 1.05", f"{a + width:.6e} 1.05", f"{a + width + r:.6e} 1.45"]
-    return (f"Vrp srp 0 pwl({' '.join(pts_p)})\nVrn srn 0 pwl({' '.join(pts_n)})\n"
-            "Rrp srp inp 50\nRrn srn inn 50\n")
+T_PRE = 4.2e-9          # the pre-run's first reference edge
+SLIP = 70e6             # the pre-run's injection runs this far above the oscillator
+PRE_CYCLES = 10
 
 
-def op_vbb(vdd, vcc, band, code, vt):
-    """The operating point's vbb (for the start asymmetry)."""
-    deck = (ld.head("kabel-octa loop bench: operating point", vdd, vcc) + ld.top() + ld.forced_logic(band, code, 1, 1)
-            + "Vrp srp 0 1.05\nVrn srn 0 1.45\nRrp srp inp 50\nRrn srn inn 50\n"
-            + f".ic v(vtune)={vt:.6f}\n.control\nop\nlet vbbv = v(xtop.vbb)\nprint vbbv\n.endc\n.end\n")
-    text, _ = kb.ngspice(deck, "op")
-    return kb.measured(text, "vbbv")
+def phase_at(times, period, when):
+    """Fit t_n = t0 + n T to the crossings and return the crossing time nearest 'when'."""
+    t0, T = line_fit(times, period)
+    return t0 + round((when - t0) / T) * T, T
 
 
-def prerun(vdd, vcc, band, code, vt, vbb, f_est, tag):
-    t_p = 4.0e-9
-    spacing = (43 + 1 / 6) / f_est
-    edges = [t_p + k * spacing for k in range(6)]
-    t_stop = edges[-1] + 2.0e-9
+def prerun(vdd, vcc, band, code, vt, f_est, tag, cycles=PRE_CYCLES):
+    """Whole deck, logic held at the preset, injection enabled, the reference
+    at rest until T_PRE and then periodic at (f_est + SLIP)/28: the injection
+    slips across the oscillator's whole period in about 10 cycles, sampling
+    its phase response with the reference path in its steady state."""
+    fref_pre = (f_est + SLIP) / NMUL
+    t_stop = T_PRE + cycles / fref_pre + 0.3e-9
     step = 1 / (F_TARGET * STEPS_PER_CYCLE)
-    deck = (ld.head("kabel-octa loop bench: pre-run", vdd, vcc) + ld.top() + ld.forced_logic(band, code, 1, 1)
-            + sparse_reference(edges) + f".ic v(vtune)={vt:.6f}\n" + kick_line(vbb) + "\n"
+    deck = (ld.head("kabel-octa loop bench: pre-run", vdd, vcc, ld.run_top()) + ld.top() + ld.forced_logic(band, code, 1, 1)
+            + ld.reference(T_PRE, fref_pre, cycles + 1) + f".ic v(vtune)={vt:.6f}\n" + kick_line() + "\n"
             + f".options method=trap\n.tran {step:.4e} {t_stop:.4e} 0 {step:.4e}\n.control\nrun\n"
-            + f"wrdata pre_wave.txt v(xtop.xosc.b2p)-v(xtop.xosc.b2n) v(xtop.pls_p)-v(xtop.pls_n) v(inp)-v(inn)\n"
+            + "wrdata pre_wave.txt v(xtop.xosc.b2p)-v(xtop.xosc.b2n) v(xtop.pls_p)-v(xtop.pls_n) v(inp)-v(inn) "
+            + "v(xtop.ck_p)-v(xtop.ck_n) v(xtop.tsn)-v(xtop.tsp)\n"
             + ".endc\n.end\n")
-    text, seconds = kb.ngspice(deck, f"prerun_{tag}", minutes=120)
-    t, w = read_wave(kb.run_dir() / "pre_wave.txt", ["c2", "pls", "ref"])
+    text, seconds = kb.ngspice(deck, f"prerun_{tag}", minutes=180)
+    t, w = read_wave(kb.run_dir() / "pre_wave.txt", ["c2", "pls", "ref", "ck", "data"])
     c2f = crossings(t, w["c2"], rising=False)        # core 2 inverted rises where core 2 falls
-    free = c2f[(c2f > 2.5e-9) & (c2f < edges[0] - 0.05e-9)]
-    if len(free) < 20:
-        raise kb.BenchError(f"the oscillator did not start in the pre-run ({len(free)} crossings before 4 ns)")
+    free = c2f[(c2f > 2.5e-9) & (c2f < T_PRE - 0.05e-9)]
+    if len(free) < 15:
+        raise kb.BenchError(f"the oscillator did not start in the pre-run ({len(free)} crossings before the reference)")
     t0, T = line_fit(free, 1 / F_TARGET)
-    f_free = 1 / T
-    ref_x = crossings(t, w["ref"], rising=True)
-    pls_up = crossings(t, w["pls"] - 0.0, rising=True)
-    pls_dn = crossings(t, w["pls"] - 0.0, rising=False)
-    kicks, delays = [], []
-    for te in edges:
-        rx = ref_x[np.argmin(abs(ref_x - te))]
-        up = pls_up[(pls_up > rx) & (pls_up < rx + 0.3e-9)]
-        dn = pls_dn[(pls_dn > rx) & (pls_dn < rx + 0.4e-9)]
-        if len(up) == 0 or len(dn) == 0:
-            raise kb.BenchError(f"no injection pulse after the reference edge at {te * 1e9:.3f} ns")
-        centre = (up[0] + dn[0]) / 2
-        delays.append(centre - rx)
-        before = c2f[(c2f > centre - 1.6e-9) & (c2f < centre - 0.15e-9)]
-        after = c2f[(c2f > centre + 0.4e-9) & (c2f < centre + 1.9e-9)]
-        tb0, Tb = line_fit(before, T)
-        ta0, Ta = line_fit(after, T)
-        nb = round((centre - tb0) / Tb)
-        pred = tb0 + nb * Tb                     # the crossing near the centre, had there been no kick
-        na = round((pred - ta0) / Ta)
-        actual = ta0 + na * Ta                   # the same crossing, extrapolated back from after the kick
-        phase = ((pred - centre) / T + 0.5) % 1 - 0.5     # crossing after the centre, in periods
-        kicks.append((phase * T, actual - pred))
+    if cycles == 0:
+        # a repeat at a corrected word: the free-running part only
+        print(f"# pre-run {tag} (free-running part only): f before the reference {1 / T / 1e9:.6f} GHz, {seconds:.0f} s")
+        return dict(f_before=1 / T, t0=t0, T=T)
+    # the reference's rising edges: for each rise through +0.1 V, the last
+    # zero crossing before it (at rest the difference is zero, and its
+    # numerical noise crosses zero too)
+    zero = crossings(t, w["ref"], rising=True)
+    ref_x = np.array([zero[zero < u].max() for u in crossings(t, w["ref"] - 0.1, rising=True)
+                      if u > T_PRE and len(zero[zero < u])])
+    amp = float(np.max(w["pls"][t > T_PRE]))
+    up = crossings(t, w["pls"] - amp / 2, rising=True)
+    dn = crossings(t, w["pls"] - amp / 2, rising=False)
+    centres, delays = [], []
+    # from the second edge: before the first, the reference rests at its mean
+    # and the pulse generator's input is balanced, so its first pulse may be
+    # partial (it lands on the locked phase in the run, where a kick is nil)
+    for rx in ref_x[1:cycles]:
+        u, d = up[(up > rx) & (up < rx + 0.4e-9)], dn[(dn > rx) & (dn < rx + 0.5e-9)]
+        if len(u) == 0 or len(d) == 0:
+            raise kb.BenchError(f"no injection pulse after the reference edge at {rx * 1e9:.3f} ns (pulse height {amp:.3f} V)")
+        centres.append((u[0] + d[0]) / 2)
+        delays.append(centres[-1] - rx)
+    # the phase in each interval between pulses: the crossing nearest the next
+    # pulse's centre, extrapolated from a fit inside the interval
+    kicks = []
+    for k in range(1, len(centres) - 1):
+        before = c2f[(c2f > centres[k - 1] + 0.25e-9) & (c2f < centres[k] - 0.15e-9)]
+        after = c2f[(c2f > centres[k] + 0.25e-9) & (c2f < centres[k + 1] - 0.15e-9)]
+        if len(before) < 8 or len(after) < 8:
+            continue
+        pred, Tb = phase_at(before, T, centres[k])
+        t_after, Ta = phase_at(after, T, pred)
+        kicks.append(((pred - centres[k] + T / 2) % T - T / 2, t_after - pred))
+    if len(kicks) < 6:
+        raise kb.BenchError(f"only {len(kicks)} pulses of the pre-run could be read")
     e = np.array([k[0] for k in kicks])
     d = np.array([k[1] for k in kicks])
-    # kick(e) = a sin(w e) + b cos(w e) + c; stable zero where the kick opposes e
     w_ = 2 * math.pi / T
     A = np.column_stack([np.sin(w_ * e), np.cos(w_ * e), np.ones_like(e)])
     (a, b, c), *_ = np.linalg.lstsq(A, d, rcond=None)
-    amp, ph = math.hypot(a, b), math.atan2(b, a)   # kick = amp sin(w e + ph) + c
-    # zeros of amp sin(x) = -c with x = w e + ph; stable where d(kick)/de < 0
-    x1 = math.asin(max(-1, min(1, -c / amp)))
-    zeros = [x1, math.pi - x1]
-    stable = [x for x in zeros if math.cos(x) < 0][0]
+    amp_k, ph = math.hypot(a, b), math.atan2(b, a)      # kick = amp_k sin(w e + ph) + c
+    if amp_k <= 0:
+        raise kb.BenchError("the injection gives no phase response in the pre-run")
+    # c is the drift of the free-running oscillator between pulses that the
+    # fit's crossing-to-crossing extrapolation leaves (near zero); the locked
+    # phase is where the kick is zero and opposes the error
+    if abs(c) >= amp_k:
+        raise kb.BenchError(f"the injection's phase response (swing {amp_k * 1e12:.3f} ps, mean {c * 1e12:.3f} ps a pulse) "
+                            "has no zero: it cannot hold the oscillator at this offset")
+    x1 = math.asin(-c / amp_k)
+    stable = [x for x in (x1, math.pi - x1) if math.cos(x) < 0][0]
     e_lock = ((stable - ph) / w_ / T + 0.5) % 1 * T - 0.5 * T
-    beta = -amp * w_ * math.cos(stable)
-    print(f"# pre-run {tag}: f_free {f_free / 1e9:.6f} GHz ({(f_free - F_TARGET) / 1e6:+.3f} MHz), "
-          f"injection delay {np.mean(delays) * 1e12:.2f} ps (spread {np.ptp(delays) * 1e12:.2f}), "
-          f"kicks {[(round(x * 1e12, 2), round(y * 1e12, 3)) for x, y in kicks]}, lock at {e_lock * 1e12:.2f} ps, "
-          f"beta {beta:.3f}, {seconds:.0f} s")
-    return dict(f_free=f_free, t0=t0, T=T, delay=float(np.mean(delays)), e_lock=e_lock, beta=beta, first_edge=edges[0])
+    beta = -amp_k * w_ * math.cos(stable)
+    # free-running frequency during the injection window: from the periods
+    # measured between pulses
+    periods = []
+    for k in range(1, len(centres) - 1):
+        seg = c2f[(c2f > centres[k] + 0.25e-9) & (c2f < centres[k + 1] - 0.15e-9)]
+        if len(seg) >= 8:
+            periods.append(line_fit(seg, T)[1])
+    f_free = 1 / float(np.mean(periods))
+    # the sampler's clock after each reference edge, and the data's delay
+    # from core 2's fall to the sampler's input (core 3, inverted: its rising
+    # crossing, about 45 degrees later)
+    ckx = crossings(t, w["ck"], rising=True)
+    d_ck = float(np.mean([ckx[(ckx > rx) & (ckx < rx + T_REF / 2)][0] - rx for rx in ref_x[1:cycles]
+                          if len(ckx[(ckx > rx) & (ckx < rx + T_REF / 2)])]))
+    dx = crossings(t, w["data"], rising=True)
+    late = c2f[c2f > T_PRE + 2e-9]
+    d_data = float(np.median([dx[np.argmin(abs(dx - (c + 12e-12)))] - c for c in late]))
+    print(f"# pre-run {tag}: f before the reference {1 / T / 1e9:.6f} GHz, f between pulses {f_free / 1e9:.6f} GHz "
+          f"({(f_free - F_TARGET) / 1e6:+.3f} MHz), injection delay {np.mean(delays) * 1e12:.2f} ps (spread "
+          f"{np.ptp(delays) * 1e12:.2f}), kicks {[(round(x * 1e12, 2), round(y * 1e12, 3)) for x, y in kicks]}, "
+          f"lock at {e_lock * 1e12:.2f} ps, beta {beta:.3f}, {seconds:.0f} s")
+    # at the locked phase the data crosses at centre + e_lock + d_data, the
+    # clock at centre - delay + d_ck: the data's lead on the clock to null
+    offset = e_lock + d_data + float(np.mean(delays)) - d_ck
+    print(f"# pre-run {tag}: sampler clock {d_ck * 1e12:.2f} ps after the reference edge, data {d_data * 1e12:.2f} ps "
+          f"after core 2's fall; at lock the data would cross {offset * 1e12:+.2f} ps after the clock")
+    return dict(f_free=f_free, f_before=1 / T, t0=t0, T=T, delay=float(np.mean(delays)), e_lock=e_lock, beta=beta,
+                offset=offset)
+
+
+def trim_delays(vdd, vcc):
+    """The replica's mid-pulse edge against its trim code: refbuf and one
+    pulsegen with the reference running, one short run a code."""
+    lines = []
+    for code in range(16):
+        lines += [f"alter vt{b} dc = {vdd * ((code >> b) & 1)}" for b in range(4)]
+        lines += [f"tran 1p 7n 0 1p", "let dm = v(mid_p)-v(mid_n)", "let dr = v(inp)-v(inn)",
+                  "meas tran tr when dr=0.05 rise=1 td=2.5n", "meas tran tm when dm=0.05 rise=1 td=2.9n",
+                  f"let md{code} = tm - tr", f"print md{code}"]
+    deck = f"""* kabel-octa loop bench: the replica's trim
+.include {kb.env('SIGNOFF_HEADER')}
+.include {kb.netlist()}
+{kb.SHUNT}
+Xref inp inn ref_p ref_n vcs vcc 0 refbuf
+Xpg ref_p ref_n vdd vt3 vt2 vt1 vt0 pls_p pls_n mid_p mid_n vbi vcs vcc 0 pulsegen
+Xbias vdd vcs vbb vbi vtn vdd vcc 0 bias
+{kb.bias_nodeset()}Vdd vdd 0 {vdd}
+Vcc vcc 0 {vcc}
+{chr(10).join(f"Vt{b} vt{b} 0 0" for b in range(4))}
+* the loads of the replica's outputs in the whole multiplier, about
+Cl1 pls_p 0 15f
+Cl2 pls_n 0 15f
+Cl3 mid_p 0 15f
+Cl4 mid_n 0 15f
+{ld.reference(1.0e-9, FREF, 4)}
+.options method=trap
+.control
+{chr(10).join(lines)}
+.endc
+.end
+"""
+    text, _ = kb.ngspice(deck, "trim")
+    return [kb.measured(text, f"md{code}") for code in range(16)]
 
 
 # ---------------------------------------------------------------- 3. the run
@@ -293,7 +375,7 @@ def build_cosim():
     return target
 
 
-def main_run(vdd, vcc, band, word, code, vt, vbb, t_first, so):
+def main_run(vdd, vcc, band, word, code, vt, t_first, so, trim):
     t_stop = t_first + CYCLES * T_REF + 0.3e-9
     step = 1 / (F_TARGET * STEPS_PER_CYCLE)
     probes = " ".join(f"v({n})" for n in WAVES)
@@ -303,8 +385,8 @@ def main_run(vdd, vcc, band, word, code, vt, vbb, t_first, so):
     t_w0 = t_first + SETTLE * T_REF
     meas = "\n".join(f"meas tran ib_{b} avg i(v.xtop.{b}) from={t_w0:.6e} to={t_w0 + 30 * T_REF:.6e}" for b in blocks)
     meas += "\n" + "\n".join(f"meas tran is_{s} avg i({s}) from={t_w0:.6e} to={t_w0 + 30 * T_REF:.6e}" for s in ("vsvdd", "vsvcc", "vsosc"))
-    deck = (ld.head("kabel-octa loop bench: the locked run", vdd, vcc) + ld.top() + ld.cosim_logic(band, word, so, vdd)
-            + ld.reference(t_first, FREF, CYCLES + 2) + f".ic v(vtune)={vt:.6f}\n" + kick_line(vbb) + "\n"
+    deck = (ld.head("kabel-octa loop bench: the locked run", vdd, vcc, ld.run_top()) + ld.top(trim) + ld.cosim_logic(band, word, so, vdd)
+            + ld.reference(t_first, FREF, CYCLES + 2) + f".ic v(vtune)={vt:.6f}\n" + kick_line() + "\n"
             + f".options method=trap\n.tran {step:.4e} {t_stop:.4e} 0 {step:.4e}\n.control\nrun\n"
             + f"wrdata run_wave.txt {probes}\n{meas}\n.endc\n.end\n")
     text, seconds = kb.ngspice(deck, "run", minutes=240)
@@ -319,33 +401,51 @@ def body():
     levels = dac_levels(vdd)
     word, vt_word = word_for(vt, levels)
     code = word >> 6
-    vbb = op_vbb(vdd, vcc, band, code, vt_word)
     f_est = F_TARGET
+    phase = {}
     for attempt in range(3):
-        pre = prerun(vdd, vcc, band, code, vt_word, vbb, f_est, str(attempt))
+        # the first pre-run maps the phase response; a repeat at a corrected
+        # word runs only its free-running part (to the first reference edge):
+        # the frequency between pulses is the repeat's free-running one plus
+        # the difference that the first pre-run measured between the two
+        # (the oscillator still settles its amplitude before the reference)
+        if attempt == 0:
+            pre = phase = prerun(vdd, vcc, band, code, vt_word, f_est, "0")
+        else:
+            again = prerun(vdd, vcc, band, code, vt_word, f_est, str(attempt), 0)
+            pre = {**phase, **again, "f_free": again["f_before"] + phase["f_free"] - phase["f_before"]}
+            print(f"# pre-run {attempt}: f between pulses, estimated {pre['f_free'] / 1e9:.6f} GHz "
+                  f"({(pre['f_free'] - F_TARGET) / 1e6:+.3f} MHz)")
+        f_est = pre["f_free"]
         miss = pre["f_free"] - F_TARGET
         if abs(miss) <= 0.3e6:
             break
         vt = vt_word - miss / slope
         word, vt_word = word_for(vt, levels)
         code = word >> 6
-        f_est = pre["f_free"]
     else:
         raise kb.BenchError(f"the preset stays {miss / 1e6:.3f} MHz from 28 x fref after three pre-runs")
     # the first injection lands on the locked phase: core 2 falls through zero
     # e_lock after the pulse centre. Free-running, core 2 falls at t0 + n T.
-    t_lo = pre["first_edge"] - pre["T"]
-    # candidate centre times c with (t0 + n T) - c = e_lock: c = t0 + n T - e_lock
-    n = math.ceil((t_lo + pre["delay"] - pre["t0"] + pre["e_lock"]) / pre["T"])
+    # the replica's trim that puts the sampler's clock on the data's crossing
+    # at the locked phase: the bench stands in for the calibration that the
+    # next logic issue builds (second review of the plan, case 1)
+    mids = trim_delays(vdd, vcc)
+    trim = min(range(16), key=lambda c: abs((mids[c] - mids[8]) - pre["offset"]))
+    print(f"# trim: mid edge {[round((m - mids[8]) * 1e12, 2) for m in mids]} ps against code 8; "
+          f"offset {pre['offset'] * 1e12:+.2f} ps: code {trim}, residue {(pre['offset'] - (mids[trim] - mids[8])) * 1e12:+.2f} ps")
+    # the first pulse's centre c must satisfy (t0 + n T) - c = e_lock, and come
+    # before the pre-run's own first edge so that both runs are alike up to it
+    n = math.floor((T_PRE - pre["t0"] + pre["e_lock"]) / pre["T"]) - 1
     centre = pre["t0"] + n * pre["T"] - pre["e_lock"]
     t_first = centre - pre["delay"]
     print(f"# preset: band {band}, word {word} (code {code}, vtune {vt_word:.5f} V), first reference edge at "
           f"{t_first * 1e9:.4f} ns; {time.time() - start:.0f} s before the run")
-    text, seconds, blocks = main_run(vdd, vcc, band, word, code, vt_word, vbb, t_first, so)
-    return measure(text, seconds, blocks, t_first, pre, vdd, vcc)
+    text, seconds, blocks = main_run(vdd, vcc, band, word, code, vt_word, t_first, so, trim)
+    return measure(text, seconds, blocks, t_first, pre, vdd, vcc, trim)
 
 
-def measure(text, seconds, blocks, t_first, pre, vdd, vcc):
+def measure(text, seconds, blocks, t_first, pre, vdd, vcc, trim):
     wave = kb.run_dir() / "run_wave.txt"
     t_w0 = t_first + SETTLE * T_REF
     t_w1 = t_w0 + 30 * T_REF
@@ -370,14 +470,15 @@ def measure(text, seconds, blocks, t_first, pre, vdd, vcc):
     # settle: phase error of output 0 per reference cycle, cycles 0..10
     x0 = crossings(t, w["o0p"] - w["o0n"])
     errs = []
-    for c in range(SETTLE + 1):
+    for c in range(CYCLES):
         a = t_first + c * T_REF
         e = x0[(x0 >= a) & (x0 < a + T_REF)]
         if len(e) < NMUL - 1:
             raise kb.BenchError(f"output 0 has {len(e)} edges in reference cycle {c}")
-        ideal = a + np.round((e - e[0]) * F_TARGET) / F_TARGET
-        errs.append(np.mean(e - ideal))
-    slope = np.polyfit(np.arange(len(errs)), np.array(errs), 1)[0]
+        # against the ideal grid of 28 x fref anchored at the reference edge
+        ideal = a + np.round((e - a) * F_TARGET) / F_TARGET
+        errs.append(np.mean(((e - ideal) * F_TARGET + 0.5) % 1 - 0.5) / F_TARGET)
+    slope = np.polyfit(np.arange(SETTLE + 1), np.array(errs[:SETTLE + 1]), 1)[0]
     fig["settle_slope_ppm"] = abs(slope) / T_REF * 1e6
     win = (t >= t_w0) & (t <= t_w1)
     fig["ripple_osc_mv"] = float(np.ptp(w["vdd_osc"][win])) * 1e3
@@ -387,7 +488,7 @@ def measure(text, seconds, blocks, t_first, pre, vdd, vcc):
     q = w["xtop.q_p"] - w["xtop.q_n"]
     signs = [np.sign(np.interp(c + T_REF / 2, t, q)) for c in ck]
     fig["bb_mean"] = float(np.mean(signs)) if signs else float("nan")
-    data = w["xtop.t2n"] - w["xtop.t2p"]
+    data = w["xtop.tsn"] - w["xtop.tsp"]
     dx = np.concatenate([crossings(t, data, True), crossings(t, data, False)])
     offs = [dx[np.argmin(abs(dx - c))] - c for c in ck]
     fig["null_offset_ps"] = float(np.mean(offs)) * 1e12 if offs else float("nan")
@@ -403,6 +504,7 @@ def measure(text, seconds, blocks, t_first, pre, vdd, vcc):
     fig["beta"] = pre["beta"]
     fig["lock_phase_ps"] = pre["e_lock"] * 1e12
     fig["s_per_cycle"] = seconds / (t_first / T_REF + CYCLES)
+    fig["trim"] = float(trim)
     np.savetxt(kb.run_dir() / "phase_error.csv", np.column_stack([np.arange(len(errs)), np.array(errs) * 1e12]),
                delimiter=",", header="cycle,phase_error_ps", comments="")
     return fig

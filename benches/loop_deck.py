@@ -4,8 +4,8 @@ with its supplies, reference, loads and logic.
 Supplies (DR-11): each rail from an ideal source through a bond wire of 1 nH
 and 0.2 ohm to the die, where top/kabel_octa.sp puts its decap. Ground is
 ideal. The reference: each pad through 50 ohm from a source of 1.25 V DC with
-a 0.4 Vpp square wave (0.8 Vppd), 20-80% edges of 40 ps, no noise, static
-until its first rising edge at t_ref. Loads: 15 fF a side on the eight
+a 0.4 Vpp square wave (0.8 Vppd), 20-80% edges of 40 ps, no noise, resting
+at its mean until its first rising crossing. Loads: 15 fF a side on the eight
 outputs (the serializer's inputs).
 
 The logic runs in d_cosim (rtl/kabel_ctrl_cosim.sv built with vlnggen in the
@@ -26,12 +26,13 @@ def bits(value, width):
     return [(value >> b) & 1 for b in range(width - 1, -1, -1)]   # most significant first
 
 
-def head(title, vdd, vcc):
+def head(title, vdd, vcc, top_file=None):
     return f"""* {title}
 .include {kb.env('SIGNOFF_HEADER')}
 .include {kb.netlist()}
-.include {kb.ROOT / 'top' / 'kabel_octa.sp'}
-* supplies through their bond wires (DR-11)
+.include {top_file or kb.ROOT / 'top' / 'kabel_octa.sp'}
+{kb.SHUNT}
+{kb.bias_nodeset('xtop.')}* supplies through their bond wires (DR-11)
 Vsvdd svdd 0 {vdd}
 Lbvdd svdd bvdd {BOND_L}
 Rbvdd bvdd vdd {BOND_R}
@@ -47,16 +48,25 @@ Rbosc bosc vdd_osc {BOND_R}
 
 
 def reference(t_first, fref, periods):
-    """The 50 ohm reference source, static until its first rising edge."""
-    period = 1 / fref
-    width = period / 2 - T_REF_EDGE
-    start = t_first - T_REF_EDGE / 2   # so the crossing is at t_first
-    return f"""* reference: 1.25 V +- 0.2 V a side through 50 ohm, first rising crossing at {t_first:.6e}
-Vrp srp 0 pulse(1.05 1.45 {start:.6e} {T_REF_EDGE:.4e} {T_REF_EDGE:.4e} {width:.6e} {period:.6e})
-Vrn srn 0 pulse(1.45 1.05 {start:.6e} {T_REF_EDGE:.4e} {T_REF_EDGE:.4e} {width:.6e} {period:.6e})
-Rrp srp inp 50
-Rrn srn inn 50
-"""
+    """The 50 ohm reference source: each side rests at its mean, 1.25 V, until
+    t_first, where its first rising crossing is; from there a square wave
+    with 40 ps edges (20-80%). Starting at the mean leaves every coupling
+    capacitor of the reference path at its steady level, so the first edges
+    are timed like the later ones (doc/failures.md)."""
+    period, r = 1 / fref, T_REF_EDGE
+    pts_p, pts_n = ["0 1.25", f"{t_first:.6e} 1.25", f"{t_first + r / 2:.6e} 1.45"], \
+        ["0 1.25", f"{t_first:.6e} 1.25", f"{t_first + r / 2:.6e} 1.05"]
+    for k in range(periods):
+        fall, rise = t_first + (k + 0.5) * period, t_first + (k + 1) * period
+        pts_p += [f"{fall - r / 2:.6e} 1.45", f"{fall + r / 2:.6e} 1.05", f"{rise - r / 2:.6e} 1.05", f"{rise + r / 2:.6e} 1.45"]
+        pts_n += [f"{fall - r / 2:.6e} 1.05", f"{fall + r / 2:.6e} 1.45", f"{rise - r / 2:.6e} 1.45", f"{rise + r / 2:.6e} 1.05"]
+    return (f"* reference: 1.25 V +- 0.2 V a side through 50 ohm, first rising crossing at {t_first:.6e}\n"
+            f"Vrp srp 0 pwl({' '.join(pts_p)})\nVrn srn 0 pwl({' '.join(pts_n)})\nRrp srp inp 50\nRrn srn inn 50\n")
+
+
+def reference_static():
+    """The reference at rest at its mean (before its first edge)."""
+    return "Vrp srp 0 1.25\nVrn srn 0 1.25\nRrp srp inp 50\nRrn srn inn 50\n"
 
 
 def top(trim=8):
@@ -106,3 +116,30 @@ def cosim_logic(band, word, so_path, vdd):
         lines.append(f"apo_{o} [d_{o} d_p_{o}] d_g_{o} or2")
     lines.append("aout [" + " ".join(f"d_g_{o}" for o in outs) + "] [" + " ".join(outs) + "] dacb")
     return "\n".join(lines) + "\n"
+
+
+
+def run_top():
+    """The whole multiplier as the runs use it: a copy of top/kabel_octa.sp in
+    the run folder, in which the bias block's por_n input is tied to vdd.
+    Why (doc/failures.md): ngspice's ways to the operating point (gmin
+    stepping, source stepping, the transient's own) all start with por_n low
+    and the bias block in reset; por_n then rises in one jump (the power-on
+    reset's hysteresis) and the bias loop must leave its hard reset within
+    one Newton solve, which diverges with every block on it. In a locked run
+    por_n stays high (1.1996 V at tt against vdd 1.2 V, at two pMOS gates),
+    so the deck is the product's but for that one wire; the power-on reset
+    still drives the prescalers and the logic, and the power-up bench runs
+    the reset into the bias block (DR-6). A time-switched B-source in its
+    place (vdd at the operating point, por_n after 1 ps) did not converge
+    either (tt, 2026-12-20)."""
+    text = (kb.ROOT / "top" / "kabel_octa.sp").read_text()
+    line = "Xbias por_n vcs vbb vbi vtn vdd_bias vcc_bias gnd bias"
+    if line not in text:
+        raise kb.BenchError("top/kabel_octa.sp has no bias instance of the expected form")
+    text = text.replace(line, "* bench copy (benches/loop_deck.py, run_top): the bias block's por_n input on vdd\n"
+                              "Xbias vdd vcs vbb vbi vtn vdd_bias vcc_bias gnd bias")
+    text = text.replace(".include oscillator.sp", f".include {kb.ROOT / 'top' / 'oscillator.sp'}")
+    path = kb.run_dir() / "run_top.sp"
+    path.write_text(text)
+    return path

@@ -51,7 +51,7 @@ def deck(vdd, vcc, band, vt, kick):
     amp = "\n".join(f"let dbase{k} = v(xosc.b{k}p)-v(xosc.b{k}n)\nmeas tran amp{k} pp dbase{k} from={T_FROM} to={T_STOP}"
                     for k in range(4))
     return f"""{kb.deck_head('kabel-octa start bench')}
-Xosc o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n t0p t0n t2p t2n
+Xosc o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n t0p t0n tsp tsn
 + bd4 bd3 bd2 bd1 bd0 vtune pp pn mp mn rkp rkn en vbb vtn vbi vcs vdd_osc vdd vcc 0 oscillator
 * vtune at the DAC's end voltage (the dac block's DC output at this corner)
 Vtune vtune 0 {vt}
@@ -67,8 +67,8 @@ Vmn mn vbi 0
 {chr(10).join(f"Cl{k}{s} o{k}{s} 0 15f" for k in range(8) for s in "pn")}
 Ct0p t0p 0 20f
 Ct0n t0n 0 20f
-Ct2p t2p 0 20f
-Ct2n t2n 0 20f
+Ctsp tsp 0 20f
+Ctsn tsn 0 20f
 .options method=trap
 .tran {STEP} {T_STOP} 0 {STEP}
 .control

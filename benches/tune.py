@@ -28,9 +28,9 @@ T_FROM = 2.0e-9
 STEP = 1.4e-12
 
 
-def deck(vdd, vcc, code, ends):
+def deck(vdd, vcc, code, ends, end):
     return f"""{kb.deck_head('kabel-octa tune bench')}
-Xosc o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n t0p t0n t2p t2n
+Xosc o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n t0p t0n tsp tsn
 + bd4 bd3 bd2 bd1 bd0 vtune pp pn mp mn rkp rkn en vbb vtn vbi vcs vdd_osc vdd vcc 0 oscillator
 * vtune held at the DAC's end voltages from the dac block's DC run (its
 * output is a DC level here; its devices need not run in the transient)
@@ -51,31 +51,32 @@ Vmn mn vbi 0
 {chr(10).join(f"Cl{k}{s} o{k}{s} 0 15f" for k in range(8) for s in "pn")}
 Ct0p t0p 0 20f
 Ct0n t0n 0 20f
-Ct2p t2p 0 20f
-Ct2n t2n 0 20f
+Ctsp tsp 0 20f
+Ctsn tsn 0 20f
 Rrkp rkp vdd_osc 1meg
 Rrkn rkn vdd_osc 1meg
 .options method=trap
 .control
 set noaskquit
-""" + control(vdd, code, ends) + """
+""" + control(code, ends, end) + """
 .endc
 .end
 """
 
 
-def control(vdd, code, ends):
-    lines = []
-    for end, level in (("lo", ends[0]), ("hi", ends[1])):
-            lines.append(f"alter vtune dc = {level}")
-            lines.append(f"tran {STEP} {T_STOP} 0 {STEP}")
-            lines.append("let d0 = v(o0p)-v(o0n)")
-            lines.append(f"meas tran ta when d0=0 rise=1 from={T_FROM}")
-            lines.append(f"meas tran tb when d0=0 rise=14 from={T_FROM}")
-            lines.append("let per = (tb-ta)/13")
-            lines.append(f"let f_{end}_{code} = 1/per")
-            lines.append(f"print f_{end}_{code}")
-    return "\n".join(lines)
+def control(code, ends, end):
+    """One transient a session: a second transient after 'alter' in the same
+    session failed at its first time step (code 30, tt), where a fresh
+    session runs (doc/failures.md)."""
+    level = ends[0] if end == "lo" else ends[1]
+    return "\n".join([f"alter vtune dc = {level}",
+                      f"tran {STEP} {T_STOP} 0 {STEP}",
+                      "let d0 = v(o0p)-v(o0n)",
+                      f"meas tran ta when d0=0 rise=1 from={T_FROM}",
+                      f"meas tran tb when d0=0 rise=14 from={T_FROM}",
+                      "let per = (tb-ta)/13",
+                      f"let f_{end}_{code} = 1/per",
+                      f"print f_{end}_{code}"])
 
 
 def body():
@@ -84,9 +85,9 @@ def body():
     print(f"# DAC ends at {name}: {ends[0]:.4f} V and {ends[1]:.4f} V")
     f, seconds = {}, 0.0
     for code in range(32):
-        text, took = kb.ngspice(deck(vdd, vcc, code, ends), f"tune_{code}")
-        seconds += took
         for end in ("lo", "hi"):
+            text, took = kb.ngspice(deck(vdd, vcc, code, ends, end), f"tune_{code}_{end}")
+            seconds += took
             f[code, end] = kb.measured(text, f"f_{end}_{code}")
     with open(kb.run_dir() / "tune.csv", "w") as out:
         out.write("code,f_dac0_ghz,f_dac255_ghz\n")

@@ -16,12 +16,13 @@
 *   vcs        not connected inside: the converter needs no HBT tail; the
 *              port is kept so that the three instances wire like the CML
 *              blocks around them.
-*   vcc        2.5 V rail (only the divider current, through the driver).
+*   vcc        not connected inside either: the dividers' current (0.16 mA)
+*              comes from vcc through the driver's loads.
 *   vdd        1.2 V rail.   gnd   ground.
 *
 * Topology: divider, nMOS pair with an rppd tail, pMOS mirror load, two
-* inverters. Devices: 8 MOS (budget 8). Power at tt about 0.6 mW (0.4 mW
-* of it is the divider current from vcc).
+* inverters. Devices: 8 MOS (budget 8). Power at tt 0.55 mW (0.40 mW of it
+* is the divider current from vcc), 500 MHz.
 .subckt cml2cmos in_p in_n out vcs vcc vdd gnd
 * ---- level-shifting dividers, 20 k over 10 k (k = 1/3)
 XR1p in_p gp gnd rppd w=0.5u l=38.64u
@@ -38,15 +39,16 @@ XC1n in_n gn cap_cmim w=2u l=2u
 XM1 d1 gp s gnd sg13_lv_nmos w=2u l=0.13u ng=1
 XM2 a gn s gnd sg13_lv_nmos w=2u l=0.13u ng=1
 XRt s gnd gnd rppd w=0.5u l=2.06u
-* mirror 6u/0.13u: wide for a low Vsg and a fast mirror pole, which keeps the
-* rising and falling delays equal (duty)
-XM3 d1 d1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
-XM4 a d1 vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
+* mirror 12u/0.26u: the doubled length raises the output resistance at node
+* a, and so the gain, enough that a 200 mVppd input still gives 45-55% duty;
+* wide for a low Vsg
+XM3 d1 d1 vdd vdd sg13_lv_pmos w=12u l=0.26u ng=1
+XM4 a d1 vdd vdd sg13_lv_pmos w=12u l=0.26u ng=1
 * ---- two inverters restore the full swing; the second drives the load.
-* First inverter 0.5u/1.5u: its threshold sits where the rising (mirror) and
-* falling (direct) edges of node a give equal delays: duty 50% at tt
+* First inverter 0.5u/2u: its threshold sits where the rising (mirror) and
+* falling (direct) edges of node a give equal delays: duty near 50% at tt
 XM5 b a gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1
-XM6 b a vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
+XM6 b a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XM7 out b gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1
 XM8 out b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 .ends cml2cmos

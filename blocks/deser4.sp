@@ -19,8 +19,8 @@
 * rising edge that launches it: d then has had half a period to settle after
 * its change, and holds for half a period plus its own delay after it, the
 * widest window on both sides for a stream that changes just after the rising
-* edge (the time that d lags the rising edge shifts the window by that much,
-* up to about 0.7 ns at tt).
+* edge (the time that d lags the rising edge shifts the window by that much:
+* lags of 0.1 and 0.7 ns decode without error at every corner, blk_deser4).
 *
 * Topology: a 4-stage shift register of falling-edge flip-flops on clk500
 * (a1..a4), then a 4-bit load register of falling-edge flip-flops on clk125

@@ -23,9 +23,10 @@
 * crossing the higher base lifts the shared emitter while one device carries
 * the whole current at a higher Vbe, so the mean current stays near
 * 0.3 V / R_E (6.1 mA against 6.0 mA at tt, 14 GHz). This frees the level
-* that a stacked clock pair would need: no emitter followers, 2 V of
-* collector-base room on the clock pairs at every corner, 6 transistors a
-* latch. Stage 1 latches: 2 mA at the crossing; stage 2: 1 mA.
+* that a stacked clock pair would need: no emitter followers, the clock
+* bases near vcs keep the clock pairs' collectors (about vcc - Vbe) above
+* their bases at every corner, and a latch needs 6 transistors. Stage 1
+* latches: 2 mA at the crossing; stage 2: 1 mA.
 * Devices: 24 npn13G2 + 1 sg13_lv_nmos = 25 (budget 30).
 * Power at tt: 6.1 mA from vcc, 15.3 mW (target 20 mW).
 .subckt div4 in_p in_n out_p out_n en vcs vcc gnd

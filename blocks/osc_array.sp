@@ -79,6 +79,13 @@ Xqi0p b0p pls_p ei0 gnd npn13G2 Nx=3
 Xqi0n b0n pls_n ei0 gnd npn13G2 Nx=3
 Xmi0 ei0 vtni gnd gnd sg13_lv_nmos w=25.6u l=0.26u ng=8
 * injection tail: 6.4 x the 0.25 mA reference = 1.6 mA (beta near 0.2)
+* neutralisation: each pair's Cbc carries core 0's base swing onto its own
+* base, which pulsegen drives through about 60 ohm at 14 GHz; the pair then
+* turns that into a current back into the tank, as a capacitance (37 MHz of
+* pull on the ring, doc/failures.md). A cross capacitor of the same size
+* from each collector to the other base cancels the differential part.
+Xni0p b0p pls_n cap_cmim w=1.95u l=1.95u      $ 6.0 fF: the pull's zero, swept at tt (-37 MHz at 0, +42 at 12 fF)
+Xni0n b0n pls_p cap_cmim w=1.95u l=1.95u
 * ---- identical pairs on cores 1-3, both bases at vbi: the idle state of
 * the injection pair, whose pulses are AC-coupled onto vbi. Each core's base
 * coil thus carries the same DC current and capacitance.
@@ -91,6 +98,14 @@ Xmd2 ed2 vtni gnd gnd sg13_lv_nmos w=25.6u l=0.26u ng=8
 Xqd3p b3p vbi ed3 gnd npn13G2 Nx=3
 Xqd3n b3n vbi ed3 gnd npn13G2 Nx=3
 Xmd3 ed3 vtni gnd gnd sg13_lv_nmos w=25.6u l=0.26u ng=8
+* the neutralisation capacitors' copies: 6 fF from each idle base-coil end
+* to vbi, as core 0 sees through its cross capacitors
+Xnd1p b1p vbi cap_cmim w=1.95u l=1.95u
+Xnd1n b1n vbi cap_cmim w=1.95u l=1.95u
+Xnd2p b2p vbi cap_cmim w=1.95u l=1.95u
+Xnd2n b2n vbi cap_cmim w=1.95u l=1.95u
+Xnd3p b3p vbi cap_cmim w=1.95u l=1.95u
+Xnd3n b3n vbi cap_cmim w=1.95u l=1.95u
 * ---- replica injection stage for the sampler clock (DR-3): the same pair
 * on the replica's mid-pulse edge, into resistor loads
 Xqrp rk_n mid_p er gnd npn13G2 Nx=3
@@ -127,8 +142,9 @@ Xcbt bt gnd cap_cmim w=36u l=36u
 * varactors: MOS, gate on the base, channel on vtune through a resistor
 Xrv vtune vtc gnd rppd w=0.5u l=10u
 * 5 kohm: keeps the RF on the varactor channel off the vtune line
-Xcv vtc gnd cap_cmim w=12u l=12u
-* 220 fF: the varactor channel node is an AC ground
+Xcv vtc gnd cap_cmim w=5.8u l=5.8u
+* 50 fF: the varactor channel node is an AC ground at 14 GHz (230 ohm
+* against the 5 kohm feed), small against the DAC's 0.49 pF output pole
 Xvp vtc bp vtc gnd sg13_lv_nmos w=12u l=0.2u ng=12 rfmode=1
 * 16-39 fF a side over vtune, the fine range of about 2%
 Xvn vtc bn vtc gnd sg13_lv_nmos w=12u l=0.2u ng=12 rfmode=1

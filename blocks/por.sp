@@ -3,8 +3,8 @@
 * Ports (in this order):
 *   vdd     1.2 V rail: supply of the block, and watched
 *   vcc     2.5 V rail: only watched, through a resistive divider (rppd
-*           only; no transistor sees vcc); the divider's tap, at 0.2 vcc
-*           (0.5 V), drives an nMOS gate in the vdd domain
+*           only; no transistor sees vcc); the divider's tap, at 0.173 vcc
+*           (0.43 V), drives an nMOS gate in the vdd domain
 *   por_n   out  CMOS, 0 / vdd: low while either rail is below about 85% of
 *           its nominal, high a delay (100 to 300 ns) after both are above
 *           it; falls at once when either rail drops below its threshold
@@ -18,9 +18,10 @@
 *   (about 1.7 uA): 0.34 V at tt. This wide, long nMOS at that current
 *   sits near its zero-temperature-coefficient point: its gate voltage at
 *   1.7 uA measured 0.340 V (tt), 0.340 V (slow_hot), 0.323 V (fast_cold).
-*   The dividers put the threshold at 85% of each rail's nominal.
-* - hysteresis: a half-size nMOS beside each detector, switched in by por_n,
-*   lowers both thresholds by a few percent once por_n is high, so that
+*   The dividers put the threshold near 85% of each rail's nominal
+*   (blk_por: 81 to 86% of 1.2 V, 84 to 87% of 2.5 V over the corners).
+* - hysteresis: a small nMOS (0.15/2 um) beside each detector, switched in
+*   by por_n, lowers both thresholds by 4 to 6% once por_n is high, so that
 *   noise on a rail near its threshold does not toggle por_n.
 * - delay: a NOR of xd and xc with 180 kohm in its pull-up charges 1 pF;
 *   its pull-down empties it at once when either rail drops.
@@ -32,9 +33,9 @@
 .subckt por vdd vcc por_n gnd
 
 * ---- dividers ----
-XRD1 vdd gd  gnd rppd w=0.5u l=303.4u ; 156 kohm } vdd divider, 0.350: on at 87% (blk_por)
+XRD1 vdd gd  gnd rppd w=0.5u l=303.4u ; 156 kohm } vdd divider, 0.350: on at 85.5% (blk_por, tt)
 XRD2 gd  gnd gnd rppd w=0.5u l=163.4u ; 84 kohm  }   240 kohm total: 5 uA, 6 uW
-XRC1 vcc gc  gnd rppd w=0.5u l=804.5u ; 413 kohm } vcc divider, 0.173: on at 87% (blk_por)
+XRC1 vcc gc  gnd rppd w=0.5u l=804.5u ; 413 kohm } vcc divider, 0.173: on at 87% (blk_por, tt)
 XRC2 gc  gnd gnd rppd w=0.5u l=168.3u ; 87 kohm  }   500 kohm total: 5 uA, 12.5 uW
 
 * ---- detectors ----
@@ -44,18 +45,18 @@ XRLC vdd xc  gnd rppd w=0.5u l=583.7u ; as XRLD
 XMDC xc  gc  gnd gnd sg13_lv_nmos w=1u l=1u       ; as XMDD
 
 * hysteresis: small detectors switched in by por_n
-XMHD1 xd  gd  hd  gnd sg13_lv_nmos w=0.15u l=2u   ; adds a few % to the detector's current: threshold down about 4%
+XMHD1 xd  gd  hd  gnd sg13_lv_nmos w=0.15u l=2u   ; adds a few % to the detector's current: threshold down 4 to 6%
 XMHD2 hd  por_n gnd gnd sg13_lv_nmos w=1u l=0.13u ; switch, on while por_n is high
 XMHC1 xc  gc  hc  gnd sg13_lv_nmos w=0.15u l=2u   ; as XMHD1
 XMHC2 hc  por_n gnd gnd sg13_lv_nmos w=1u l=0.13u ; as XMHD2
 
 * ---- NOR with a slow pull-up: the delay ----
-XMNA dl  xd  gnd gnd sg13_lv_nmos w=4u l=0.13u    ; empties the 1 pF within 30 ns even when a rail
-XMNB dl  xc  gnd gnd sg13_lv_nmos w=4u l=0.13u    ; sits just below its threshold (xd near 0.55 V)
+XMNA dl  xd  gnd gnd sg13_lv_nmos w=4u l=0.13u    ; 4 um: empties the 1 pF fast even when a rail sits
+XMNB dl  xc  gnd gnd sg13_lv_nmos w=4u l=0.13u    ; just below its threshold (xd only near 0.55 V)
 XMPA na  xd  vdd vdd sg13_lv_pmos w=1u l=0.13u    ; series pull-up, both detectors must be low;
 XMPB nb  xc  na  vdd sg13_lv_pmos w=1u l=0.13u    ; a few kohm against 180 kohm
 XRDL nb  dl  gnd rppd w=0.5u l=350u               ; 180 kohm
-XCDL dl  gnd cap_cmim w=25.7u l=25.7u             ; 1 pF: RC = 180 ns; por_n rises about 1.05 RC later
+XCDL dl  gnd cap_cmim w=25.7u l=25.7u             ; 1 pF: RC = 180 ns; por_n rises about 1.15 RC later
 
 * ---- Schmitt trigger and output ----
 XMS1 sm  dl  gnd gnd sg13_lv_nmos w=0.5u l=0.13u  ; lower n of the stack

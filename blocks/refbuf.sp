@@ -19,7 +19,7 @@
 * levels leaves 0.2 V) decays by e^-8 within 20 ns, before a locked run's
 * measured cycles.
 * Topology: termination -> AC coupling (1 pF, 2.5 kohm bias to vb = 0.88 vcc)
-* -> stage 1 (1 mA, 300 ohm loads) -> stage 2 (2 mA, 150 ohm loads, output).
+* -> stage 1 (1 mA, 450 ohm loads) -> stage 2 (2 mA, 150 ohm loads, output).
 * Devices: 6 npn13G2. Currents: 1 + 2 mA tails, 0.1 mA bias divider.
 .subckt refbuf inp inn ref_p ref_n vcs vcc gnd
 * -- termination: 50 ohm a side to a centre node, decoupled to gnd
@@ -33,11 +33,11 @@ XRd1 vcc vb gnd rppd w=0.5u l=5.631u        $ 3 kohm \ divider: vb = 0.88 vcc (v
 XRd2 vb gnd gnd rppd w=0.5u l=43.04u        $ 22 kohm / 0.1 mA; stage-1 bases 0.3 V under the rail
 XRbp vb b1p gnd rppd w=0.5u l=4.65u         $ 2.5 kohm: base bias, 100 x the 25 ohm source seen through Cc
 XRbn vb b1n gnd rppd w=0.5u l=4.65u         $ 2.5 kohm
-* -- stage 1: limiting pair, 1 mA, 0.3 V swing (inverting: b1p -> o1p falls)
+* -- stage 1: limiting pair, 1 mA, 0.45 V swing (inverting: b1p -> o1p falls)
 XQ1a o1p b1p e1 gnd npn13G2 Nx=1            $ 1 mA per device when steered: near 0.4 THz fT, small Cbc
 XQ1b o1n b1n e1 gnd npn13G2 Nx=1
-XR1a vcc o1p gnd rppd w=2u l=2.068u         $ 300 ohm x 1 mA = 0.3 V swing
-XR1b vcc o1n gnd rppd w=2u l=2.068u
+XR1a vcc o1p gnd rppd w=2u l=3.239u         $ 450 ohm x 1 mA = 0.45 V: a steeper edge for stage 2 (its Vbc stays 0.3 V)
+XR1b vcc o1n gnd rppd w=2u l=3.239u
 XQT1 e1 vcs et1 gnd npn13G2 Nx=2            $ tail 1 mA at 0.5 mA per Nx
 XRE1 et1 gnd gnd rppd w=2u l=2.068u         $ R_E = 0.3 V / 1 mA = 300 ohm
 * -- stage 2: output pair, 2 mA, 0.3 V swing into 30 fF a side

@@ -2,7 +2,7 @@
 *
 * Ports (in order):
 *   d_p d_n   data: core 2's 14 GHz tap after a tapbuf, CML (vcc / vcc-0.3 V,
-*             common mode near vcc-0.15 V). Each side enters through a 100 ohm
+*             common mode near vcc-0.15 V). Each side enters through a 35 ohm
 *             rppd that delays it like the clock's emitter follower (below).
 *   ck_p ck_n clock: the replica pulsegen's mid-pulse edge after a tapbuf,
 *             CML (vcc / vcc-0.3 V). The decision is made at each rising edge

@@ -61,7 +61,7 @@
 // Parameters GAIN and POL: see kabel_track.
 module kabel_ctrl #(
     parameter int GAIN = 1,
-    parameter int POL  = 1
+    parameter int POL  = -1
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -36,7 +36,7 @@
 // d_cosim drives no output at the DC operating point: see kabel_ctrl.
 module kabel_ctrl_cosim #(
     parameter int GAIN = 1,
-    parameter int POL  = 1
+    parameter int POL  = -1
 ) (
     input  logic [28:0] din,
     output logic [14:0] dout

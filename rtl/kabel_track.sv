@@ -15,58 +15,62 @@
 //
 // Parameters
 //   GAIN  word LSBs a decision, 1..255.
-//   POL   +1 or -1: the sign between a positive sample and a word step. It
-//         depends on the sampler's data polarity and on the DAC's tuning
-//         direction (higher code, higher or lower frequency), neither of
-//         which is measured yet; +1 is a placeholder that the model fits.
+//   POL   +1 or -1: the sign between a positive sample and a word step.
+//         In kabel-octa POL = -1: the sampler takes core 2 inverted (the
+//         whole multiplier, top/kabel_octa.sp), which rises through zero at
+//         the injection pulse's centre when locked on the injection null; a
+//         positive sample means the oscillator crossed before the sampler's
+//         clock, i.e. it runs early, which in lock means its free-running
+//         frequency lies above 28 x fref; a higher word raises vtune, and a
+//         higher vtune a higher frequency (tune bench: every bank code's
+//         frequency at DAC code 255 above that at code 0). So a positive
+//         sample must lower the word. (POL follows the sampler's data
+//         polarity and the DAC's tuning direction; change it with either.)
 //
 // GAIN from the oscillator gain
-//   K_DAC    oscillator frequency a code of the 8-bit DAC, Hz. Placeholder
-//            0.5 MHz a code until the tune bench measures it (and the value
-//            must come from the extracted oscillator, tool notes, section
-//            IHP SG13G2).
-//   one word LSB     = K_DAC/64                = 7.8125 kHz (placeholder)
+//   K_DAC    oscillator frequency a code of the 8-bit DAC: 1.345 MHz (tune
+//            bench, tt, 2026-12-20: band 16 spans 342.9 MHz over codes
+//            0..255; 286 MHz/V). The extracted oscillator will move it (tool
+//            notes, section IHP SG13G2).
+//   one word LSB     = K_DAC/64                = 21.0 kHz
 //   step a decision  = GAIN*K_DAC/64
-//   The plan puts the step near 60 kHz (DR-2): GAIN = 60 kHz/7.8125 kHz,
-//   about 8. The specification bounds the tracking bandwidth at 1 MHz, and
-//   the estimate below shows that GAIN = 8 does not meet it; GAIN = 1, the
-//   finest step this word allows, is the default. DR-2's concern, a step fine
-//   enough for the edge wander, is met better by the smaller step.
+//   beta     share of the phase error the injection removes a reference
+//            period: the plan assumed 0.15-0.25; the loop bench's pre-run
+//            measures 0.037 on the behavioural view (tt).
+//   GAIN = 1 is the finest step this 14-bit word allows and the default.
 //
 // Bandwidth estimate (linearised bang-bang loop)
-//   t      timing error of core 2's zero crossing against the replica's
-//          mid-pulse edge, sigma its rms noise at the sampler.
+//   t      timing error of the sampled core's zero crossing against the
+//          replica's mid-pulse edge, sigma its rms noise at the sampler.
 //   sampler  P(bb=1) = Phi(t/sigma), slope 1/(sqrt(2*pi)*sigma); the filter
 //          uses the sign 2*bb-1, whose mean has the slope
 //          Ks = 2/(sqrt(2*pi)*sigma).
 //   filter f_dec = 500 MHz decisions a second, each POL*GAIN LSBs: word rate
 //          GAIN*f_dec*Ks*t, then the word's integrator 1/s.
 //   DAC    sigma-delta transparent at low frequency; RC pole f_p = 2 MHz.
-//   injection  the oscillator removes a share beta (0.15..0.25) of its phase
-//          error each reference period T_ref = 2 ns: t = (df/f0)/(s + w_L),
-//          w_L = beta/T_ref (w_L/(2*pi) = 12..20 MHz), static offset
+//   injection  t = (df/f0)/(s + w_L), w_L = beta/T_ref, static offset
 //          (df/f0)*T_ref/beta as in the plan's oscillator section.
 //   latency  24 ns (three clk cycles: deserialiser, sign sum, sigma-delta).
 //   L(s) = Ks*f_dec*GAIN*(K_DAC/64)/f0 / s / (1+s/w_p) / (s+w_L) * exp(-s*24ns)
 //   Low-frequency crossover:
 //     f_c ~= Ks*f_dec*GAIN*(K_DAC/64)*T_ref/(beta*f0)/(2*pi)
 //   sigma: the reference's -150 dBc/Hz floor between the injection bandwidth
-//   (16 MHz) and 250 MHz, which the replica edge carries and the oscillator
-//   does not, gives sqrt(2*1e-15*234e6)/(2*pi*500 MHz) = 0.22 ps; with the
-//   sampler's own noise, about 0.25 ps. An estimate; the model fits sigma.
-//   Numbers (f0 = 14 GHz, K_DAC = 0.5 MHz placeholder; exact crossover and
-//   closed-loop -3 dB bandwidth from the run `make -C tb bw`):
-//     GAIN beta  sigma   step      f_c approx  f_c     phase margin  f_3dB
-//     1    0.20  0.25ps  7.81 kHz  1.42 MHz    1.21    44 deg        2.22 MHz
-//     1    0.15  0.25ps  7.81 kHz  1.89 MHz    1.50    33 deg        2.67 MHz
-//     1    0.25  0.25ps  7.81 kHz  1.13 MHz    1.01    52 deg        1.86 MHz
-//     8    0.20  0.25ps  62.5 kHz  11.3 MHz    4.46    -30 deg       unstable
-//   So at the placeholder K_DAC the estimate does NOT stay under 1 MHz, even
-//   at GAIN = 1: that needs sigma >= 0.77 ps at beta = 0.15 (0.57 ps at 0.20),
-//   or, at sigma = 0.25 ps, a step under 7.81 kHz * 0.25/0.77 = 2.5 kHz a
-//   decision (the model depends on GAIN/sigma only): a finer word, or
-//   fractional bits below it. This is open and belongs to the plan (DR-2);
-//   the filter here is built as specified.
+//   and 250 MHz, which the replica edge carries and the oscillator does not,
+//   gives about 0.22 ps; with the sampler's own noise, about 0.25 ps. An
+//   estimate; the model fits sigma.
+//   Numbers (f0 = 14 GHz, K_DAC = 1.345 MHz; `make -C tb bw`):
+//     GAIN beta   sigma   step      f_c approx  f_c       phase margin  f_3dB
+//     1    0.037  0.25ps  21.0 kHz  20.6 MHz    4.53 MHz  -72 deg       unstable
+//     1    0.20   0.25ps  21.0 kHz  3.81 MHz    2.41 MHz   10 deg       3.90 MHz
+//     1    0.25   1.00ps  21.0 kHz  0.76 MHz    0.72 MHz   62 deg       1.27 MHz
+//   So at the measured K_DAC the estimate does NOT stay under 1 MHz at any
+//   GAIN this word allows: at sigma = 0.25 ps and beta = 0.037 it needs a
+//   step 37 times finer (sigma >= 9.1 ps at GAIN = 1), i.e. about five
+//   fractional bits below the 14-bit word, or a larger beta; the linear
+//   loop is unstable there, which in the bang-bang loop is a limit cycle
+//   whose wander the model's row tracking_wander judges. Open, and listed
+//   in signoff/pending (tracking_bandwidth, with the model); the filter
+//   here is built as the issue specifies.
 //
 // Reset: asynchronous, active low, from kabel_ctrl's synchronised reset; the
 // word resets to mid-range, 8192.

@@ -30,7 +30,13 @@ F_REF = 500e6      # reference, Hz
 F_DEC = 500e6      # sampler decisions a second
 F_P = 2e6          # DAC output pole, Hz
 TAU = 24e-9        # loop latency, s
-K_DAC = 0.5e6      # Hz per 8-bit DAC code: PLACEHOLDER until the tune bench
+K_DAC = 1.345e6    # Hz per 8-bit DAC code: tune bench, tt, 2026-12-20 (band 16,
+                   # 342.9 MHz over codes 0..255); the extracted oscillator will move it
+
+
+# beta: the plan's 0.15-0.25, and the pre-run's measure of the built
+# injection (loop bench, tt): 0.037 on the behavioural view
+BETAS = (0.037, 0.15, 0.20, 0.25)
 
 
 def loop_gain(f, gain, k_dac, beta, sigma):
@@ -85,21 +91,21 @@ def sigma_for(gain, k_dac, beta, limit=1e6):
 
 def main():
     lsb = K_DAC / 64.0
-    print("K_DAC = %.3g MHz/code (placeholder), word LSB = %.4g kHz" % (K_DAC / 1e6, lsb / 1e3))
+    print("K_DAC = %.4g MHz/code (tune, tt), word LSB = %.4g kHz" % (K_DAC / 1e6, lsb / 1e3))
     print("gain beta sigma_ps step_khz f_c_approx_mhz f_c_mhz pm_deg f_3db_mhz")
     for gain in (1, 2, 8):
-        for beta in (0.15, 0.20, 0.25):
+        for beta in BETAS:
             for sigma in (0.1e-12, 0.25e-12, 0.5e-12, 1.0e-12):
                 f_c, pm, f3, approx = solve(gain, K_DAC, beta, sigma)
                 # With a negative phase margin the linear loop is unstable
                 # (in the bang-bang loop: a limit cycle): no bandwidth.
                 f3_txt = "%9.3f" % (f3 / 1e6) if pm > 0 else " unstable"
-                print("%4d %4.2f %8.2f %8.2f %14.3f %7.3f %6.1f %s"
+                print("%4d %5.3f %8.2f %8.2f %14.3f %7.3f %6.1f %s"
                       % (gain, beta, sigma * 1e12, gain * lsb / 1e3, approx / 1e6,
                          f_c / 1e6, pm, f3_txt))
     for gain in (1, 8):
-        for beta in (0.15, 0.20, 0.25):
-            print("gain %d beta %.2f: sigma for f_3db < 1 MHz >= %.3f ps"
+        for beta in BETAS:
+            print("gain %d beta %.3f: sigma for f_3db < 1 MHz >= %.3f ps"
                   % (gain, beta, sigma_for(gain, K_DAC, beta) * 1e12))
 
 

@@ -12,8 +12,9 @@
 *   refbuf -> pulsegen (injection) -> osc_array's injection pair on core 0
 *   refbuf -> pulsegen (replica) -> mid-pulse edge -> replica injection stage
 *          in osc_array -> fifth tapbuf -> sampler clock (DR-3)
-*   core 2's tapbuf, inverted -> sampler data: at lock core 2 falls through
-*          zero at the injection pulse's centre (doc/datasheet.md)
+*   core 3's tapbuf, inverted -> sampler data: at lock its rising crossing
+*          meets the sampler's clock within the replica trim's range
+*          (top/oscillator.sp)
 *   core 0's tapbuf -> div4 -> div7 -> cml2cmos -> presc4 -> DIV125, state
 *   refbuf -> cml2cmos -> presc4 -> CLK125;  sampler -> cml2cmos -> deser4
 *   logic -> dac -> vtune;  por -> bias, presc4 resets, logic reset (DR-6)
@@ -73,13 +74,13 @@ Xlplr_p plr_p gnd cap_cmim w=3.1u l=3.1u
 Xlplr_n plr_n gnd cap_cmim w=3.1u l=3.1u
 
 * ---- the oscillator: cells, coils, output and tap buffers ----
-Xosc o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n t0p t0n t2p t2n
+Xosc o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n t0p t0n tsp tsn
 + band4 band3 band2 band1 band0 vtune pls_p pls_n mid_p mid_n rk_p rk_n osc_en
 + vbb vtn vbi vcs vdd_osc vdd_oscl vcc_osc gnd oscillator
 
-* ---- sampler: data from core 2 inverted, clock from the replica path ----
+* ---- sampler: data from core 3 inverted, clock from the replica path ----
 Xt4 rk_p rk_n ck_p ck_n vcs vcc_t4 gnd tapbuf
-Xsam t2n t2p ck_p ck_n q_p q_n vcs vcc_sam gnd sampler
+Xsam tsn tsp ck_p ck_n q_p q_n vcs vcc_sam gnd sampler
 
 * ---- divider path ----
 Xd4 t0p t0n d4p d4n osc_en vcs vcc_d4 gnd div4

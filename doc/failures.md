@@ -1,0 +1,164 @@
+# kabel-octa: design failures
+
+Each failure met while building the first closed loop, as symptom, cause and
+fix, with the run that showed it (all runs of 2026-12-20, typical corner
+unless a corner is named). Each block's full record is in its notes,
+doc/notes/NAME.md; here is the short form.
+
+## Oscillator (osc_array, coils)
+
+1. **Mode competition.** Symptom: in a mode-forced AC analysis of the coupled
+   coils driven by ideal transconductors, the leading (+45 degree) pattern had
+   5-10% more transimpedance than the wanted lagging one at every coupling
+   and collector capacitance tried. Cause: with transconductor cores the base
+   resonance's gain (Q/x) and the magnetic coupling's jwM cancel, so the two
+   patterns are alike, and the HBT's delay favours the leading one. Fix: a
+   resistor and capacitor between the two emitters of each core (differential
+   degeneration, bypassed at 14 GHz) gives the pair a phase lead; the passive
+   bench's mode-forced loop gain is now 2.73 for the wanted pattern at 14.5
+   GHz and 0.29 at most for the others (passive, tt).
+2. **Core current rectified (DR-5).** Symptom: with a resistor under each
+   emitter the supply current doubled when oscillating (36 to 77 mA) and the
+   collectors swung 3.3 Vppd into saturation (exploration run). Cause: the
+   emitter node follows the base swing, so the mean current follows the
+   amplitude. Fix: an nMOS sink under each emitter from the bias block's vtn,
+   with the degeneration between the emitters, which carries no DC.
+3. **No start at the slow corner's low end.** Symptom: bank code 31 at
+   slow_hot reached 5 mVpp in 5 ns at 3 mA a side (blk_osc, slow_hot). Fix:
+   4 mA a side (Nx=8, 0.5 mA a unit).
+4. **Injection into the collectors too weak.** Symptom: the injection pair on
+   core 0's collectors, 2 mA and then 0.4 mA, did not hold 0.3-0.45 MHz of
+   offset: the phase kept slipping (blk_osc_b). Cause: the collector is the
+   low-impedance side of the series resonance. Fix: the pair's collectors on
+   core 0's bases, the high-impedance side.
+5. **Core 0 biased apart.** Symptom: the injection pair's DC current flows
+   through core 0's base coil and feed only. Fix: identical idle pairs (same
+   tail, bases at vbi) on cores 1-3, so every core carries the same DC.
+6. **Emitter sinks starved.** Symptom: 1.6 mA of pair current through the 55
+   ohm centre-tap feed dropped 88 mV, and the sinks ran at 3.25 mA instead of
+   4 mA (found in the bias block's design, doc/notes/bias2.md). Fix: 15 ohm
+   feed.
+7. **vtune loaded.** Symptom: 4 x 220 fF on the varactors' feed would have
+   moved the DAC's 2 MHz output pole near 0.7 MHz (doc/notes/cmos.md). Fix:
+   50 fF, still an AC ground at 14 GHz.
+
+## Loop and benches
+
+8. **Tracking pushed the wrong way.** Symptom: the first closed loop on the
+   behavioural view read +1 from the sampler every time and missed the locked
+   row, 26.3 ppm (loop, behavioural view, tt). Cause: the tracking polarity
+   was a placeholder (+1). Fix: POL = -1, derived in rtl/kabel_track.sv's
+   header from the sampler's data polarity and the varactor's direction; the
+   same run then read 4.92 ppm.
+9. **d_cosim drives nothing at the operating point** (ngspice 45, Verilator
+   and Icarus alike): the logic's outputs read 0 until 129 ps into the
+   transient (doc/notes/rtl.md). Fix in the deck: for its first nanosecond
+   the deck ORs the stored codes into the logic's outputs, which by then show
+   the same codes.
+10. **The DAC's output pole would average the wrong code.** Symptom: with the
+    sigma-delta held in reset until the reset synchroniser released (two
+    CLK125 edges), the DAC would output the stored word's truncated code for
+    about 20 ns, a quarter of its 80 ns output time constant. Fix: with warm,
+    the sigma-delta runs on the stored word from the first clk edge.
+11. **The first reference edges mistimed.** Symptom: a reference resting at
+    one level leaves the refbuf's 2.5 ns input coupling 0.2 V off its steady
+    level, so its first edges cross up to half an edge (about 33 ps) early.
+    Fix: the loop bench's reference rests at its mean and starts with a half
+    edge, so the couplings start at their steady level.
+12. **The whole deck's operating point did not converge** with the transistor
+    bias block loaded by every CML tail (bisection by views). Fix: see the
+    bias block's record (doc/notes/deckop.md).
+13. **Behavioural oscillator.** Symptom: a behavioural view with
+    transconductor cores on the coils oscillated at 118, 55 and 45 GHz, or
+    in the leading mode. Fix: a phase-domain view (an I/Q oscillator whose
+    phase injection pulls toward the locked phase).
+14. **ngspice 45 crashed** (bus error) after seven repeated transients in one
+    session (tune bench). Fix: one session per bank code.
+15. **Bench cost.** The DAC's 250 devices took 60% of the tune bench's time
+    while holding a DC level. Fix: tune and start take the DAC's end voltages
+    from its DC run at the corner.
+16. **Loop-gain bench miswired.** Symptom: the wanted pattern's loop gain fell
+    to 0.27-0.42 when the injection pair moved to the bases. Cause: the base
+    coils' centre taps were left unconnected to the replica array's feed, so
+    the coils floated at DC. Fix: the bench's wiring.
+
+17. **The injection pair pulled the ring.** Symptom: with the transistor
+    pulse generator in place, the free-running ring ran 97 MHz below the
+    same deck with the pair's bases shorted to vbi at 14 GHz (whole deck,
+    injection idle, tt). Cause: the pair's Cbc carries core 0's base swing
+    onto its own bases, which the pulse generator drove through its 370 ohm
+    load and 1 pF coupling; the pair turns that base voltage into collector
+    current into the tank, an added capacitance of core 0 alone. Fix, in two
+    steps: emitter followers at the pulse generator's outputs (-37 MHz
+    left), then a 6 fF cross capacitor from each collector to the other
+    base, which cancels the differential feedback (+2.2 MHz left), with 6 fF
+    copies on the idle pairs so every core sees the same capacitance. Swept
+    at tt: -37 MHz at 0 fF, +2.2 MHz at 6 fF, +42 MHz at 12 fF.
+
+18. **The pre-run's operating point failed** with the transistor reference
+    path in place (loop, tt): the start asymmetry was an .ic of 30 mV on
+    core 0's base-coil end, and the base coil is a short at DC, so the
+    forced node fought the coil's few ohms and the bias follower went out
+    of range (NaN in a device's self-heating). Fix: the start is a 20 ps
+    current of 1 mA into that coil end, applied after the operating point.
+19. **Bench cost (DR-10).** At 200 steps an oscillator cycle the whole deck
+    costs about 40 ms a step, 2.6 hours for the 40-cycle run. Fix: 50 steps
+    a cycle, which moved dj by 0.02 ps on the behavioural view (loop
+    bench's header).
+
+20. **A second transient in one session failed** at its first time step
+    (tune, bank code 30 at the DAC's high end, tt), where the same
+    transient in a fresh session runs. Fix: the tune bench runs one
+    transient a session.
+21. **No operating point with the transistor bias block** in the whole deck
+    (doc/notes/deckop.md): every route ngspice takes to the operating point
+    starts with por_n low, the bias block in reset; por_n then rises in one
+    jump (the power-on reset's hysteresis), and the bias loop must leave its
+    hard reset in one Newton solve, which diverges with all the blocks on
+    it. With por_n high the deck has one operating point. Tried and failed:
+    .nodeset of every node from a seed deck; a B-source that shows the bias
+    block vdd at the operating point and por_n after 1 ps. Fix in the loop
+    bench: its copy of the whole multiplier ties the bias block's por_n
+    input to vdd (por_n is 1.1996 V there in a locked run); the power-up
+    bench runs the reset into the bias block (DR-6). Open: a bias block
+    whose reset is close to its running state, so that the product's own
+    deck converges (signoff/pending, bias_reset_op).
+
+22. **The start bench's operating point failed at fast_cold** (bank code 0,
+    bias block with por_n on vdd) by every route ngspice has. Fix: every
+    bench deck carries .options rshunt=1e10 (10 Gohm from each node to
+    ground, 100 pA a volt); with it the same deck converged by dynamic gmin
+    stepping, as it did with a .nodeset of the four bias outputs.
+
+## Blocks built by helpers (full records in doc/notes/)
+
+- **bias** (buf.md section 3, bias2.md section 3): a low-current second
+  operating point at -40 C (start-up keyed to the core current, then resistor
+  loads and an npn error amplifier); vcs not cleared in reset (reset acts on
+  the loop); 2 V across a low-voltage pMOS in reset (no lv MOS on vcc); a
+  latch with vcs high (amplifier senses the load's mid taps); extra operating
+  points at -40 C, 2.375 V (the amplifier's tail hangs on vcs); vbb's slow
+  settle, ringing and load-step dip (two-stage loop, snubber, Cc moved);
+  sinks 19% low with a drain-on-gate reference (cascoded reference); base
+  current reversal in two devices (collectors moved to vdd, a cascode).
+- **outbuf, tapbuf** (buf.md): half the gain lost to emitter resistance
+  (Nx=2); tapbuf's swing short at 0.3 Vppd in (degeneration and loads).
+- **dac** (cmos.md): a 4.4 LSB dip of the averaged output when dithering
+  across a segment boundary (folded fine string, Gray-keyed trees); 4.9 mV
+  ripple at a boundary (even tree over the segment index); boundary DNL from
+  switch paths (end resistors); pole low (capacitor sized from a measured
+  step).
+- **por** (cmos.md): threshold at half the rail and temperature-dependent
+  (300 kohm load at the nMOS's flat point); hysteresis too large and a slow
+  fall (smaller hysteresis devices, wider pull-downs).
+- **refbuf, pulsegen, sampler** (refpath.md): duty offset from the coupling's
+  start (2.5 ns coupling); slow edge at slow_hot (first stage's swing);
+  pulse 12 ps wide (slower delay stages); 0.6 V forward bias in the output
+  stage (the AND as output stage); pulse at 77% height (rest pair on the same
+  bases); weak, short trim (RC at the mid line's input); trim moving the
+  pulse (own followers); a non-monotonic trim step (bit weights); short pulse
+  at fast_cold (loads); mid starting off its mean (plain output pair).
+- **div4, div7, cml2cmos** (div.md).
+- **logic** (rtl.md): a keyword used as a name, format and width lint
+  errors; Icarus's enum typing; a mutant of the sigma-delta's enable that no
+  case caught (a random-input case that holds the enable low).

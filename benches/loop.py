@@ -505,8 +505,9 @@ def measure(text, seconds, blocks, t_first, pre, vdd, vcc, trim):
     fig["lock_phase_ps"] = pre["e_lock"] * 1e12
     fig["s_per_cycle"] = seconds / (t_first / T_REF + CYCLES)
     fig["trim"] = float(trim)
+    view = "behavioural view" if kb.os.environ.get("KABEL_VIEW") == "behav" else "transistors"
     np.savetxt(kb.run_dir() / "phase_error.csv", np.column_stack([np.arange(len(errs)), np.array(errs) * 1e12]),
-               delimiter=",", header="cycle,phase_error_ps", comments="")
+               delimiter=",", header=f"# view: {view}\ncycle,phase_error_ps", comments="")
     return fig
 
 

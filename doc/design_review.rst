@@ -27,6 +27,13 @@ logic's register block and acquisition of the next logic issue; and the
 mismatch runs that would show the case. Listed in signoff/pending
 (replica_trim_calibration).
 
+The whole transistor deck shows the case is wider than the review thought:
+the transistor injection locks away from the pulse centre and the locked
+phase moves with the corner, so the sampler's null against its clock reads
++2.4 ps at tt and -5.2 ps at slow_hot (loop bench pre-runs of the sign-off
+run, 2026-12-20) against the trim's +-2.6 ps. Listed in signoff/pending
+(sampler_null_corners).
+
 R2-2: divider count and prescaler state sampled as one number
 -------------------------------------------------------------
 

@@ -7,9 +7,11 @@
                       table (tune.csv of `signoff sim signoff/kabel_octa.toml
                       tune --corner tt`)
   doc/lock_tt.png     the locked run's phase error of output 0 against the
-                      reference cycle, cycles 0-10 (the settle), from the loop
-                      bench's table (phase_error.csv of `signoff sim
-                      signoff/kabel_octa.toml loop --corner tt`)
+                      reference cycle, from the loop bench's table
+                      (phase_error.csv of `signoff sim signoff/kabel_octa.toml
+                      loop --corner tt`); the title says whether the run was
+                      of the transistors or of the behavioural view
+                      (KABEL_VIEW=behav), from the table's "# view:" line
 
 The tables are copied into doc/data/ beside the plots (with the run folder
 they came from on their first line), so that the plots can be made again
@@ -42,7 +44,9 @@ def table(name):
         kept.write_text(f"# from {run.relative_to(ROOT)}\n" + run.read_text())
     if not kept.exists():
         sys.exit(f"plots: no table {name}: run the bench that makes {run.relative_to(ROOT)}")
-    return np.genfromtxt(kept, delimiter=",", names=True, comments="#")
+    lines = kept.read_text().split("\n")
+    skip = next(k for k, line in enumerate(lines) if not line.startswith("#"))   # "# from ...", "# view: ..."
+    return np.genfromtxt(kept, delimiter=",", names=True, skip_header=skip)
 
 
 def tuning():
@@ -66,7 +70,13 @@ def lock():
     ax.plot(t["cycle"], t["phase_error_ps"], "o-")
     ax.set_xlabel("reference cycle of the locked run")
     ax.set_ylabel("phase error of output 0 (ps)")
-    ax.set_title("kabel-octa locked run, typical corner (bench loop)")
+    # the loop bench writes "# view: ..." (transistors, or the behavioural
+    # view of KABEL_VIEW=behav) at the table's head; the title carries it
+    heads = [line for line in (DATA / "phase_error_tt.csv").read_text().split("\n") if line.startswith("# view: ")]
+    if not heads:
+        sys.exit("plots: phase_error_tt.csv does not say which view ran (a table of an older loop bench)")
+    view = heads[0][len("# view: "):]
+    ax.set_title(f"kabel-octa locked run, typical corner (bench loop, {view})")
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(ROOT / "doc" / "lock_tt.png")

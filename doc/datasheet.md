@@ -92,11 +92,53 @@ the emitter degeneration (doc/failures.md, 1), which the loop-gain margin
 
 ## The locked run (rows locked, 3, 4, 8: loop bench, whole transistor deck)
 
-LOOP_TABLE
+No locked run of the whole transistor deck yet (signoff/pending: locked,
+spur, dj, power, dj_fold4). What the whole deck has shown, from the loop
+bench's pre-runs in the sign-off run of 2026-12-20 (clean clone):
+
+| figure | tt | slow_hot |
+|---|---|---|
+| free-running frequency between injections, off 28 x fref at the preset word | -6.77 MHz | -9.73 MHz |
+| the preset after correction (free-running part, estimated between pulses) | no operating point at the corrected word | -0.04 MHz |
+| injection delay, reference edge to pulse centre | 30.1 ps | 42.1 ps |
+| locked phase: core 2's fall against the pulse centre | -8.5 ps | -16.9 ps |
+| beta (slope of the phase response at the locked phase) | 0.055 | 0.041 |
+| sampler data (core 3 inverted) against its clock at the locked phase | +2.40 ps | -5.16 ps |
+| replica trim chosen, residue | not reached | code 0, -3.05 ps |
+
+fast_cold: the pre-run found no operating point. The slow_hot run's own
+locked run was cut by the bench's time limit of the sign-off run or ended
+as its log says (build/signoff/kabel_octa/spec/loop/slow_hot/).
+
+On the behavioural view (behav/, every block; the logic in d_cosim; loop,
+KABEL_VIEW=behav, tt, 50 steps a cycle), the same bench locks: 4.34 ppm,
+spur -65.3 dBc, dj 0.33 ps, dj over four reference periods 0.34 ps, beta
+0.037. These are figures of the behavioural view, not of the transistors, from a
+run before the bench's operating-point changes (doc/failures.md, 18-22);
+doc/lock_tt.png plots that run's phase error of output 0 against the
+reference cycle (tools/plots.py, titled with the view).
 
 ## Power by block (DR-13: loop bench at tt, current probe in each block's supply)
 
-POWER_TABLE
+Not measured on the whole deck yet (no locked run). The blocks' own
+benches at tt add up as follows (each from its block bench, doc/notes/):
+
+| block | mW |
+|---|---|
+| oscillator, from vdd_osc (start bench: 38.2 mA) | 45.9 |
+| outbuf x 8 | 63.2 |
+| tapbuf x 5 | 19.5 |
+| pulsegen x 2 (with output followers) | 26.8 |
+| refbuf | 7.7 |
+| div4, div7 | 15.3, 10.7 |
+| cml2cmos x 3 | 1.6 |
+| sampler | 4.9 |
+| bias, with vbb's 7 mA load (the injection and idle pairs' current) | 23.1 |
+| presc4 x 2, deser4, dac, por | under 0.2 |
+| sum | about 219 |
+
+The pulse generators are over their 8 mW budget (signoff/pending,
+pulsegen_power); the sum is inside the 250 mW of row 8.
 
 ## Power-up (DR-6: powerup bench, tt)
 

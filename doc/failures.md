@@ -130,6 +130,41 @@ doc/notes/NAME.md; here is the short form.
     ground, 100 pA a volt); with it the same deck converged by dynamic gmin
     stepping, as it did with a .nodeset of the four bias outputs.
 
+23. **The sampler's null 6.7 ps off the locked phase.** Symptom: the
+    transistor injection locks core 2's fall 8.6 ps before the injection
+    pulse's centre (beta 0.055), not on it as the plan's picture of a
+    current pulse at the base-voltage peak has it; with the paths' delays,
+    core 2's data would cross 6.7 ps before the sampler's clock, beyond the
+    replica trim's +-2.6 ps (loop bench's pre-run, tt). Fix: the sampler
+    takes core 3 (inverted), 45 degrees later, whose crossing falls 2.2 ps
+    after the clock, inside the trim's range; core 2's tap buffer now drives
+    a dummy load.
+24. **A reference edge read from noise.** Symptom: the pre-run found no
+    injection pulse after the first reference edge (loop, tt). Cause: at
+    rest the reference's difference is zero, and its numerical noise
+    crossed zero just before the first edge, so every edge was taken one
+    place early. Fix: an edge is the last zero crossing before the
+    difference rises through +0.1 V.
+25. **A short repeat of the pre-run misread the frequency.** Symptom: the
+    frequency between pulses of a three-edge pre-run read -3.5 MHz where the
+    ten-edge pre-run read -6.8 MHz from the same run (the kick's phase
+    changes the oscillator's frequency over the next period). Fix: a repeat
+    at a corrected word runs only the free-running part, and adds the
+    difference between the free-running and between-pulse frequencies that
+    the full pre-run measured (-1.1 MHz at tt).
+
+26. **The operating point failed again at a corrected word.** Symptom: in
+    the whole sign-off run (clean clone, 2026-12-20) the tt pre-run at the
+    preset word converged and read the sampler's null 2.4 ps after its
+    clock (with core 3 as data), but the repeat at the word one DAC code
+    away found no operating point; the fast_cold pre-run failed at its first
+    word. The shunt and the .nodeset of 22 only moved the failures. Open:
+    the bias block's loop at the cause (signoff/pending, bias_reset_op);
+    the next step in the bench is to retry a whole-deck run that finds no
+    operating point with other numerical aids on the same circuit (no
+    shunt, a 1 Gohm shunt, gmin 1e-11), which was being tried when this
+    was written. Until then the transistor loop has no locked run.
+
 ## Blocks built by helpers (full records in doc/notes/)
 
 - **bias** (buf.md section 3, bias2.md section 3): a low-current second
@@ -151,6 +186,9 @@ doc/notes/NAME.md; here is the short form.
 - **por** (cmos.md): threshold at half the rail and temperature-dependent
   (300 kohm load at the nMOS's flat point); hysteresis too large and a slow
   fall (smaller hysteresis devices, wider pull-downs).
+- **pulsegen, after its helper's record**: output followers added (doc/failures.md,
+  17): 13.4 mW at tt (blk_pulsegen), pulse 34.0 ps, mid edge 0.49 ps before the
+  pulse centre.
 - **refbuf, pulsegen, sampler** (refpath.md): duty offset from the coupling's
   start (2.5 ns coupling); slow edge at slow_hot (first stage's swing);
   pulse 12 ps wide (slower delay stages); 0.6 V forward bias in the output

@@ -264,3 +264,15 @@ Port orders:
   task's.
 - Cost per iteration (6 us a transistor, 2.3 us an rppd): refbuf 64 us,
   pulsegen 237 us (x2), sampler 119 us.
+
+## Addendum (after this record): output followers
+
+Written by the lead after the helper's work. In the whole deck the pulse
+generator's 370 ohm outputs behind 1 pF let the injection pair's Cbc pull
+the ring 97 MHz; emitter followers (npn13G2 Nx=1, 0.6 mA each, 2.5 kohm
+rppd) now drive the couplings of pls and of mid alike, and osc_array
+neutralises the pair's Cbc (doc/failures.md, 17). blk_pulsegen at tt after
+the change (2026-12-20): pulse 33.96 ps at 50%, 0.595 V differential peak,
+mid edge 0.49 ps before the pulse centre, 5.36 mA from vcc (13.4 mW). The
+corner runs of the tables above are from before the change and were not
+repeated.

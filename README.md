@@ -85,8 +85,10 @@ Cost of the whole deck (DR-10): about 40 ms of ngspice a time step (a
 0.4 ns transient, tt), so the loop bench runs at 50 steps an oscillator
 cycle (its header states the dj check of that choice): a pre-run of 24 ns
 took 1084 s at tt, about 90 s a reference cycle; the whole sign-off run on
-8 cores took CI_WALL (clean clone, 2026-12-20), most of it the loop bench,
-which signoff stops at 90 minutes (so that the whole run fits in CI's 120).
+8 cores took 105 minutes of a 107-minute run of .ci/run (clean clone,
+2026-12-20), set by the loop bench at slow_hot, which signoff stopped at its
+time limit, then 105 minutes; the limit is now 90 minutes, so that the whole
+run keeps a margin inside CI's 120.
 
 ## The two commands
 

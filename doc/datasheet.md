@@ -46,8 +46,8 @@ not restate them as met.
 | lowest frequency, code 31, DAC code 0 (fmin_ghz) | 12.914 | 12.233 | 13.603 |
 | highest frequency, code 0, DAC code 255 (fmax_ghz) | 15.486 | 14.668 | 16.310 |
 | least overlap of adjacent codes (MHz) | 210.7 | 158.3 | 281.5 |
-| largest bank step (MHz) | 100.0 | 96.5 | 104.2 |
-| least fine range of a code (MHz) | 260.5 | 215.5 | 334.0 |
+| largest bank step (MHz) | 100.0 | 96.5 | 104.3 |
+| least fine range of a code (MHz) | 260.5 | 215.5 | 333.7 |
 | oscillator gain at code 16 (MHz/V) | 285.8 | 232.9 | 345.4 |
 
 Runs: tune at each corner. Frequencies are read at 50 time steps an
@@ -106,9 +106,11 @@ bench's pre-runs in the sign-off run of 2026-12-20 (clean clone):
 | sampler data (core 3 inverted) against its clock at the locked phase | +2.40 ps | -5.16 ps |
 | replica trim chosen, residue | not reached | code 0, -3.05 ps |
 
-fast_cold: the pre-run found no operating point. The slow_hot run's own
-locked run was cut by the bench's time limit of the sign-off run or ended
-as its log says (build/signoff/kabel_octa/spec/loop/slow_hot/).
+fast_cold: the pre-run found no operating point. slow_hot: the preset,
+pre-run, two short repeats and the trim took 45.6 minutes, and its 40-cycle
+run was stopped by the bench's time limit in the sign-off run (then 105
+minutes) before it ended; with the trim at its end the null stays 3.05 ps
+off (signoff/pending, sampler_null_corners).
 
 On the behavioural view (behav/, every block; the logic in d_cosim; loop,
 KABEL_VIEW=behav, tt, 50 steps a cycle), the same bench locks: 4.34 ppm,

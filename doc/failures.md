@@ -162,8 +162,16 @@ doc/notes/NAME.md; here is the short form.
     the bias block's loop at the cause (signoff/pending, bias_reset_op);
     the next step in the bench is to retry a whole-deck run that finds no
     operating point with other numerical aids on the same circuit (no
-    shunt, a 1 Gohm shunt, gmin 1e-11), which was being tried when this
-    was written. Until then the transistor loop has no locked run.
+    shunt, a 1 Gohm shunt, gmin 1e-11). A trial copy of the bench with
+    those retries (run by hand, not in this commit, 2026-12-20) reached the
+    tt repeat's operating point with the 1 Gohm shunt and set the word to
+    +0.08 MHz, but found none of the four at fast_cold; its preset and
+    pre-runs took 39 minutes at tt, so with a 40-cycle run of about an hour
+    (84 ns at the pre-run's 45 s a nanosecond)
+    it would likely not end within the 90 minutes the sign-off run gives
+    the bench. The bench therefore keeps failing plainly until the bias
+    loop converges at the cause. Until then the
+    transistor loop has no locked run.
 
 ## Blocks built by helpers (full records in doc/notes/)
 

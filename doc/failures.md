@@ -165,7 +165,8 @@ doc/notes/NAME.md; here is the short form.
     shunt, a 1 Gohm shunt, gmin 1e-11). A trial copy of the bench with
     those retries (run by hand, not in this commit, 2026-12-20) reached the
     tt repeat's operating point with the 1 Gohm shunt and set the word to
-    +0.08 MHz, but found none of the four at fast_cold; its preset and
+    +0.08 MHz, and the 40-cycle run's operating point only with the fourth
+    (gmin 1e-11); it found none of the four at fast_cold. Its preset and
     pre-runs took 39 minutes at tt, so with a 40-cycle run of about an hour
     (84 ns at the pre-run's 45 s a nanosecond)
     it would likely not end within the 90 minutes the sign-off run gives

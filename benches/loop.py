@@ -14,10 +14,10 @@ The procedure (issue: first closed loop; design review DR-9, DR-10):
    across the oscillator's period. From it: the free-running frequency (if
    it misses 28 x fref by more than 0.3 MHz, the word is corrected by the
    fitted slope and the pre-run's free-running part repeated, twice at
-   most), the oscillator's
-   phase, the delay from a reference edge to the injection pulse's centre,
-   and the kick of each injection against its phase: the phase response,
-   whose stable zero is the locked phase and whose slope there is beta.
+   most), the oscillator's phase, the delay from a reference edge to the
+   injection pulse's centre, and the kick of each injection against its
+   phase: the phase response, whose stable zero is the locked phase and
+   whose slope there is beta.
 3. The run: the whole deck with the logic in d_cosim, warm-started at the
    preset, the same start; the reference, periodic from its first rising
    edge, is delayed so that the first injection lands on the locked phase
@@ -29,8 +29,7 @@ ps), in the pre-runs and the run. At 200 steps the whole deck costs about
 40 ms of ngspice a step (ngspice's rusage over a 0.4 ns transient of the
 whole deck with the bias, refbuf, pulsegen and sampler behavioural, tt,
 2026-12-20): 2.6 hours for the run alone, beyond CI's time. The cycles are
-never cut. The dj measure
-interpolates crossings between steps: on the behavioural view the same run
+never cut. The dj measure interpolates crossings between steps: on the behavioural view the same run
 gave dj 0.309 ps at 200 steps and 0.330 ps at 50, dj4 0.319 and 0.343 ps,
 spur -63.5 and -65.3 dBc (loop, KABEL_VIEW=behav, tt, 2026-12-20).
 
@@ -54,6 +53,7 @@ Figures of the run (last 30 reference cycles, the eight outputs at 15 fF a side)
 """
 
 import math
+import os
 import subprocess
 import time
 import numpy as np
@@ -340,8 +340,7 @@ def trim_delays(vdd, vcc):
 {kb.SHUNT}
 Xref inp inn ref_p ref_n vcs vcc 0 refbuf
 Xpg ref_p ref_n vdd vt3 vt2 vt1 vt0 pls_p pls_n mid_p mid_n vbi vcs vcc 0 pulsegen
-Xbias vdd vcs vbb vbi vtn vdd vcc 0 bias
-{kb.bias_nodeset()}Vdd vdd 0 {vdd}
+{kb.bias_block()}Vdd vdd 0 {vdd}
 Vcc vcc 0 {vcc}
 {chr(10).join(f"Vt{b} vt{b} 0 0" for b in range(4))}
 * the loads of the replica's outputs in the whole multiplier, about
@@ -505,7 +504,7 @@ def measure(text, seconds, blocks, t_first, pre, vdd, vcc, trim):
     fig["lock_phase_ps"] = pre["e_lock"] * 1e12
     fig["s_per_cycle"] = seconds / (t_first / T_REF + CYCLES)
     fig["trim"] = float(trim)
-    view = "behavioural view" if kb.os.environ.get("KABEL_VIEW") == "behav" else "transistors"
+    view = "behavioural view" if os.environ.get("KABEL_VIEW") == "behav" else "transistors"
     np.savetxt(kb.run_dir() / "phase_error.csv", np.column_stack([np.arange(len(errs)), np.array(errs) * 1e12]),
                delimiter=",", header=f"# view: {view}\ncycle,phase_error_ps", comments="")
     return fig

@@ -64,11 +64,6 @@ def reference(t_first, fref, periods):
             f"Vrp srp 0 pwl({' '.join(pts_p)})\nVrn srn 0 pwl({' '.join(pts_n)})\nRrp srp inp 50\nRrn srn inn 50\n")
 
 
-def reference_static():
-    """The reference at rest at its mean (before its first edge)."""
-    return "Vrp srp 0 1.25\nVrn srn 0 1.25\nRrp srp inp 50\nRrn srn inn 50\n"
-
-
 def top(trim=8):
     t = bits(trim, 4)
     return (f"Vtr3 trim3 0 {{vdd*{t[0]}}}\nVtr2 trim2 0 {{vdd*{t[1]}}}\nVtr1 trim1 0 {{vdd*{t[2]}}}\n"
@@ -116,7 +111,6 @@ def cosim_logic(band, word, so_path, vdd):
         lines.append(f"apo_{o} [d_{o} d_p_{o}] d_g_{o} or2")
     lines.append("aout [" + " ".join(f"d_g_{o}" for o in outs) + "] [" + " ".join(outs) + "] dacb")
     return "\n".join(lines) + "\n"
-
 
 
 def run_top():

@@ -28,13 +28,16 @@ T_FROM = 2.0e-9
 STEP = 1.4e-12
 
 
-def deck(vdd, vcc, code, ends, end):
+def deck(vdd, vcc, code, level, end):
+    """One bank code at one DAC end (vtune = level), one transient a session:
+    a second transient after 'alter' in the same session failed at its first
+    time step (code 30, tt), where a fresh session runs (doc/failures.md)."""
     return f"""{kb.deck_head('kabel-octa tune bench')}
 Xosc o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n t0p t0n tsp tsn
 + bd4 bd3 bd2 bd1 bd0 vtune pp pn mp mn rkp rkn en vbb vtn vbi vcs vdd_osc vdd vcc 0 oscillator
 * vtune held at the DAC's end voltages from the dac block's DC run (its
 * output is a DC level here; its devices need not run in the transient)
-Vtune vtune 0 {ends[0]}
+Vtune vtune 0 {level}
 {kb.band_sources(code)}
 Vdd vdd 0 {vdd}
 Vdo vdd_osc 0 {vdd}
@@ -58,19 +61,14 @@ Rrkn rkn vdd_osc 1meg
 .options method=trap
 .control
 set noaskquit
-""" + control(code, ends, end) + """
+""" + control(code, end) + """
 .endc
 .end
 """
 
 
-def control(code, ends, end):
-    """One transient a session: a second transient after 'alter' in the same
-    session failed at its first time step (code 30, tt), where a fresh
-    session runs (doc/failures.md)."""
-    level = ends[0] if end == "lo" else ends[1]
-    return "\n".join([f"alter vtune dc = {level}",
-                      f"tran {STEP} {T_STOP} 0 {STEP}",
+def control(code, end):
+    return "\n".join([f"tran {STEP} {T_STOP} 0 {STEP}",
                       "let d0 = v(o0p)-v(o0n)",
                       f"meas tran ta when d0=0 rise=1 from={T_FROM}",
                       f"meas tran tb when d0=0 rise=14 from={T_FROM}",
@@ -85,8 +83,8 @@ def body():
     print(f"# DAC ends at {name}: {ends[0]:.4f} V and {ends[1]:.4f} V")
     f, seconds = {}, 0.0
     for code in range(32):
-        for end in ("lo", "hi"):
-            text, took = kb.ngspice(deck(vdd, vcc, code, ends, end), f"tune_{code}_{end}")
+        for end, level in (("lo", ends[0]), ("hi", ends[1])):
+            text, took = kb.ngspice(deck(vdd, vcc, code, level, end), f"tune_{code}_{end}")
             seconds += took
             f[code, end] = kb.measured(text, f"f_{end}_{code}")
     with open(kb.run_dir() / "tune.csv", "w") as out:

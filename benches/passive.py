@@ -29,13 +29,19 @@ vdd/2), both from small-signal AC:
                     patterns (0 where a pattern never reaches zero phase)
      lg_margin      lg_wanted - lg_parasitic
 Frequencies 4 to 40 GHz, 1801 points.
+3. The coils' quality factor (top/coils.sp alone, design review F5): each of
+   the eight differential coils driven in turn by a differential AC current
+   at its two ends, the other coils' ends open, every centre tap on an AC
+   ground; Q = Im(Z)/Re(Z) of the differential impedance at 14 GHz.
+     coil_q_min     the least Q of the eight coils (specification: 10-12)
+     coil_q_max     the largest
 """
 
 import math
 import numpy as np
 import kabel_bench as kb
 
-FIGURES = ["gain_ratio", "k_self_eff", "k_cross_eff", "alpha", "alpha_14g", "lg_wanted", "lg_parasitic", "lg_margin",
+FIGURES = ["coil_q_min", "coil_q_max", "gain_ratio", "k_self_eff", "k_cross_eff", "alpha", "alpha_14g", "lg_wanted", "lg_parasitic", "lg_margin",
            "f_wanted_ghz"]
 LC, LB = 0.55e-9, 0.43e-9   # the coils' differential inductances (top/coils.sp defaults)
 
@@ -117,6 +123,27 @@ wrdata loop_ac.txt real(v(r0p)-v(r0n)) imag(v(r0p)-v(r0n))
 """
 
 
+def coil_q_deck(coil):
+    """One differential coil driven by 1 A differential at 14 GHz, the rest open."""
+    ends = " ".join(f"c{k}{s}" for k in range(4) for s in "pn") + " " + " ".join(f"b{k}{s}" for k in range(4) for s in "pn")
+    return f"""* kabel-octa passive bench: the quality factor of coil {coil}
+.include {kb.ROOT / 'top' / 'coils.sp'}
+Xcoil {ends} ctc bt0 bt1 bt2 bt3 0 coils
+Vctc ctc 0 0
+{chr(10).join(f"Vbt{k} bt{k} 0 0" for k in range(4))}
+Ip 0 {coil}p dc 0 ac 1
+In {coil}n 0 dc 0 ac 1
+.ac lin 1 14e9 14e9
+.control
+run
+let z = v({coil}p)-v({coil}n)
+let q_{coil} = imag(z)/real(z)
+print q_{coil}
+.endc
+.end
+"""
+
+
 def read(name, columns):
     data = np.loadtxt(kb.run_dir() / name)
     f = data[:, 0]
@@ -127,6 +154,13 @@ def read(name, columns):
 def body():
     name, vdd, vcc, temp = kb.corner()
     results = {}
+    # 3. the coils' Q at 14 GHz (first: it needs no bias)
+    q = []
+    for coil in [f"{kind}{k}" for kind in "cb" for k in range(4)]:
+        text, _ = kb.ngspice(coil_q_deck(coil), f"coil_q_{coil}")
+        q.append(kb.measured(text, f"q_{coil}"))
+    print(f"# coil Q at 14 GHz: collector coils {[round(x, 3) for x in q[:4]]}, base coils {[round(x, 3) for x in q[4:]]}")
+    results["coil_q_min"], results["coil_q_max"] = min(q), max(q)
     # 1. passive gain of the two patterns
     peaks = {}
     for label, mode in (("wanted", -1), ("parasitic", 1)):

@@ -19,7 +19,12 @@
 * Half-coil coupling kh inside each coil; a coefficient k between two coils is
 * put on corresponding halves as k*(1+kh), which gives k between the whole
 * differential coils (both coils have the same kh).
-* Series R sets Q at 14 GHz; shunt C is the winding and lead capacitance.
+* Series R sets Q at 14 GHz, taken from each differential coil's own
+* inductance (lc, lb): a half coil carries R = w L/(2 Q), so the whole coil,
+* two halves in series with their mutual inductance, has w L / (2 R) = Q.
+* (The first loop took R from a half coil's self inductance lch, which left
+* the differential Q at Q (1 + kh) = 14.3: design review F5.) Shunt C is the
+* winding and lead capacitance; the passive bench reads Q at the ports.
 *
 * Ports: c0p c0n c1p c1n c2p c2n c3p c3n b0p b0n b1p b1n b2p b2n b3p b3n
 *        ctc bt0 bt1 bt2 bt3 gnd
@@ -27,7 +32,7 @@
 + ctc bt0 bt1 bt2 bt3 gnd
 + lc=0.55n lb=0.43n qc=11 qb=11 ks=0.14 kc=-0.25 kd=0.05 kh=0.3 ccoil=8f cbase=6f
 .param lch={lc/(2*(1+kh))} lbh={lb/(2*(1+kh))}
-.param rch={2*3.14159265*14e9*lch/qc} rbh={2*3.14159265*14e9*lbh/qb}
+.param rch={2*3.14159265*14e9*lc/(2*qc)} rbh={2*3.14159265*14e9*lb/(2*qb)}
 .param kks={ks*(1+kh)} kkc={kc*(1+kh)} kkd={kd*(1+kh)}
 * collector coils: halves a (p end to tap) and b (tap to n end)
 Lc0a c0p xc0a {lch}

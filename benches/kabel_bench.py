@@ -73,13 +73,6 @@ def netlist():
     return str(target)
 
 
-# A numerical aid in every bench deck: 10 Gohm from each node to ground, 100
-# pA a volt, far below any bias current here. Without it the operating point
-# of the oscillator with the transistor bias block failed at fast_cold (start
-# bench, bank code 0) by every route ngspice has (doc/failures.md).
-SHUNT = ".options rshunt=1e10"
-
-
 def deck_head(title):
     """Title, the corner's header and the blocks' netlist, then the levels above."""
     return "\n".join([
@@ -87,7 +80,6 @@ def deck_head(title):
         f".include {env('SIGNOFF_HEADER')}",
         f".include {netlist()}",
         f".include {ROOT / 'top' / 'oscillator.sp'}",
-        SHUNT,
     ])
 
 
@@ -184,28 +176,8 @@ def band_sources(code, prefix="vbd", node="bd"):
     return "\n".join(f"{prefix}{bit} {node}{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(5))
 
 
-# Where the bias block's outputs settle in the whole deck, by corner (the
-# deck's operating point with the bias block's por_n on vdd, 2026-12-20,
-# doc/notes/deckop.md): a .nodeset that starts ngspice's Newton iteration
-# near the bias loop's point. It only seeds the solver; the operating point
-# is the circuit's. With rshunt and without it, the whole deck's operating
-# point failed at tt; with both it converged (doc/failures.md).
-BIAS_SEED = {"tt": (1.0931, 1.1450, 1.0926, 0.7035),
-             "slow_hot": (1.0102, 1.0654, 1.0087, 0.7607),
-             "fast_cold": (1.1482, 1.2005, 1.1480, 0.6659)}
-
-
-def bias_nodeset(prefix=""):
-    """.nodeset of vbb, vcs, vbi and vtn at this corner (prefix: the bias
-    block's level, e.g. 'xtop.')."""
-    name = corner()[0]
-    if name not in BIAS_SEED:
-        raise BenchError(f"no operating-point seed for corner {name}")
-    values = dict(zip(("vbb", "vcs", "vbi", "vtn"), BIAS_SEED[name]))
-    return ".nodeset " + " ".join(f"v({prefix}{node})={v}" for node, v in values.items()) + "\n"
-
-
 def bias_block():
-    """The bias block, enabled (por_n high), for benches of the oscillator
-    alone: vcs for the buffers; vbb, vbi and vtn for osc_array."""
-    return "Xbias porn vcs vbb vbi vtn vdd vcc 0 bias\nVporn porn 0 {vdd}\n" + bias_nodeset()
+    """The bias block (no reset input: it starts from the rails by itself),
+    for benches of the oscillator alone: vcs for the buffers; vbb, vbi and
+    vtn for osc_array."""
+    return "Xbias vcs vbb vbi vtn vdd vcc 0 bias\n"

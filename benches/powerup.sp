@@ -2,19 +2,24 @@
 *
 * por, bias, refbuf, the reference's cml2cmos and presc4 with both rails
 * ramped from 0 V to their corner values in 200 ns, the reference (50 ohm,
-* 0.8 Vppd, 500 MHz) present from the start. The power-on reset must enable
-* the bias and release the prescaler by itself, so that CLK125, the logic's
-* clock, starts with no help from the logic (which has none yet).
+* 0.8 Vppd, 500 MHz) present from the start. The bias block starts by its
+* own start-up (it has no reset: design review F1), and the power-on reset
+* must release the prescaler by itself, so that CLK125, the logic's clock,
+* starts with no help from the logic (which has none yet).
 * Figures: por_rise_ns (por_n crosses vdd/2), clk125_first_ns (CLK125's
-* first rising edge), clk125_period_ns (over its next four edges; 8 ns when
+* first rising edge after por_n has risen: an edge while the prescaler is
+* still in reset would not be the clock's start), clk125_period_ns (over its
+* next four edges; 8 ns when
 * it divides the reference by 4), vcs_final (the CML bias at the end).
 Xpor vdd vcc por_n 0 por
-Xbias por_n vcs vbb vbi vtn vdd vcc 0 bias
+Xbias vcs vbb vbi vtn vdd vcc 0 bias
 Xref inp inn ref_p ref_n vcs vcc 0 refbuf
 Xccr ref_p ref_n ref500 vcs vcc vdd 0 cml2cmos
 Xprr ref500 por_n clk125 rs1 rs0 vdd 0 presc4
-* the loads the reference path drives in the whole deck: two pulse
-* generators' inputs (30 fF a side) and the deserialiser's clock (10 fF)
+* the loads the reference path drives in the whole deck: the pulse
+* generator's inputs (30 fF a side, a margin over its followers), the
+* deserialiser's clock and the pulse generator's skip retiming on ref500
+* (10 fF)
 Cl1 ref_p 0 30f
 Cl2 ref_n 0 30f
 Cl3 ref500 0 10f
@@ -30,8 +35,8 @@ Rrn srn inn 50
 .control
 run
 meas tran por_rise when v(por_n)=0.6 rise=1
-meas tran clk_first when v(clk125)=0.6 rise=1
-meas tran clk_fifth when v(clk125)=0.6 rise=5
+meas tran clk_first when v(clk125)=0.6 rise=1 td=$&por_rise
+meas tran clk_fifth when v(clk125)=0.6 rise=5 td=$&por_rise
 meas tran vcs_final find v(vcs) at=1.19u
 let por_rise_ns = por_rise*1e9
 let clk125_first_ns = clk_first*1e9

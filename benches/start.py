@@ -9,7 +9,9 @@ end voltages from the dac block's DC run at the corner, each started
 by a kick of either sign through the injection pair of core 0: '+' reverses
 the pair's current for 20 ps at 10 ps; '-' starts with the pair reversed and
 returns it to rest at 10 ps, an edge of the other sign. Each run lasts 8 ns;
-the last 2 ns are judged.
+the last 2 ns are judged. One transient a ngspice session (design failures,
+14 and 20), with KLU and a .save of only what the measures read (design
+review, F11); each run's ngspice rusage (trantime) is in its log.
 
 Figures:
   wanted_mode      1 when all four runs settle in the lagging 45-degree mode
@@ -50,6 +52,11 @@ def deck(vdd, vcc, band, vt, kick):
     head = "\n".join(f"meas tran hr{k}{s} min v(xosc.xarr.xk{k}.e{s}) from=1n to={T_STOP}" for k, s in devices)
     amp = "\n".join(f"let dbase{k} = v(xosc.b{k}p)-v(xosc.b{k}n)\nmeas tran amp{k} pp dbase{k} from={T_FROM} to={T_STOP}"
                     for k in range(4))
+    # only what the measures read is kept (design review, F11): the first four
+    # outputs, vdd_osc's current, core 1's collector-coil halves, and every
+    # core's bases, collectors and emitters
+    saves = ([f"v(o{k}{s})" for k in range(4) for s in "pn"] + ["i(vdo)", "i(l.xosc.xcoil.lc1a)", "i(l.xosc.xcoil.lc1b)"]
+             + [f"v(xosc.{n}{k}{s})" for n in "bc" for k, s in devices] + [f"v(xosc.xarr.xk{k}.e{s})" for k, s in devices])
     return f"""{kb.deck_head('kabel-octa start bench')}
 Xosc o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n t0p t0n tsp tsn
 + bd4 bd3 bd2 bd1 bd0 vtune pp pn mp mn rkp rkn en vbb vtn vbi vcs vdd_osc vdd vcc 0 oscillator
@@ -69,10 +76,12 @@ Ct0p t0p 0 20f
 Ct0n t0n 0 20f
 Ctsp tsp 0 20f
 Ctsn tsn 0 20f
-.options method=trap
+.options method=trap klu
+.save {' '.join(saves)}
 .tran {STEP} {T_STOP} 0 {STEP}
 .control
 run
+rusage trantime
 wrdata start_wave.txt v(o0p) v(o0n) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n)
 meas tran idd avg i(vdo) from={T_FROM} to={T_STOP}
 meas tran il1a avg i(l.xosc.xcoil.lc1a) from={T_FROM} to={T_STOP}

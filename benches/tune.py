@@ -5,9 +5,16 @@ For each of the 32 bank codes and each end of the varactor DAC (code 0 and
 code 255: the dac block's DC output at this corner, held on vtune), the
 oscillator (osc_array, coils, the eight
 output buffers loaded by 15 fF a side, the tap buffers) starts from a kick and
-runs 3.2 ns; the frequency is the straight-line fit of output 0's rising
-crossings over 13 periods from 2 ns (14 rising crossings), at 50 time steps a cycle
-(tool notes, ngspice). One ngspice session serves each code's two points (a session of many\nrepeated transients crashed ngspice 45 with a bus error).
+runs 2.9 ns; the frequency is 8 periods over the time from output 0's first
+rising crossing after 2 ns to its ninth, at 50 time steps a cycle (tool
+notes, ngspice). The slowest start (slow_hot, code 31, DAC code 0) is within
+2% of its final swing at 2 ns; 8 periods read within 100 ppm of 13 periods
+(the first loop's window, to 3.2 ns) at four points over the corners
+(2026-12-20), and save a tenth of the run.
+One transient a ngspice session, 64 sessions (design failures, 14 and 20).
+Cost (design review, F11): KLU, and only output 0 saved; each point's
+ngspice rusage (trantime) is in its log, and the bench prints the minutes of
+ngspice for the corner.
 
 Figures (row 1 of the specification):
   fmin_ghz         lowest frequency: bank code 31 with the DAC at code 0
@@ -23,7 +30,7 @@ run folder.
 import kabel_bench as kb
 
 FIGURES = ["fmin_ghz", "fmax_ghz", "overlap_min_mhz", "step_max_mhz", "fine_min_mhz", "kvco_mhz_per_v"]
-T_STOP = 3.2e-9
+T_STOP = 2.9e-9   # 9 rising crossings after T_FROM down to 11.3 GHz
 T_FROM = 2.0e-9
 STEP = 1.4e-12
 
@@ -58,7 +65,10 @@ Ctsp tsp 0 20f
 Ctsn tsn 0 20f
 Rrkp rkp vdd_osc 1meg
 Rrkn rkn vdd_osc 1meg
-.options method=trap
+* KLU, and only output 0 kept: the one vector the measures read (design
+* review, F11)
+.options method=trap klu
+.save v(o0p) v(o0n)
 .control
 set noaskquit
 """ + control(code, end) + """
@@ -71,10 +81,11 @@ def control(code, end):
     return "\n".join([f"tran {STEP} {T_STOP} 0 {STEP}",
                       "let d0 = v(o0p)-v(o0n)",
                       f"meas tran ta when d0=0 rise=1 from={T_FROM}",
-                      f"meas tran tb when d0=0 rise=14 from={T_FROM}",
-                      "let per = (tb-ta)/13",
+                      f"meas tran tb when d0=0 rise=9 from={T_FROM}",
+                      "let per = (tb-ta)/8",
                       f"let f_{end}_{code} = 1/per",
-                      f"print f_{end}_{code}"])
+                      f"print f_{end}_{code}",
+                      "rusage trantime"])
 
 
 def body():
@@ -96,7 +107,8 @@ def body():
     fines = [(f[k, "hi"] - f[k, "lo"]) / 1e6 for k in range(32)]
     if min(steps) <= 0:
         raise kb.BenchError(f"the bank is not monotonic: least step {min(steps):.1f} MHz")
-    print(f"# tune at {name}: {seconds:.0f} s of ngspice for 64 points")
+    print(f"# tune at {name}: {seconds:.0f} s of ngspice for 64 points ({seconds / 60:.1f} minutes, "
+          f"{seconds / 64:.1f} s a point)")
     return {
         "fmin_ghz": min(f[k, "lo"] for k in range(32)) / 1e9,
         "fmax_ghz": max(f[k, "hi"] for k in range(32)) / 1e9,

@@ -7,26 +7,31 @@
 *              through the coil centre tap)
 *   b0p..b3n   bases of cores 0-3 (to the base coils). The buffers tap these
 *              nodes through their own AC coupling (DR-4): DC here is vbb.
-*   bt0..bt3   base-coil centre taps: fed from vbb through 15 ohm and
+*   bt0..bt3   base-coil centre taps: fed from vbb through 6 ohm and
 *              bypassed here (DR-5)
 *   band4..band0  bank code, 1.2 V CMOS from the logic; 0 = highest frequency
 *   vtune      varactor control from the DAC, 0 to vdd (higher = higher f)
-*   pls_p pls_n   injection pulse from pulsegen, AC-coupled there onto vbi:
-*              DC vbi (near vbb), swing about 0.5 Vpp a side; they cross from
-*              the vcc domain by that AC coupling. The pair's collectors are
-*              core 0's bases.
-*   mid_p mid_n   the replica pulsegen's mid-pulse edge, coupled the same way
+*   pls_p pls_n   injection pulse from pulsegen, DC-coupled from the vcc
+*              domain (design review F3): high level about vbi, low level
+*              about vbi - 0.4 V. At rest pls_n is high and pls_p low (the
+*              pair fully steered into b0n); during a pulse the sides swap.
+*              The pair's collectors are core 0's bases.
+*   mid_p mid_n   pulsegen's mid-pulse edge (a 500 MHz square wave), on the
+*              same DC levels as pls, into the replica stage
 *   rk_p rk_n  output of the replica injection stage (a copy of core 0's
 *              injection pair into resistor loads on vdd_osc), DC near
-*              vdd_osc - 0.15 V; it goes AC-coupled into the fifth tapbuf
-*              that clocks the sampler (DR-3)
+*              vdd_osc - 0.2 V (0 or 0.39 V drop, half the time each); it
+*              goes AC-coupled into the fifth tapbuf that clocks the sampler
+*              (DR-3)
 *   en         oscillator enable, 1.2 V CMOS (osc_en): low turns every core,
 *              injection and replica tail off
 *   vbb        base bias from the bias block: Vbe of a core device at its
 *              density plus the sink's headroom
 *   vtn        gate bias of the nMOS current sinks (a mirror of the bias
-*              block's reference, 0.25 mA in a 4u/0.26u device)
-*   vbi        DC level of the injection bases, for the dummy pairs
+*              block's reference, 0.25 mA in a 4u/0.26u device with its
+*              drain held at 0.175 V, where the sinks' drains sit)
+*   vbi        DC level of the injection bases (pulsegen's high level): the
+*              idle pairs' n-side bases
 *   vdd_osc vdd gnd
 *
 * Core n: npn13G2 pair, base on the base coil, collector on the collector coil
@@ -71,72 +76,128 @@ Xk1 c1p c1n b1p b1n bt1 band4 band3 band2 band1 band0 bb4 bb3 bb2 bb1 bb0 vtune 
 Xk2 c2p c2n b2p b2n bt2 band4 band3 band2 band1 band0 bb4 bb3 bb2 bb1 bb0 vtune vtni vbb vdd_osc gnd osc_core
 Xk3 c3p c3n b3p b3n bt3 band4 band3 band2 band1 band0 bb4 bb3 bb2 bb1 bb0 vtune vtni vbb vdd_osc gnd osc_core
 
-* ---- injection: the driven pair on core 0, into its bases (the high
-* impedance of the base resonance; into the low-impedance collectors the
-* same current pulled the tank about twenty times less)
-Xqi0p b0p pls_p ei0 gnd npn13G2 Nx=3
-* Nx=3: 1.6 mA tail at 0.27-0.53 mA a unit, about 5 fF on the tank
-Xqi0n b0n pls_n ei0 gnd npn13G2 Nx=3
-Xmi0 ei0 vtni gnd gnd sg13_lv_nmos w=25.6u l=0.26u ng=8
-* injection tail: 6.4 x the 0.25 mA reference = 1.6 mA (beta near 0.2)
-* neutralisation: each pair's Cbc carries core 0's base swing onto its own
-* base, which pulsegen drives through about 60 ohm at 14 GHz; the pair then
-* turns that into a current back into the tank, as a capacitance (37 MHz of
-* pull on the ring, doc/failures.md). A cross capacitor of the same size
-* from each collector to the other base cancels the differential part.
-Xni0p b0p pls_n cap_cmim w=1.95u l=1.95u      $ 6.0 fF: the pull's zero, swept at tt (-37 MHz at 0, +42 at 12 fF)
-Xni0n b0n pls_p cap_cmim w=1.95u l=1.95u
-* ---- identical pairs on cores 1-3, both bases at vbi: the idle state of
-* the injection pair, whose pulses are AC-coupled onto vbi. Each core's base
-* coil thus carries the same DC current and capacitance.
-Xqd1p b1p vbi ed1 gnd npn13G2 Nx=3
-Xqd1n b1n vbi ed1 gnd npn13G2 Nx=3
-Xmd1 ed1 vtni gnd gnd sg13_lv_nmos w=25.6u l=0.26u ng=8
-Xqd2p b2p vbi ed2 gnd npn13G2 Nx=3
-Xqd2n b2n vbi ed2 gnd npn13G2 Nx=3
-Xmd2 ed2 vtni gnd gnd sg13_lv_nmos w=25.6u l=0.26u ng=8
-Xqd3p b3p vbi ed3 gnd npn13G2 Nx=3
-Xqd3n b3n vbi ed3 gnd npn13G2 Nx=3
-Xmd3 ed3 vtni gnd gnd sg13_lv_nmos w=25.6u l=0.26u ng=8
-* the neutralisation capacitors' copies: 6 fF from each idle base-coil end
-* to vbi, as core 0 sees through its cross capacitors
-Xnd1p b1p vbi cap_cmim w=1.95u l=1.95u
-Xnd1n b1n vbi cap_cmim w=1.95u l=1.95u
-Xnd2p b2p vbi cap_cmim w=1.95u l=1.95u
-Xnd2n b2n vbi cap_cmim w=1.95u l=1.95u
-Xnd3p b3p vbi cap_cmim w=1.95u l=1.95u
-Xnd3n b3n vbi cap_cmim w=1.95u l=1.95u
-* ---- replica injection stage for the sampler clock (DR-3): the same pair
-* on the replica's mid-pulse edge, into resistor loads
-Xqrp rk_n mid_p er gnd npn13G2 Nx=3
-Xqrn rk_p mid_n er gnd npn13G2 Nx=3
-Xmr er vtni gnd gnd sg13_lv_nmos w=25.6u l=0.26u ng=8
-* replica tail: the same 1.6 mA as the injection pair
-Xrrp vdd_osc rk_p gnd rppd w=1u l=0.65u
-* 200 ohm loads: 0.32 V a side at 1.6 mA, enough for the tapbuf's input
-Xrrn vdd_osc rk_n gnd rppd w=1u l=0.65u
+* ---- injection (design review F3, F15): one driven pair on core 0, into
+* its bases (the high impedance of the base resonance). pulsegen drives
+* pls_p/pls_n DC-coupled, fully steered at rest (all of the tail in b0n) and
+* fully steered the other way for the 30-40 ps of a pulse: a differential
+* step of twice the tail, where the first loop's balanced rest gave one tail.
+* The on side's base sits at vbi at rest and in the pulse, so the emitters
+* stay near vbi - Vbe (0.14-0.16 V), the tail's headroom.
+Xqi0p b0p pls_p ei0 gnd npn13G2 Nx=4
+* Nx=4: 0.8 mA a unit at the tail's 3.2 mA, half the input capacitance of
+* Nx=8 for the pulse generator's followers to move
+Xqi0n b0n pls_n ei0 gnd npn13G2 Nx=4
+Xmi0 ei0 vtni gnd gnd sg13_lv_nmos w=56u l=0.26u ng=14
+* injection tail: 14 units of the vtn reference (0.25 mA each with the drain
+* at 0.175 V); the pair's emitters sit 20-40 mV below that, so about 3.2 mA
+* (beta 0.2-0.3 from core 0 alone, F15)
+* neutralisation: each device's Cbc carries core 0's base swing onto its own
+* base, which the generator's follower holds through its 1/gm; a cross
+* capacitor of about one Cbc from each collector to the other base cancels
+* the differential part (the pull on the ring, doc/failures.md)
+Xni0p b0p pls_n cap_cmim w=2.25u l=2.25u
+Xni0n b0n pls_p cap_cmim w=2.25u l=2.25u
+* ---- identical idle pairs on cores 1-3, resting as core 0's pair rests:
+* the n sides' bases on vbi (pls_n's rest level, which pulsegen's level loop
+* holds on vbi), the p sides' on vpl, pls_p's mean through 20 kohm and 0.2 pF
+* (the pulse leaves under 4 mV on it, and the p devices are off by 0.4 V).
+* So each core's base coil carries the same DC current (the whole tail in
+* its n half) and each base the same capacitance; no pulse reaches cores
+* 1-3 (F15).
+Xrpl pls_p vpl gnd rppd w=0.5u l=38u
+Xcpl vpl gnd cap_cmim w=12u l=12u
+Xqd1p b1p vpl ed1 gnd npn13G2 Nx=4
+Xqd1n b1n vbi ed1 gnd npn13G2 Nx=4
+Xmd1 ed1 vtni gnd gnd sg13_lv_nmos w=56u l=0.26u ng=14
+Xnd1p b1p vbi cap_cmim w=2.25u l=2.25u
+Xnd1n b1n vpl cap_cmim w=2.25u l=2.25u
+Xqd2p b2p vpl ed2 gnd npn13G2 Nx=4
+Xqd2n b2n vbi ed2 gnd npn13G2 Nx=4
+Xmd2 ed2 vtni gnd gnd sg13_lv_nmos w=56u l=0.26u ng=14
+Xnd2p b2p vbi cap_cmim w=2.25u l=2.25u
+Xnd2n b2n vpl cap_cmim w=2.25u l=2.25u
+Xqd3p b3p vpl ed3 gnd npn13G2 Nx=4
+Xqd3n b3n vbi ed3 gnd npn13G2 Nx=4
+Xmd3 ed3 vtni gnd gnd sg13_lv_nmos w=56u l=0.26u ng=14
+Xnd3p b3p vbi cap_cmim w=2.25u l=2.25u
+Xnd3n b3n vpl cap_cmim w=2.25u l=2.25u
+* ---- replica injection stage for the sampler clock (DR-3, F2): the same
+* pair and tail on mid, on the same levels, into resistor loads
+Xqrp rk_n mid_p er gnd npn13G2 Nx=4
+Xqrn rk_p mid_n er gnd npn13G2 Nx=4
+Xmr er vtni gnd gnd sg13_lv_nmos w=56u l=0.26u ng=14
+Xnrp rk_n mid_n cap_cmim w=2.25u l=2.25u
+Xnrn rk_p mid_p cap_cmim w=2.25u l=2.25u
+Xrrp vdd_osc rk_p gnd rppd w=10u l=4.3u
+* 120 ohm loads: 0.39 V at 3.2 mA, the collectors 0.2 V under vdd_osc on
+* average; with the high base at vbi the base-collector bias stays under
+* 0.3 V
+Xrrn vdd_osc rk_n gnd rppd w=10u l=4.3u
 .ends osc_array
 
 * One core: the npn pair, its sinks and degeneration, bank, varactors and
 * base-bias feed. Ports follow the instance lines above.
 .subckt osc_core cp cn bp bn bt b4 b3 b2 b1 b0 bb4 bb3 bb2 bb1 bb0 vtune vtni vbb vdd_osc gnd
+* Bias (design review, F4): vbb = Vbe of an npn13G2 at 0.5 mA a unit of Nx
+* + 0.15 V. The core devices run at 0.16 mA a unit, about one Vt of Vbe
+* below vbb's replica, and the feed below drops 10-20 mV, so the emitters
+* (the sinks' drains) sit at 0.16-0.19 V at DC over the corners (start
+* bench's operating point, ideal vbb). The vtn reference must hold its drain
+* at that voltage: the sinks run in triode (their 0.25 mA a 4u/0.26u unit
+* needs 0.3-0.5 V of overdrive), so their current follows their drain
+* voltage (0.3-0.4% a millivolt) and is set only where the reference's
+* drain matches theirs. Sized against a reference drain of 0.175 V.
 Xqp cp bp ep gnd npn13G2 Nx=8
-* Nx=8: 4 mA a side, 0.5 mA a unit (near peak fT, well below the knee)
+Xqp2 cp bp ep gnd npn13G2 Nx=8
+* Nx=16 a side as two Nx=8 (the model's Nx range is 1-10): half the ohmic
+* emitter (3.6 ohm at Nx=8) and base resistance of one Nx=8, which took a
+* third of the pair's gain at 2.5-2.75 mA; small-signal loop gain of the wanted
+* mode at slow_hot, code 31, DAC code 0: 0.79 with one Nx=8, 1.07 with two
+* (11-unit sinks; mode-forced loop gain, ideal bias). The lower density also lifts the
+* emitters by about one Vt (sink headroom, above)
 Xqn cn bn en gnd npn13G2 Nx=8
-Xsp ep vtni gnd gnd sg13_lv_nmos w=64u l=0.26u ng=16
-* emitter sink: 16 x the 0.25 mA reference = 4 mA; l=0.26u for lower
-* flicker noise and output conductance
-Xsn en vtni gnd gnd sg13_lv_nmos w=64u l=0.26u ng=16
-Xre ep en gnd rppd w=2u l=0.75u
-* 110 ohm between the emitters (55 ohm a side): the differential degeneration
+Xqn2 cn bn en gnd npn13G2 Nx=8
+Xsp ep vtni gnd gnd sg13_lv_nmos w=40u l=0.26u ng=10
+* emitter sink: 10 units of the vtn reference (w=4u l=0.26u, 0.25 mA) =
+* 2.5 mA a side, set per device (DR-5). 10 and not 16: in triode the sink
+* is also a resistor (about 120 ohm incremental at 0.175 V, tt), so the mean
+* current and the swing grow with the amplitude. At fast_cold, code 0 the
+* base-collector forward bias was 0.80 V with 16 units (no snubber), and
+* with the snubber below 0.41 V with 11 units, 0.33 V with 10; with the
+* reference 13.6% high there (the bias block's figure at fast_cold) 0.52 V
+* with 11, 0.43 V with 10. At slow_hot,
+* code 31, with the reference 18% low (its figure there), 10 units still
+* start: 0.28 Vppd after 8 ns (start bench runs, ideal bias, 2026-12-20)
+Xsn en vtni gnd gnd sg13_lv_nmos w=40u l=0.26u ng=10
+Xre ep en gnd rppd w=2u l=1.2u
+* 190 ohm between the emitters: the differential degeneration. Each sink's
+* triode resistance (about 120 ohm) shunts it to ground, so Re is made
+* larger than the first loop's 110 ohm to keep the phase lead; past about
+* 200 ohm the sinks dominate and it no longer matters
 Xce ep en cap_cmim w=16.2u l=16.2u
 * 400 fF across it: the degeneration's zero sits below 14 GHz, so the pair
-* leads in phase there (mode selection)
+* leads in phase there (mode selection). The sinks' drains add about 50 fF
+* to each emitter. Swept against 600 fF: the same loop gain at code 31,
+* more at code 16 and the +45 degree pattern's zero-phase point further up
+* (25 against 22 GHz, slow_hot)
+* collector snubber: the collector coil with the collectors' capacitance
+* resonates near 45 GHz, and the pair's switched current drives its third
+* harmonic there: at fast_cold, code 0 (16.2 GHz) the collector carried
+* 0.38 V of third harmonic over 0.21 V of fundamental, and the base-collector
+* forward bias peaked at 0.485 V. 300 ohm in series with 15 fF between the
+* collectors damps that resonance (0.40 V) and takes under 0.1 mW at the
+* fundamental. 30 fF gave 0.32 V but brought the +45 degree pattern's
+* zero-phase point down to 19-25 GHz (loop gain 0.7); 60 fF made fast_cold
+* code 0 start in the leading mode (start bench, ideal bias, 2026-12-20)
+Xrsn cp csn gnd rppd w=1u l=0.89u
+Xcsn csn cn cap_cmim w=3.12u l=3.12u
 * base bias: centre tap fed from vbb through a resistor, bypassed
-Xrbt vbb bt gnd rppd w=8u l=0.3u
-* 15 ohm: isolates the four centre taps from one another (each has its own
-* 2 pF), and drops only 25 mV with the 1.6 mA of its injection or idle pair
-* and the base currents, so the emitter sinks keep their headroom (DR-5)
+Xrbt vbb bt gnd rppd w=24u l=0.3u
+* 6 ohm: drops 10-20 mV with the 1.6-3.2 mA of its injection or idle pair
+* and the base currents (an 18 ohm feed dropped 37 mV, and 60 mV with
+* 3.2 mA tails: 4% of sink current a 10 mV), so the emitters keep their
+* headroom (DR-5). The four taps' 2f currents are 90 degrees apart and
+* cancel on vbb; each tap keeps its own 2 pF
 Xcbt bt gnd cap_cmim w=36u l=36u
 * 2 pF: the centre tap is an AC ground at 14 GHz
 * varactors: MOS, gate on the base, channel on vtune through a resistor
@@ -151,37 +212,43 @@ Xvn vtc bn vtc gnd sg13_lv_nmos w=12u l=0.2u ng=12 rfmode=1
 * bank: 5 binary bits, per side a MIM to a switch node, one nMOS switch
 * between the two switch nodes; nodes biased to the band bit's complement
 * (0 V when on, vdd when off, which holds the off switch hard off)
-Xcb4p bp s4p cap_cmim w=8.88u l=8.88u
-Xcb4n bn s4n cap_cmim w=8.88u l=8.88u
-* 120 fF a side: bit 4
-Xsw4 s4p b4 s4n gnd sg13_lv_nmos w=96u l=0.13u ng=32
-* 7 ohm on: Q near 25 for the bit at 14 GHz
+Xcb4p bp s4p cap_cmim w=9.07u l=9.07u
+Xcb4n bn s4n cap_cmim w=9.07u l=9.07u
+* 125 fF a side: bit 4 (the bank 4% above the first loop's, with the
+* fixed capacitance below: the range re-centred)
+Xsw4 s4p b4 s4n gnd sg13_lv_nmos w=100u l=0.13u ng=32
+* 7 ohm on: Q near 25 for the bit at 14 GHz; each switch scaled with its bit
 Xr4p s4p bb4 gnd rhigh w=0.5u l=7u
 Xr4n s4n bb4 gnd rhigh w=0.5u l=7u
 * 19 kohm bias feeds: well above the node's reactance
-Xcb3p bp s3p cap_cmim w=6.27u l=6.27u
-Xcb3n bn s3n cap_cmim w=6.27u l=6.27u
-Xsw3 s3p b3 s3n gnd sg13_lv_nmos w=48u l=0.13u ng=16
+Xcb3p bp s3p cap_cmim w=6.4u l=6.4u
+Xcb3n bn s3n cap_cmim w=6.4u l=6.4u
+Xsw3 s3p b3 s3n gnd sg13_lv_nmos w=50u l=0.13u ng=16
 Xr3p s3p bb3 gnd rhigh w=0.5u l=7u
 Xr3n s3n bb3 gnd rhigh w=0.5u l=7u
-Xcb2p bp s2p cap_cmim w=4.42u l=4.42u
-Xcb2n bn s2n cap_cmim w=4.42u l=4.42u
-Xsw2 s2p b2 s2n gnd sg13_lv_nmos w=24u l=0.13u ng=8
+Xcb2p bp s2p cap_cmim w=4.51u l=4.51u
+Xcb2n bn s2n cap_cmim w=4.51u l=4.51u
+Xsw2 s2p b2 s2n gnd sg13_lv_nmos w=25u l=0.13u ng=8
 Xr2p s2p bb2 gnd rhigh w=0.5u l=7u
 Xr2n s2n bb2 gnd rhigh w=0.5u l=7u
-Xcb1p bp s1p cap_cmim w=3.12u l=3.12u
-Xcb1n bn s1n cap_cmim w=3.12u l=3.12u
-Xsw1 s1p b1 s1n gnd sg13_lv_nmos w=12u l=0.13u ng=4
+Xcb1p bp s1p cap_cmim w=3.19u l=3.19u
+Xcb1n bn s1n cap_cmim w=3.19u l=3.19u
+Xsw1 s1p b1 s1n gnd sg13_lv_nmos w=12.5u l=0.13u ng=4
 Xr1p s1p bb1 gnd rhigh w=0.5u l=7u
 Xr1n s1n bb1 gnd rhigh w=0.5u l=7u
-Xcb0p bp s0p cap_cmim w=2.18u l=2.18u
-Xcb0n bn s0n cap_cmim w=2.18u l=2.18u
-* 7.5 fF a side: the bank step, near 0.7% of the tank
-Xsw0 s0p b0 s0n gnd sg13_lv_nmos w=6u l=0.13u ng=2
+Xcb0p bp s0p cap_cmim w=2.23u l=2.23u
+Xcb0n bn s0n cap_cmim w=2.23u l=2.23u
+* 7.8 fF a side: the bank step, near 0.7% of the tank
+Xsw0 s0p b0 s0n gnd sg13_lv_nmos w=6.25u l=0.13u ng=2
 Xr0p s0p bb0 gnd rhigh w=0.5u l=7u
 Xr0n s0n bb0 gnd rhigh w=0.5u l=7u
 * fixed capacitance that sets the band's centre
-Xcfp bp gnd cap_cmim w=14u l=14u
-Xcfn bn gnd cap_cmim w=14u l=14u
-* 296 fF a side
+Xcfp bp gnd cap_cmim w=13.30u l=13.30u
+Xcfn bn gnd cap_cmim w=13.30u l=13.30u
+* 267 fF a side (269 fF put slow_hot's fmax at 14.412 GHz, 11 MHz short of
+* the 1% spare; tune, four corners, 2026-12-21). Tuning: the range must hold 13.72-14.28 GHz with 1% to
+* spare at every corner: fmin at fast_cold at most 13.583 GHz and fmax at
+* slow_hot at least 14.423 GHz, the two ends that bind (the corners move the
+* band by about +-5.5%). Cf and the bank set against those two, from the
+* tune bench's points (the core's notes, section Tuning)
 .ends osc_core

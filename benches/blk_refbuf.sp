@@ -9,8 +9,11 @@
 * Figures: edge_ps (20-80% of the differential output, worse of rise and
 * fall), delay_ps (pad differential crossing to output crossing, mean of both
 * edges), swing_mv (single-ended peak-to-peak of ref_p), duty_pct (share of
-* the period with ref_p > ref_n), power_mw (vcc, one period). A measurement
-* that finds nothing turns every figure into nan.
+* the period with ref_p > ref_n), power_mw (vcc, one period),
+* vbc_fwd_max_mv (largest base-collector forward bias of any of the six npn,
+* 16-20 ns: the saturation check), tail_vce_min_mv (the two tails' least
+* collector-emitter voltage, same window). A measurement that finds nothing
+* turns every figure into nan.
 
 .param tedge=66.667p
 Vcc vcc 0 {vcc}
@@ -50,6 +53,14 @@ let toutf = 1e30
 let toutr2 = 1e30
 let icc = 1e30
 let vccv = 1e30
+let sb1 = 1e30
+let sb2 = 1e30
+let sb3 = 1e30
+let sb4 = 1e30
+let sb5 = 1e30
+let sb6 = 1e30
+let sc1 = 1e30
+let sc2 = 1e30
 meas tran vhi max vout from=16n to=20n
 meas tran vlo min vout from=16n to=20n
 meas tran sphi max v(ref_p) from=16n to=20n
@@ -67,7 +78,25 @@ meas tran toutf when vout=0 fall=1 td=15.9n
 meas tran toutr2 when vout=0 rise=2 td=15.9n
 meas tran icc avg i(Vcc) from=16n to=18n
 meas tran vccv avg v(vcc) from=16n to=18n
-let bad = (vhi gt 1e29) + (vlo gt 1e29) + (sphi gt 1e29) + (splo gt 1e29) + (tr20 gt 1e29) + (tr80 gt 1e29) + (tf80 gt 1e29) + (tf20 gt 1e29) + (tinr gt 1e29) + (toutr gt 1e29) + (tinf gt 1e29) + (toutf gt 1e29) + (toutr2 gt 1e29) + (icc gt 1e29) + (vccv gt 1e29)
+* stress: Q1a/Q1b (bases b1p/b1n, collectors o1p/o1n), Q2a/Q2b (bases
+* o1n/o1p, collectors ref_n/ref_p), tails QT1/QT2 (base vcs, collectors e1/e2)
+let bq1a = v(x1.b1p) - v(x1.o1p)
+let bq1b = v(x1.b1n) - v(x1.o1n)
+let bq2a = v(x1.o1n) - v(ref_n)
+let bq2b = v(x1.o1p) - v(ref_p)
+let bqt1 = v(vcs) - v(x1.e1)
+let bqt2 = v(vcs) - v(x1.e2)
+let cqt1 = v(x1.e1) - v(x1.et1)
+let cqt2 = v(x1.e2) - v(x1.et2)
+meas tran sb1 max bq1a from=16n to=20n
+meas tran sb2 max bq1b from=16n to=20n
+meas tran sb3 max bq2a from=16n to=20n
+meas tran sb4 max bq2b from=16n to=20n
+meas tran sb5 max bqt1 from=16n to=20n
+meas tran sb6 max bqt2 from=16n to=20n
+meas tran sc1 min cqt1 from=16n to=20n
+meas tran sc2 min cqt2 from=16n to=20n
+let bad = (vhi gt 1e29) + (vlo gt 1e29) + (sphi gt 1e29) + (splo gt 1e29) + (tr20 gt 1e29) + (tr80 gt 1e29) + (tf80 gt 1e29) + (tf20 gt 1e29) + (tinr gt 1e29) + (toutr gt 1e29) + (tinf gt 1e29) + (toutf gt 1e29) + (toutr2 gt 1e29) + (icc gt 1e29) + (vccv gt 1e29) + (sb1 gt 1e29) + (sb2 gt 1e29) + (sb3 gt 1e29) + (sb4 gt 1e29) + (sb5 gt 1e29) + (sb6 gt 1e29) + (sc1 gt 1e29) + (sc2 gt 1e29)
 let rise_ps = (tr80 - tr20)*1e12
 let fall_ps = (tf20 - tf80)*1e12
 let edge_ps = rise_ps
@@ -83,6 +112,28 @@ if toutf < toutr
 end
 let duty_pct = 100*(tfo - toutr)/(toutr2 - toutr)
 let power_mw = -icc*vccv*1e3
+let vbcm = sb1
+if sb2 > vbcm
+  let vbcm = sb2
+end
+if sb3 > vbcm
+  let vbcm = sb3
+end
+if sb4 > vbcm
+  let vbcm = sb4
+end
+if sb5 > vbcm
+  let vbcm = sb5
+end
+if sb6 > vbcm
+  let vbcm = sb6
+end
+let vcem = sc1
+if sc2 < vcem
+  let vcem = sc2
+end
+let vbc_fwd_max_mv = vbcm*1e3
+let tail_vce_min_mv = vcem*1e3
 if bad > 0
   echo "rise_ps = nan"
   echo "fall_ps = nan"
@@ -92,6 +143,8 @@ if bad > 0
   echo "swingd_mv = nan"
   echo "duty_pct = nan"
   echo "power_mw = nan"
+  echo "vbc_fwd_max_mv = nan"
+  echo "tail_vce_min_mv = nan"
 else
   echo "rise_ps = $&rise_ps"
   echo "fall_ps = $&fall_ps"
@@ -101,6 +154,8 @@ else
   echo "swingd_mv = $&swingd_mv"
   echo "duty_pct = $&duty_pct"
   echo "power_mw = $&power_mw"
+  echo "vbc_fwd_max_mv = $&vbc_fwd_max_mv"
+  echo "tail_vce_min_mv = $&tail_vce_min_mv"
 end
 .endc
 .end

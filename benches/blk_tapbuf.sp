@@ -11,6 +11,10 @@
 *   power_mw     vcc power of one buffer (the vcs stand-in not counted)
 *   cin_ff       input capacitance per side at 14 GHz, small signal at the
 *                DC point, differential drive: Im(Y_in_p)/(2 pi f)
+*   vbc_fwd_max_mv  largest base-collector forward bias of any npn of the
+*                buffer with the 1.0 Vppd input, cycles 15-30 (saturation
+*                check; the devices are named below)
+*   tail_vce_min_mv  the tail's least collector-emitter voltage, same run
 *   rpar_kohm    parallel resistance per side at 14 GHz, 1/Re(Y_in_p)
 *                (negative would mean gain into the tank)
 * The vcs bias is the stand-in of the block conventions (section CML): 0.5 mA
@@ -108,6 +112,35 @@ meas tran to2 when vd2=0 rise=1 td=$&ti2
 let dl2 = (to2 - ti2)*1e12
 meas tran iv2 avg i(Vcc2) from=$&t0 to=$&t1
 
+* ---- device stress of buffer 1 (1.0 Vppd), cycles 15-30 ----
+* followers QF1/QF2 (collector vcc), pair Q1/Q2 (bases qp/qn, collectors
+* on1/op1), tail QT (base vcs, collector e, emitter et)
+let sbf1 = v(x1.bp) - v(vcc1)
+let sbf2 = v(x1.bn) - v(vcc1)
+let sbq1 = v(x1.qp) - v(on1)
+let sbq2 = v(x1.qn) - v(op1)
+let sbt = v(vcs) - v(x1.e)
+let sce = v(x1.e) - v(x1.et)
+meas tran vf1 max sbf1 from=$&t0 to=$&t1
+meas tran vf2 max sbf2 from=$&t0 to=$&t1
+meas tran vq1 max sbq1 from=$&t0 to=$&t1
+meas tran vq2 max sbq2 from=$&t0 to=$&t1
+meas tran vtl max sbt from=$&t0 to=$&t1
+meas tran vcet min sce from=$&t0 to=$&t1
+let vbcm = vf1
+if vf2 > vbcm
+  let vbcm = vf2
+end
+if vq1 > vbcm
+  let vbcm = vq1
+end
+if vq2 > vbcm
+  let vbcm = vq2
+end
+if vtl > vbcm
+  let vbcm = vtl
+end
+
 let swing_mvppd = sw1*1e3
 let duty_pct = duty1
 let edge_ps = er1
@@ -126,6 +159,8 @@ let delay_ps_lo = dl2
 let power_mw_lo = -iv2*v(vcc)[0]*1e3
 let cin_ff = $s_cin
 let rpar_kohm = $s_rin
+let vbc_fwd_max_mv = vbcm*1e3
+let tail_vce_min_mv = vcet*1e3
 print swing_mvppd
 print duty_pct
 print edge_ps
@@ -137,6 +172,8 @@ print edge_ps_lo
 print delay_ps_lo
 print power_mw_lo
 print cin_ff
+print vbc_fwd_max_mv
+print tail_vce_min_mv
 print rpar_kohm
 .endc
 .end

@@ -12,6 +12,7 @@
 *   monotonic            1 if every one of the 255 steps is positive, else 0
 *   min_step_lsb         smallest step over lsb
 *   worst_dnl_code       the code at the bottom of the step with the largest |dnl|
+*   dnl_mid_lsb          dnl of the mid-code carry, the step 127 -> 128 (every bit flips)
 *   dnl_bnd_max_lsb      largest |dnl| of the 15 steps between segments
 *   dnl_in_max_lsb       largest |dnl| of the 240 steps inside segments
 *   pwr_uw               mean power from vdd over the 256 codes (uW)
@@ -67,6 +68,9 @@ X1 c7 c6 c5 c4 c3 c2 c1 c0 vtune vdd 0 dac
 
 .control
 * ---- DC transfer ----
+* a step is 4.5-4.9 mV: the default reltol (1e-3 of 0.6 V) would leave 0.1 lsb
+* of convergence noise in each level, so the sweep runs tighter
+option reltol=1e-6 vntol=1e-9
 dc Vk 0 255 1
 let vo = v(vtune)
 let vdd_v = v(vdd)[0]
@@ -95,6 +99,8 @@ let dnl_in_max_lsb = vecmax(abs(dnl)*(1 - bm))
 print dnl_bnd_max_lsb dnl_in_max_lsb
 let worst_dnl_code = vecmax(w)
 print worst_dnl_code
+let dnl_mid_lsb = dnl[127]
+print dnl_mid_lsb
 let v64 = vo[64]
 let v128 = vo[128]
 let v72 = vo[72]
@@ -111,6 +117,7 @@ set s133 = "$&v133"
 set s134 = "$&v134"
 set slsb = "$&lsb"
 * ---- transient ----
+option reltol=1e-3 vntol=1e-6
 tran 0.2n 5.6u
 let vdd_v = v(vdd)[0]
 let a = $s64 + 0.1*($s128 - $s64)

@@ -1,151 +1,307 @@
-* pulsegen: injection pulse generator of kabel-octa (HBT CML on vcc)
+* pulsegen: the one injection pulse generator of kabel-octa (HBT CML on vcc,
+* skip retiming in CMOS on vdd). Architecture, section Blocks, row pulsegen;
+* design review F2, F3, F7, F8, F17, F18.
 *
 * Ports (in order):
-*   ref_p ref_n   CML reference from refbuf (vcc / vcc-0.3 V). They drive four
-*                 follower bases and the pulse gate's upper pair.
-*   en            1.2 V CMOS: low stops the pulses (an nMOS opens the pulse
-*                 gate's tail); mid keeps running, so a replica whose en is
-*                 low still clocks the sampler.
-*   trim3..trim0  1.2 V CMOS, binary delay trim of mid only (code 1000 is the
-*                 injection instance's tie-off): each bit puts an nMOS gate
-*                 capacitance on the RC at the input of mid's delay stage G;
-*                 a higher code gives a later mid edge. The pulse does not move.
-*   pls_p pls_n   injection pulse, to the npn injection pair's bases in
-*                 osc_array (vdd_osc domain). At each rising edge of ref a
-*                 pulse about 35 ps wide at tt: pls_p rises, pls_n falls.
-*   mid_p mid_n   500 MHz square wave whose rising crossing marks the pulse
-*                 centre, to the replica's dummy injection pair (DR-3).
-*   vbi           DC bias of the outputs, vbb through 50 ohm in the bias block
-*                 (near 1.09 V at tt).
-*   vcs           CML tail bias from the bias block (R_E carries 0.3 V).
-*   vcc           2.5 V CML rail.
-*   gnd           ground.
-* Rail crossing (DR-4): pls and mid leave through the same network: each side
-* a 1 pF cap_cmim from its driver's collector (DC near vcc-0.15 V, swing
-* about 0.3 V) to the port, and a 5 kohm rppd from the port to vbi (time
-* constant 5 ns). The ports' DC level is vbi. The coupling holds the mean at
-* vbi, so between pulses both sides rest within about 20 mV of vbi and the
-* injection pair rests balanced; during a pulse pls_p rises and pls_n falls
-* by 0.25-0.30 V each, which steers the pair's whole tail. mid steps by the
-* same 0.25-0.30 V a side (about +-0.14 V around vbi).
+*   ref_p ref_n  in   CML reference from refbuf (vcc / vcc-0.3 V), vcc domain,
+*                     DC-coupled: the bases of the line's first stage.
+*   refc         in   1.2 V CMOS copy of the reference (the top's ref500,
+*                     rising 175-292 ps after ref rises), vdd domain. Clocks
+*                     the inj_skip retiming on its falling edge, about 1.2 ns
+*                     after the pulse, so the gate changes between pulses.
+*   inj_en       in   1.2 V CMOS, vdd domain: low holds the pulse gate's
+*                     current in the rest side (no pulse); mid keeps running.
+*   inj_skip     in   1.2 V CMOS level from the 125 MHz logic, vdd domain.
+*                     Two flops on refc's falling edge: the gate is held off
+*                     for exactly one reference period after the first
+*                     falling edge of refc that sees inj_skip high, so
+*                     exactly one pulse is dropped (the first reference rising
+*                     edge after that falling edge of refc), however long the
+*                     level stays high (F18).
+*   trim6..trim0 in   1.2 V CMOS, binary, vdd domain; they drive npn
+*                     current switches of the mid interpolator's 7-bit DAC
+*                     (bases at CMOS levels). A higher code gives a later mid
+*                     edge; the pulse does not move (F17).
+*   pls_p pls_n  out  the pulse, vcc -> vdd_osc crossing, DC-COUPLED (F3):
+*                     each side is an npn follower on vcc, a 4 kohm rppd
+*                     level shift bypassed by 1 pF, and an npn sink whose
+*                     current a level loop sets so that pls_n's rest level
+*                     equals vbi (its mean, through 21 kohm and 0.2 pF,
+*                     against vbi). High level about vbi, low level about
+*                     vbi - 0.4 V. At rest pls_n is high and pls_p low: the
+*                     injection pair rests fully steered; during a pulse the
+*                     sides swap.
+*   mid_p mid_n  out  500 MHz square wave whose rising crossing (mid_p up)
+*                     marks the pulse centre at trim code 64; the same output
+*                     stage and level loop sink bias as pls, so the replica
+*                     stage sees pls's levels (DC-coupled, vbi / vbi - 0.4 V).
+*   vbi          in   DC level from the bias block (about Vbe + 0.15 V), vdd
+*                     domain level; only a base (the level loop) hangs on it.
+*   vcs          in   CML tail bias (0.3 V on each tail's R_E), vcc domain.
+*   vdd          1.2 V rail: the retiming flops and gates, the trim
+*                inverters, the nMOS bias mirror (25 uA).
+*   vcc          2.5 V rail: every npn.
+*   gnd
+* No lv MOS has a terminal on vcc; every MOS sees at most vdd across any pair
+* of terminals (the nMOS switches' drains sit at 0.4-1.0 V).
 *
 * Topology:
-*   Pulse gate: series-gated AND, 0.82 mA. Upper pair U on ref itself (with a
-*   0.3 V output swing its base-collector bias stays under 0.32 V), lower
-*   pair L on s2, the delayed reference: pls = ref AND NOT s2. L's other
-*   collector goes straight to the rest side pdp.
-*   End of the pulse: followers a (ref one Vbe down), a fixed copy of mid's
-*   trim RC at code 1000 with 2.32 x its resistance (Rp), S1, S2 (0.2 mA,
-*   830 ohm, 0.17 V swing each). The start of the pulse has no RC, so half
-*   of Rp's delay lands in the pulse centre: the centre carries the same RC
-*   delay as mid, and both move alike over the corners (DR-3).
-*   Mid: followers g, the trim RC (Rm, 950 ohm, and the trim network), G
-*   (S2 with a 1.01 kohm load), then a driver pair M like the pulse gate.
-*   Mid's edge sees a follower, the trim RC, one 0.2 mA stage and a 0.82 mA
-*   pair; the pulse centre half of each of: a follower, Rp's RC, S1 + S2,
-*   the two pairs' delays.
-* Devices: 21 npn13G2, 9 sg13_lv_nmos (en switch, 4 trim, 4 in the trim
-* copy) = 30 transistors; 2 fF cap_cmim from each ref side to the far output
-* cancel the upper pair's feedthrough. Currents at tt: pulse gate 0.82 mA, mid driver
-* 0.82 mA, followers 2 x 0.12 + 2 x 0.24 mA, S1, S2, G 0.2 mA each; about
-* 3.0 mA, 7.5 mW.
-.subckt pulsegen ref_p ref_n en trim3 trim2 trim1 trim0 pls_p pls_n mid_p mid_n vbi vcs vcc gnd
-* -- followers a: ref one Vbe down, for the pulse-end line
-XQfa1 vcc ref_p a_p gnd npn13G2 Nx=1          $ follower, 0.12 mA
-XQfa2 vcc ref_n a_n gnd npn13G2 Nx=1
-XRfa1 a_p gnd gnd rppd w=0.5u l=25.3u         $ 13 kohm: 0.12 mA, half of g's for twice the RC resistance
-XRfa2 a_n gnd gnd rppd w=0.5u l=25.3u
-* -- the trim RC at code 1000, fixed (DR-3): Rp = 2.32 x Rm into a copy of
-* -- mid's trim network and S1 (the same input as G)
-XRpp a_p ap_p gnd rppd w=0.5u l=4.063u        $ 2.2 kohm = 2.32 Rm: the centre gets half of it; the extra 0.32 Rm
-XRpn a_n ap_n gnd rppd w=0.5u l=4.063u        $ because a 2x RC delays a 20 ps ramp less than twice a 1x RC
-XCcp ap_p xcp cap_cmim w=10u l=10u            $ 150 fF: as mid's trim network
-XRxcp xcp gnd gnd rppd w=0.5u l=39.1u         $ 20 kohm
-XCcn ap_n xcn cap_cmim w=10u l=10u
-XRxcn xcn gnd gnd rppd w=0.5u l=39.1u
-XMc0 xcn gnd xcn gnd sg13_lv_nmos w=0.15u l=0.35u ng=1   $ copies of trim bits 0-2, off (code 1000)
-XMc1 xcn gnd xcn gnd sg13_lv_nmos w=0.15u l=0.64u ng=1
-XMc2 xcn gnd xcn gnd sg13_lv_nmos w=0.15u l=1.22u ng=1
-XMc3 xcp en xcp gnd sg13_lv_nmos w=0.9u l=0.67u ng=1     $ copy of bit 3, on while en is high (code 1000)
-* -- S1: 0.2 mA, 830 ohm, 0.17 V swing, outputs 0.55 V under vcc
-XQ1a s1n ap_p e1 gnd npn13G2 Nx=1
-XQ1b s1p ap_n e1 gnd npn13G2 Nx=1
-XR1a c1 s1p gnd rppd w=0.5u l=1.358u          $ 830 ohm: about 7.5 ps; with S2 restores the RC's slow edge
-XR1b c1 s1n gnd rppd w=0.5u l=1.358u
-XR1c vcc c1 gnd rppd w=0.5u l=5.138u          $ 2.75 kohm shift: S2's tail keeps 0.6 V Vce
-XQT1 e1 vcs t1 gnd npn13G2 Nx=1               $ tail 0.2 mA (S1 sits one Vbe under ref: Vbc up to 0.45 V)
-XRE1 t1 gnd gnd rppd w=0.5u l=2.913u          $ 1.62 kohm (0.32 V at 0.2 mA in Nx=1)
-* -- S2: like S1, outputs 0.65 V under vcc for the lower pair
-XQ2a s2n s1p e2 gnd npn13G2 Nx=1
-XQ2b s2p s1n e2 gnd npn13G2 Nx=1
-XR2a c2 s2p gnd rppd w=0.5u l=1.358u          $ 830 ohm
-XR2b c2 s2n gnd rppd w=0.5u l=1.358u
-XR2c vcc c2 gnd rppd w=0.5u l=6.123u          $ 3.25 kohm shift: splits the headroom between L (Vbc <= 0.42 V)
-XQT2 e2 vcs t2 gnd npn13G2 Nx=1               $ and the gate's tail (Vbc <= 0.35 V)
-XRE2 t2 gnd gnd rppd w=0.5u l=2.913u          $ 1.62 kohm
-* -- mid: followers g, the trim RC, G (a copy of S2)
-XQfg1 vcc ref_p g_p gnd npn13G2 Nx=1          $ G's own followers: the trim's load never reaches a
-XQfg2 vcc ref_n g_n gnd npn13G2 Nx=1
-XRfg1 g_p gnd gnd rppd w=0.5u l=12.52u        $ 6.5 kohm: 0.24 mA for the 950 ohm RC
-XRfg2 g_n gnd gnd rppd w=0.5u l=12.52u
-XRsp g_p ga_p gnd rppd w=0.5u l=1.594u        $ Rm 950 ohm: with the trim's capacitance an RC that delays only G
-XRsn g_n ga_n gnd rppd w=0.5u l=1.594u
-XCtp ga_p xtp cap_cmim w=10u l=10u            $ 150 fF: DC block, >10x the switched capacitance; xtp near 0 V
-XRxtp xtp gnd gnd rppd w=0.5u l=39.1u         $ 20 kohm: holds xtp at 0 V (3 ns)
-XCtn ga_n xtn cap_cmim w=10u l=10u            $ 150 fF, the same on the other side
-XRxtn xtn gnd gnd rppd w=0.5u l=39.1u
-XMt0 xtn trim0 xtn gnd sg13_lv_nmos w=0.15u l=0.35u ng=1 $ trim LSB: the inverted channel adds 0.6 fF
-XMt1 xtn trim1 xtn gnd sg13_lv_nmos w=0.15u l=0.64u ng=1 $ minimum width, binary in length: the off
-XMt2 xtn trim2 xtn gnd sg13_lv_nmos w=0.15u l=1.22u ng=1 $ devices add little fixed capacitance
-XMt3 xtp trim3 xtp gnd sg13_lv_nmos w=0.9u l=0.67u ng=1  $ MSB on ga_p, whose load counts less than ga_n's: 7 fF
-XQGa yn ga_p eg gnd npn13G2 Nx=1
-XQGb yp ga_n eg gnd npn13G2 Nx=1
-XRGa cg yp gnd rppd w=0.5u l=1.712u           $ 1.01 kohm: G is S2 with 22% more load, which sets mid on the
-XRGb cg yn gnd rppd w=0.5u l=1.712u           $ pulse centre (S2-like, so it scales like the line over corners)
-XRGc vcc cg gnd rppd w=0.5u l=6.123u          $ 3.25 kohm shift, as S2
-XQTG eg vcs tg gnd npn13G2 Nx=1               $ tail 0.2 mA
-XRTG tg gnd gnd rppd w=0.5u l=2.913u          $ 1.62 kohm
-* -- pulse gate: pls = ref AND NOT s2, 0.82 mA
-XQU1 pdn ref_p pu gnd npn13G2 Nx=1            $ upper pair on ref: ref high and s2 still low -> pdn low (pulse)
-XQU2 pdp ref_n pu gnd npn13G2 Nx=1
-XQL1 pu s2n pl gnd npn13G2 Nx=1               $ lower pair on s2: s2 high -> current straight to pdp (rest)
-XQL2 pdp s2p pl gnd npn13G2 Nx=1
-XCnp ref_p pdp cap_cmim w=1.14u l=1.14u       $ 2 fF (smallest MIM): cancels U1's Cbc from ref_p into pdn, so
-XCnn ref_n pdn cap_cmim w=1.14u l=1.14u       $ the reference's edges leave no differential spike (en low: 17 -> 5 mV)
-XRPa vcc pdp gnd rppd w=2u l=2.593u           $ 370 ohm: 0.3 V, 0.25-0.30 V a side after the coupling
-XRPb vcc pdn gnd rppd w=2u l=2.750u           $ 390 ohm: the load pair's off side (pls_n) swings its Cje twice, so
-*                                               pls_n needs 5% more drive for the same height as pls_p
-XQPT pl vcs pt gnd npn13G2 Nx=2               $ tail 0.82 mA
-XRPT pt pen gnd rppd w=2u l=2.38u             $ 343 ohm + the en switch's ~15 ohm = 358 ohm
-XMen pen en gnd gnd sg13_lv_nmos w=20u l=0.13u ng=1   $ en: opens the pulse gate's tail when low
-* -- mid driver: a pair like the pulse gate's
-XQMa mdn yp em gnd npn13G2 Nx=1
-XQMb mdp yn em gnd npn13G2 Nx=1
-XRMa vcc mdp gnd rppd w=2u l=2.498u           $ 358 ohm: the same height as the pulse
-XRMb vcc mdn gnd rppd w=2u l=2.498u
-XQMT em vcs mt gnd npn13G2 Nx=2               $ tail 0.82 mA
-XRMT mt gnd gnd rppd w=2u l=2.5u              $ 358 ohm
-* -- output followers: the ports must look low at 14 GHz. The injection
-* -- pair's collectors sit on core 0's bases, and its Cbc feeds the ring's
-* -- swing back to its own base: behind 370 ohm that base moved enough to
-* -- pull the ring 97 MHz (doc/failures.md); a follower gives 1/gm + R/beta(f),
-* -- about 60 ohm at 14 GHz. mid gets the same followers so that its edge
-* -- keeps the pulse's delay (DR-3).
-XQEpp vcc pdp ep_p gnd npn13G2 Nx=1           $ 0.6 mA: 1/gm 43 ohm
-XQEpn vcc pdn ep_n gnd npn13G2 Nx=1
-XREpp ep_p gnd gnd rppd w=1u l=9.58u          $ 2.5 kohm from ~1.5 V: 0.6 mA
-XREpn ep_n gnd gnd rppd w=1u l=9.58u
-XQEmp vcc mdp em_p gnd npn13G2 Nx=1
-XQEmn vcc mdn em_n gnd npn13G2 Nx=1
-XREmp em_p gnd gnd rppd w=1u l=9.58u
-XREmn em_n gnd gnd rppd w=1u l=9.58u
-* -- output coupling onto vbi (DR-4)
-XCpp ep_p pls_p cap_cmim w=26u l=26u          $ 1 pF: 98% of the swing reaches the ~15 fF base
-XCpn ep_n pls_n cap_cmim w=26u l=26u
-XCmp em_p mid_p cap_cmim w=26u l=26u
-XCmn em_n mid_n cap_cmim w=26u l=26u
-XRbpp vbi pls_p gnd rppd w=0.5u l=9.569u      $ 5 kohm: 5 ns with 1 pF; see the header
-XRbpn vbi pls_n gnd rppd w=0.5u l=9.569u
-XRbmp vbi mid_p gnd rppd w=0.5u l=9.569u
-XRbmn vbi mid_n gnd rppd w=0.5u l=9.569u
+*   Line: s0..s7, eight CML buffers (0.25 mA, 800 ohm, 0.2 V swing), about
+*   6-9 ps each over the corners (the corner spread of an HBT CML stage is
+*   about 1.8x, slow_hot against fast_cold).
+*   Interpolators (pg_x): two pairs into one load, each pair's current set
+*   by nMOS units of the vgn mirror through npn switches. xA = (s0, s3) and
+*   xB = (s4, s7) at a fixed split of 48/80 units; xM = (s2, s5) at the trim
+*   code (code c: c units on s5's pair, 128 - c on s2's). Each tap drives
+*   the next stage and one interpolator pair but s1 and s6 (the next stage
+*   only): the loads are symmetric about s3.5, the centre of both. All three
+*   interpolate over three stages, so xM's edge carries the same kind of
+*   interpolation delay as xA's and xB's (the pulse centre against mid holds
+*   over the corners); the 48/80 split of xA and xB sets the pulse centre on
+*   mid near code 64 (set at tt; the mid gate's static half and the pulse
+*   gate differ by a few ps). 30 fF on each interpolator output slows its edge so that
+*   the two partial edges overlap: that makes the trim nearly linear.
+*   Pulse gate (pg_and): pulse = xA AND NOT xB as two series-gated halves
+*   into one load pair, one with xA on top and not-xB below, the other the
+*   other way round, so each edge of the pulse is the mean of an upper-input
+*   and a lower-input delay. Mid gate: the same cell with xM against static
+*   levels, so mid passes the same delays. The tails are nMOS sinks steered
+*   by nMOS switches either into the gate (gen high) or, through the npn
+*   cascode Qh, into the rest side (gen low): with inj_en low or during a
+*   skipped period the rest side carries the whole current, as at rest.
+*   Outputs (pg_out): see pls_p pls_n above.
+*   Retiming: two static transmission-gate flops on refc's falling edge,
+*   q1 = inj_skip, q2 = q1 one period later; gen = inj_en AND NOT (q1 AND NOT q2).
+* Known shortfalls (doc/notes/inject.md, section pgout; blk_pulsegen and
+* blk_inject runs of 2026-12-21): the pulse now swings from -0.52 V to about
+* +0.28 V at the pair's bases, 37 ps wide at tt, but 42 ps at slow_cold and
+* 54 ps at slow_hot (the
+* line's gate delays spread over the corners, F7); beta reaches 0.077 at tt,
+* short of 0.2-0.3; the power (18-23 mW) is above the 12 mW row; a
+* skip disturbs mid and the next pulse; the operating point fails at
+* fast_cold (and at -40 C with tt models too).
+* pgout changes: a pg_buf sharpener after each interpolator (xA, xB, xM),
+* the gates at 0.8 mA into 0.5 kohm, the xA/xB split 48/80.
+.subckt pg_buf ip in op on vcs vcc gnd
+XQa on ip e gnd npn13G2 Nx=1
+XQb op in e gnd npn13G2 Nx=1
+XRa vcc op gnd rppd w=2u l=5.8u               $ 800 ohm: 0.2 V at 0.25 mA (8 Vt, full switching), a short stage delay
+XRb vcc on gnd rppd w=2u l=5.8u
+XQt e vcs t gnd npn13G2 Nx=1
+XRt t gnd gnd rppd w=1u l=4.4u                $ 1.2 kohm: 0.25 mA from 0.3 V (every rppd here is at least 4 um long:
+.ends pg_buf
+* shorter ones stopped the operating point, doc/notes/inject.md)
+
+.subckt pg_fol b e vcc gnd
+XQ vcc b e gnd npn13G2 Nx=1                   $ follower to the gates' lower level (one Vbe down)
+XRs e gnd gnd rppd w=0.5u l=56u               $ 30 kohm: about 0.05 mA
+.ends pg_fol
+
+.subckt pg_x ap an bp bn op on na nb vcc gnd
+XQ1 on ap na gnd npn13G2 Nx=1                 $ pair a
+XQ2 op an na gnd npn13G2 Nx=1
+XQ3 on bp nb gnd npn13G2 Nx=1                 $ pair b, same load
+XQ4 op bn nb gnd npn13G2 Nx=1
+XRa vcc op gnd rppd w=0.5u l=4.2u             $ 2.25 kohm: 0.3 V at the 0.133 mA of 128 units
+XRb vcc on gnd rppd w=0.5u l=4.2u
+XCxa op gnd cap_cmim w=4.5u l=4.5u            $ 30 fF: the partial edges overlap (trim linearity)
+XCxb on gnd cap_cmim w=4.5u l=4.5u
+XRka na gnd gnd rhigh w=0.5u l=118u           $ keep-alive, a pair with no units stays defined
+XRkb nb gnd gnd rhigh w=0.5u l=118u
+.ends pg_x
+
+.subckt pg_and uap uan lap lan ubp ubn lbp lbn q r g gb hd vgn vcc gnd
+XQ1u q uap h1 gnd npn13G2 Nx=1                $ half 1: upper on u_a, lower on l_a
+XQ2u r uan h1 gnd npn13G2 Nx=1
+XQ1l h1 lap s1 gnd npn13G2 Nx=1
+XQ2l r lan s1 gnd npn13G2 Nx=1
+XM1 w1 vgn gnd gnd sg13_lv_nmos w=460.8u l=2u ng=384   $ 384 units: 0.4 mA a half (0.2 mA left the pulse at +0.22 V, pgout)
+XS1 s1 g w1 gnd sg13_lv_nmos w=8u l=0.13u ng=2         $ into the gate while g is high
+XH1 hd gb w1 gnd sg13_lv_nmos w=8u l=0.13u ng=2        $ into the hold cascode while g is low
+XQ3u q ubp h2 gnd npn13G2 Nx=1                $ half 2: upper on u_b, lower on l_b
+XQ4u r ubn h2 gnd npn13G2 Nx=1
+XQ3l h2 lbp s2 gnd npn13G2 Nx=1
+XQ4l r lbn s2 gnd npn13G2 Nx=1
+XM2 w2 vgn gnd gnd sg13_lv_nmos w=460.8u l=2u ng=384
+XS2 s2 g w2 gnd sg13_lv_nmos w=8u l=0.13u ng=2
+XH2 hd gb w2 gnd sg13_lv_nmos w=8u l=0.13u ng=2
+XRk1 h1 gnd gnd rhigh w=0.5u l=118u           $ 5 uA keep-alive: an upper pair whose lower device is off
+XRk2 h2 gnd gnd rhigh w=0.5u l=118u           $ stays defined (20 uA leaked 36 mV pulses with inj_en low)
+XRs1 s1 gnd gnd rhigh w=0.5u l=118u           $ keep-alive while the switch is open
+XRs2 s2 gnd gnd rhigh w=0.5u l=118u
+XCn1 uap r cap_cmim w=1.14u l=1.14u          $ 2 fF (smallest MIM) from each upper base to the far collector:
+XCn2 uan q cap_cmim w=1.14u l=1.14u          $ cancels the upper devices' Cbc, so the reference's edges leave
+XCn3 ubp r cap_cmim w=1.14u l=1.14u          $ no differential spike with the gate off (65 mV without them)
+XCn4 ubn q cap_cmim w=1.14u l=1.14u
+XRq vcc q gnd rppd w=4u l=7.2u                $ 0.5 kohm: 0.4 V at 0.8 mA, half the 1 kohm's time constant
+XRr vcc r gnd rppd w=4u l=7.2u
+.ends pg_and
+
+.subckt pg_out q port vsk vcc gnd
+XQf vcc q fe gnd npn13G2 Nx=2                 $ output follower
+XRs fe gnd gnd rppd w=1u l=14u                $ 3.8 kohm: about 0.4 mA
+XRl fe port gnd rppd w=2u l=29.6u             $ 4 kohm level shift, I_sink x 4 kohm = vcc - Vbe - vbi
+XCl fe port cap_cmim w=26u l=26u              $ 1 pF: the shift holds over a pulse (4 ns)
+XQp port vsk gnd gnd npn13G2 Nx=3             $ level sink, 1.5 x the loop's diode current
+.ends pg_out
+
+.subckt pg_inv a y vdd gnd
+XMp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMn y a gnd gnd sg13_lv_nmos w=0.3u l=0.13u
+.ends pg_inv
+
+.subckt pg_inv4 a y vdd gnd
+XMp y a vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2
+XMn y a gnd gnd sg13_lv_nmos w=1.2u l=0.13u
+.ends pg_inv4
+
+.subckt pg_nand a b y vdd gnd
+XMp1 y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMp2 y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMn1 y a x gnd sg13_lv_nmos w=0.6u l=0.13u
+XMn2 x b gnd gnd sg13_lv_nmos w=0.6u l=0.13u
+.ends pg_nand
+
+.subckt pg_tg a y c cb vdd gnd
+XMn a c y gnd sg13_lv_nmos w=0.3u l=0.13u
+XMp a cb y vdd sg13_lv_pmos w=0.6u l=0.13u
+.ends pg_tg
+
+.subckt pg_dff d q c cb vdd gnd
+* falling-edge flop: master transparent while c is high, slave while c is low
+XT1 d m c cb vdd gnd pg_tg
+XI1 m mb vdd gnd pg_inv
+XI2 mb mf vdd gnd pg_inv
+XT2 mf m cb c vdd gnd pg_tg
+XT3 mb s cb c vdd gnd pg_tg
+XI3 s q vdd gnd pg_inv
+XI4 q sf vdd gnd pg_inv
+XT4 sf s c cb vdd gnd pg_tg
+.ends pg_dff
+
+.subckt pulsegen ref_p ref_n refc inj_en inj_skip trim6 trim5 trim4 trim3 trim2 trim1 trim0 pls_p pls_n mid_p mid_n vbi vcs vdd vcc gnd
+* ---- nMOS bias vgn: 25 uA, 0.3 V over 12 kohm (a CML tail's ratio), mirrored
+XQbias pb vcs eb gnd npn13G2 Nx=1
+XRbias eb gnd gnd rppd w=0.5u l=22u           $ 12 kohm: 25 uA
+XMp1 pb pb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4   $ wide: pb stays near vdd - Vt, the npn out of saturation at slow_hot
+XMp2 vgn pb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4
+XMn1 vgn vgn gnd gnd sg13_lv_nmos w=28.8u l=2u ng=24   $ 24 units of 1.04 uA; l=2u for the DAC's output resistance
+XCvgn vgn gnd cap_cmim w=26u l=26u            $ 1 pF: the sinks' drain steps (gate steering) do not kick the DAC
+XRvdh vdd vdh gnd rppd w=5u l=3.7u            $ 200 ohm: the switch bases sit at vdd through a resistor, not an ideal rail
+XCvdh vdh gnd cap_cmim w=26u l=26u            $ 1 pF: the hold cascode's base current step does not move vdh
+* ---- the line
+Xs0 ref_p ref_n s0p s0n vcs vcc gnd pg_buf
+Xs1 s0p s0n s1p s1n vcs vcc gnd pg_buf
+Xs2 s1p s1n s2p s2n vcs vcc gnd pg_buf
+Xs3 s2p s2n s3p s3n vcs vcc gnd pg_buf
+Xs4 s3p s3n s4p s4n vcs vcc gnd pg_buf
+Xs5 s4p s4n s5p s5n vcs vcc gnd pg_buf
+Xs6 s5p s5n s6p s6n vcs vcc gnd pg_buf
+Xs7 s6p s6n s7p s7n vcs vcc gnd pg_buf
+* s7's second load (as s3's and s4's): a pair at a stage's current
+XQd1 vcc s7p dd gnd npn13G2 Nx=1
+XQd2 vcc s7n dd gnd npn13G2 Nx=1
+XQdt dd vcs ddt gnd npn13G2 Nx=1
+XRdt ddt gnd gnd rppd w=1u l=4.4u
+* ---- interpolators: xA (s0, s3), xB (s4, s7) at 48/80 units, xM (s2, s5) at the code
+XxA s0p s0n s3p s3n iap ian naA nbA vcc gnd pg_x
+XhA iap ian xap xan vcs vcc gnd pg_buf        $ sharpener: the interpolator's slow edge (30 fF) made the gate a partial pulse
+XQxA1 naA vdh dA1 gnd npn13G2 Nx=1
+XMxA1 dA1 vgn gnd gnd sg13_lv_nmos w=57.6u l=2u ng=48   $ 48/80: the pulse centre on mid at code 64 (32/96 gave mid_err -2.8 ps, pgout)
+XQxA2 nbA vdh dA2 gnd npn13G2 Nx=1
+XMxA2 dA2 vgn gnd gnd sg13_lv_nmos w=96u l=2u ng=80
+XxB s4p s4n s7p s7n ibp ibn naB nbB vcc gnd pg_x
+XhB ibp ibn xbp xbn vcs vcc gnd pg_buf        $ sharpener, as xA's
+XQxB1 naB vdh dB1 gnd npn13G2 Nx=1
+XMxB1 dB1 vgn gnd gnd sg13_lv_nmos w=57.6u l=2u ng=48
+XQxB2 nbB vdh dB2 gnd npn13G2 Nx=1
+XMxB2 dB2 vgn gnd gnd sg13_lv_nmos w=96u l=2u ng=80
+XxM s2p s2n s5p s5n imp imn na nb vcc gnd pg_x
+XhM imp imn xmp xmn vcs vcc gnd pg_buf        $ sharpener, as xA's: mid passes the same stage
+* trim DAC: bit k is 2^k units of 1.04 uA (l=2u: the units' drains differ by
+* the switches' Vbe, so their output resistance sets the carries), steered to
+* s5's pair (nb) when the bit is high, else to s2's (na); one fixed unit on na
+XMu0 d0 vgn gnd gnd sg13_lv_nmos w=1.2u l=2u
+XMu1 d1 vgn gnd gnd sg13_lv_nmos w=2.4u l=2u ng=2
+XMu2 d2 vgn gnd gnd sg13_lv_nmos w=4.8u l=2u ng=4
+XMu3 d3 vgn gnd gnd sg13_lv_nmos w=9.6u l=2u ng=8
+XMu4 d4 vgn gnd gnd sg13_lv_nmos w=19.2u l=2u ng=16
+XMu5 d5 vgn gnd gnd sg13_lv_nmos w=38.4u l=2u ng=32
+XMu6 d6 vgn gnd gnd sg13_lv_nmos w=76.8u l=2u ng=64
+XMux dx vgn gnd gnd sg13_lv_nmos w=1.2u l=2u
+XQa0 na tb0 d0 gnd npn13G2 Nx=1
+XQb0 nb trim0 d0 gnd npn13G2 Nx=1
+XQa1 na tb1 d1 gnd npn13G2 Nx=1
+XQb1 nb trim1 d1 gnd npn13G2 Nx=1
+XQa2 na tb2 d2 gnd npn13G2 Nx=1
+XQb2 nb trim2 d2 gnd npn13G2 Nx=1
+XQa3 na tb3 d3 gnd npn13G2 Nx=1
+XQb3 nb trim3 d3 gnd npn13G2 Nx=1
+XQa4 na tb4 d4 gnd npn13G2 Nx=1
+XQb4 nb trim4 d4 gnd npn13G2 Nx=1
+XQa5 na tb5 d5 gnd npn13G2 Nx=2              $ larger switches on the larger bits: closer Vbe, closer drains
+XQb5 nb trim5 d5 gnd npn13G2 Nx=2
+XQa6 na tb6 d6 gnd npn13G2 Nx=4
+XQb6 nb trim6 d6 gnd npn13G2 Nx=4
+XQax na vdh dx gnd npn13G2 Nx=1
+Xit0 trim0 tb0 vdd gnd pg_inv
+Xit1 trim1 tb1 vdd gnd pg_inv
+Xit2 trim2 tb2 vdd gnd pg_inv
+Xit3 trim3 tb3 vdd gnd pg_inv
+Xit4 trim4 tb4 vdd gnd pg_inv
+Xit5 trim5 tb5 vdd gnd pg_inv
+Xit6 trim6 tb6 vdd gnd pg_inv
+* ---- static levels for the mid gate: sh at vcc, sl 0.3 V under it (25 uA)
+XRsl vcc sl gnd rppd w=0.5u l=22u
+XRsh vcc sh gnd rppd w=0.5u l=22u
+XQsl sl vcs tsl gnd npn13G2 Nx=1
+XRtsl tsl gnd gnd rppd w=0.5u l=22u
+* ---- followers: the gates' lower inputs
+XfA1 xap fap vcc gnd pg_fol
+XfA2 xan fan vcc gnd pg_fol
+XfB1 xbp fbp vcc gnd pg_fol
+XfB2 xbn fbn vcc gnd pg_fol
+XfM1 xmp fmp vcc gnd pg_fol
+XfM2 xmn fmn vcc gnd pg_fol
+XfS1 sh fsh vcc gnd pg_fol
+XfS2 sl fsl vcc gnd pg_fol
+* ---- pulse gate: xA AND NOT xB, steered by gen; hold cascode into pr
+Xgp xap xan fbn fbp xbn xbp fap fan pq pr gen genb hd vgn vcc gnd pg_and
+XQh pr vdh hd gnd npn13G2 Nx=2
+XRhk hd gnd gnd rhigh w=0.5u l=118u
+* ---- mid gate: xM through both halves, always on (its hold cascode stays off)
+Xgm xmp xmn fsh fsl sh sl fmp fmn mq mr vdd gnd hdm vgn vcc gnd pg_and
+XQhm mr vdh hdm gnd npn13G2 Nx=2
+XRhkm hdm gnd gnd rhigh w=0.5u l=118u
+* ---- outputs on vbi
+Xop1 pr pls_p vsk vcc gnd pg_out
+Xop2 pq pls_n vsk vcc gnd pg_out
+Xom1 mr mid_p vskm vcc gnd pg_out
+Xom2 mq mid_n vskm vcc gnd pg_out
+XRskm vsk vskm gnd rppd w=1u l=7.4u           $ 2 kohm with 2 pF: mid's sinks take the loop's DC level
+XCskm vskm gnd cap_cmim w=36u l=36u           $ but not the pulse's kicks on vsk (mid must not move with pls)
+* level loop: pls_n's mean (its rest level; the pulse's 1.7% duty moves it
+* under 10 mV) against vbi; Qc2 steals from the feed of the sinks' diode
+XRse pls_n sn gnd rppd w=0.5u l=38u           $ 21 kohm with 0.2 pF: 4 ns, the loop's dominant pole
+XCse sn gnd cap_cmim w=12u l=12u
+XQc1 vcc sn ec gnd npn13G2 Nx=1
+XQc2 vsk vbi ec gnd npn13G2 Nx=1
+XRtc ec gnd gnd rppd w=1u l=4.9u              $ 1.3 kohm: 0.15 mA, as much as the feed: the loop can turn the sinks off
+XRfd vcc vsk gnd rppd w=0.5u l=21u            $ 11 kohm: 0.15 mA feed
+XQsd vsk vsk gnd gnd npn13G2 Nx=1
+XCsk vsk gnd cap_cmim w=26u l=26u            $ 1 pF: the sinks' Cbc kicks stay small
+* ---- inj_skip retiming and the gate's enable (vdd)
+Xic1 refc cb vdd gnd pg_inv
+Xic2 cb c vdd gnd pg_inv
+Xf1 inj_skip q1 c cb vdd gnd pg_dff
+Xf2 q1 q2 c cb vdd gnd pg_dff
+Xiq2 q2 q2b vdd gnd pg_inv
+Xnk q1 q2b kb vdd gnd pg_nand
+Xne inj_en kb genb0 vdd gnd pg_nand
+Xib0 genb0 gen0 vdd gnd pg_inv
+Xib1 gen0 genb vdd gnd pg_inv4
+Xig genb gen vdd gnd pg_inv4
+* gen and genb each drive four 8 um switch gates: 4x inverters, so the
+* steering settles within about 100 ps of refc's fall, long before the next
+* pulse (with minimum inverters it took 400 ps and reached the pulse)
 .ends pulsegen

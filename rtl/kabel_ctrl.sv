@@ -17,7 +17,7 @@
 //                   div_clk and div_state are kept for the band search of the
 //                   next issue and are UNUSED here.
 //   bb[3:0]         four sampler decisions a clk cycle from the deserialiser;
-//                   1 = the sampled core-2 waveform was positive; bb[3] is
+//                   1 = the sampled core-3 waveform (inverted) was positive; bb[3] is
 //                   the oldest.
 //   warm            take the host's stored codes (warm start, DR-9).
 //   warm_band[4:0]  stored band code.

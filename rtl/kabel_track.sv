@@ -16,9 +16,10 @@
 // Parameters
 //   GAIN  word LSBs a decision, 1..255.
 //   POL   +1 or -1: the sign between a positive sample and a word step.
-//         In kabel-octa POL = -1: the sampler takes core 2 inverted (the
-//         whole multiplier, top/kabel_octa.sp), which rises through zero at
-//         the injection pulse's centre when locked on the injection null; a
+//         In kabel-octa POL = -1: the sampler takes core 3 inverted (the
+//         whole multiplier, top/kabel_octa.sp), whose rising crossing meets
+//         the sampler's clock (the pulse generator's mid edge, trimmed) when
+//         locked on the injection null; a
 //         positive sample means the oscillator crossed before the sampler's
 //         clock, i.e. it runs early, which in lock means its free-running
 //         frequency lies above 28 x fref; a higher word raises vtune, and a

@@ -6,18 +6,24 @@
 *   from the logic: band4..band0, dac7..dac0, osc_en, inj_en
 *   to the logic:   por_n (its reset), clk125 (CLK125), div125 (DIV125),
 *                   ds1 ds0 (the divider prescaler's Gray state), bb3..bb0
-*   from the host:  trim3..trim0, the replica's trim (a register of the next
-*                   logic issue; the bench ties it)
+*   from the host:  trim6..trim0, the replica edge's trim (a register of the
+*                   next logic issue; the bench ties it)
+*   inj_skip        a level from the 125 MHz logic; the pulse generator
+*                   retimes it and drops the first pulse after it rises (F18)
 * Signal path (architecture, section Signal flow):
-*   refbuf -> pulsegen (injection) -> osc_array's injection pair on core 0
-*   refbuf -> pulsegen (replica) -> mid-pulse edge -> replica injection stage
-*          in osc_array -> fifth tapbuf -> sampler clock (DR-3)
+*   refbuf -> pulsegen -> pulse on a DC level -> osc_array's injection pair
+*          on core 0 (one pulse generator: design review F2, F3)
+*   pulsegen's mid-pulse edge (it runs with injection off) -> replica
+*          injection stage in osc_array -> fifth tapbuf -> sampler clock (DR-3)
 *   core 3's tapbuf, inverted -> sampler data: at lock its rising crossing
-*          meets the sampler's clock within the replica trim's range
+*          meets the sampler's clock within the trim's range
 *          (top/oscillator.sp)
 *   core 0's tapbuf -> div4 -> div7 -> cml2cmos -> presc4 -> DIV125, state
-*   refbuf -> cml2cmos -> presc4 -> CLK125;  sampler -> cml2cmos -> deser4
-*   logic -> dac -> vtune;  por -> bias, presc4 resets, logic reset (DR-6)
+*   refbuf -> cml2cmos -> presc4 -> CLK125 (and the pulse generator's skip
+*          retiming);  sampler -> cml2cmos -> deser4
+*   logic -> dac -> vtune;  por -> presc4 and deser4 resets and the logic's
+*          reset only (F1); the bias block has no reset and starts by its own
+*          start-up
 * Rails: vdd (1.2 V), vdd_osc (1.2 V, the oscillator's own pin) and vcc
 * (2.5 V) come from the bench through its bond-wire models; on-die decap is
 * here (DR-11). Each block's supply passes a 0 V source, a current probe for
@@ -25,7 +31,7 @@
 *
 * Ports: inp inn                      reference pads (driven through 50 ohm)
 *        o0p o0n ... o7p o7n          the eight phases (CML on vcc)
-*        band4..band0 dac7..dac0 osc_en inj_en trim3..trim0
+*        band4..band0 dac7..dac0 osc_en inj_en inj_skip trim6..trim0
 *        por_n clk125 div125 ds1 ds0 bb3 bb2 bb1 bb0
 *        vtune                        the varactor control (a probe; benches
 *                                     may force it while the loop is open)
@@ -33,15 +39,15 @@
 .include oscillator.sp
 .subckt kabel_octa inp inn o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n
 + band4 band3 band2 band1 band0 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 osc_en inj_en
-+ trim3 trim2 trim1 trim0 por_n clk125 div125 ds1 ds0 bb3 bb2 bb1 bb0 vtune vdd vcc vdd_osc gnd
++ inj_skip trim6 trim5 trim4 trim3 trim2 trim1 trim0 por_n clk125 div125 ds1 ds0 bb3 bb2 bb1 bb0 vtune vdd vcc vdd_osc gnd
 
 * ---- current probes, one for each block's supply (DR-13) ----
 Vppor vdd vdd_por 0
 Vpbias_d vdd vdd_bias 0
 Vpbias_c vcc vcc_bias 0
 Vpref vcc vcc_ref 0
-Vppgi vcc vcc_pgi 0
-Vppgr vcc vcc_pgr 0
+Vppg_c vcc vcc_pg 0
+Vppg_d vdd vdd_pg 0
 Vposc_d vdd vdd_oscl 0
 Vposc_c vcc vcc_osc 0
 Vpt4 vcc vcc_t4 0
@@ -53,25 +59,20 @@ Vpcc_d vdd vdd_cc 0
 Vppr vdd vdd_pr 0
 Vpdes vdd vdd_des 0
 Vpdac vdd vdd_dac 0
+Vppor_c vcc vcc_por 0
 
 * ---- power-on reset and bias (on from power-on: DR-6) ----
 Xpor vdd_por vcc_por por_n gnd por
-Vppor_c vcc vcc_por 0
-Xbias por_n vcs vbb vbi vtn vdd_bias vcc_bias gnd bias
+Xbias vcs vbb vbi vtn vdd_bias vcc_bias gnd bias
 
 * ---- reference path ----
 Xref inp inn ref_p ref_n vcs vcc_ref gnd refbuf
-* injection pulse generator: trim tied to mid-code 1000, as its replica's
-* default, so both instances stay identical
-Xpgi ref_p ref_n inj_en vdd gnd gnd gnd pls_p pls_n pmi_p pmi_n vbi vcs vcc_pgi gnd pulsegen
-* replica: its mid-pulse edge clocks the sampler (DR-3); on with the oscillator
-Xpgr ref_p ref_n osc_en trim3 trim2 trim1 trim0 plr_p plr_n mid_p mid_n vbi vcs vcc_pgr gnd pulsegen
-* the outputs each instance does not use carry a load like the one the other
-* instance's same output drives (an Nx=3 pair's input, about 15 fF a side)
-Xlpmi_p pmi_p gnd cap_cmim w=3.1u l=3.1u
-Xlpmi_n pmi_n gnd cap_cmim w=3.1u l=3.1u
-Xlplr_p plr_p gnd cap_cmim w=3.1u l=3.1u
-Xlplr_n plr_n gnd cap_cmim w=3.1u l=3.1u
+* the one pulse generator (F2): the pulse on a DC level near vbi into core
+* 0's injection pair, gated by inj_en; its mid-pulse edge runs while the
+* oscillator runs and drives the replica stage; ref500 clocks inj_skip's
+* retiming
+Xpg ref_p ref_n ref500 inj_en inj_skip trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ pls_p pls_n mid_p mid_n vbi vcs vdd_pg vcc_pg gnd pulsegen
 
 * ---- the oscillator: cells, coils, output and tap buffers ----
 Xosc o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n t0p t0n tsp tsn

@@ -21,10 +21,16 @@ meas-test:
 logic:
 	$(MAKE) -s -C tb check
 
+RUN_OUT := build/signoff/kabel_octa.sim.loop
+
+# The locked run at tt, then its table; a failed run says so and where its
+# log is, and make stops with an error.
 run: meas
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
-	@echo "---- results at tt (build/signoff/kabel_octa.sim.loop/spec/table.md) ----"
-	@cat build/signoff/kabel_octa.sim.loop/spec/table.md
+	@$(SIGNOFF) sim $(CONFIG) loop --corner tt; status=$$?; \
+	log=$(RUN_OUT)/spec/loop/tt/run.log; \
+	if [ $$status -ne 0 ] || grep -q "bench failed" $$log 2>/dev/null || [ ! -f $(RUN_OUT)/spec/table.md ]; then \
+	  echo "---- the locked run at tt FAILED; its log: $$log ----"; grep "bench failed" $$log 2>/dev/null; exit 1; fi; \
+	echo "---- results at tt ($(RUN_OUT)/spec/table.md) ----"; cat $(RUN_OUT)/spec/table.md
 
 signoff: meas
 	$(SIGNOFF) run $(CONFIG)

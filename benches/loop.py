@@ -1,59 +1,77 @@
 #!/usr/bin/env python3
-"""kabel-octa bench loop: the whole transistor deck, locked, at one corner.
+"""kabel-octa bench loop: the whole transistor multiplier, locked, at one corner.
 
-The procedure (issue: first closed loop; design review DR-9, DR-10):
-1. Preset (short free-running oscillator runs: the oscillator level with the
-   bias block and the DAC, injection idle): the bank code whose frequency at
-   vtune = vdd/2 lies nearest 28 x fref, then the vtune that gives 28 x fref in
-   that band (secant steps), then the 14-bit word whose DAC average gives that
-   vtune (the DAC's DC levels at the two codes around it).
-2. Pre-run: the whole deck with the logic's outputs held at the preset
-   (injection enabled), started from .op and a 20 ps kick of current into
-   core 0's base; the reference rests at its mean until 4.2 ns, then runs
-   at (f + 70 MHz)/28 for 10 periods, so that the injection slips once
-   across the oscillator's period. From it: the free-running frequency (if
-   it misses 28 x fref by more than 0.3 MHz, the word is corrected by the
-   fitted slope and the pre-run's free-running part repeated, twice at
-   most), the oscillator's phase, the delay from a reference edge to the
-   injection pulse's centre, and the kick of each injection against its
-   phase: the phase response, whose stable zero is the locked phase and
-   whose slope there is beta.
-3. The run: the whole deck with the logic in d_cosim, warm-started at the
-   preset, the same start; the reference, periodic from its first rising
-   edge, is delayed so that the first injection lands on the locked phase
-   predicted from the pre-run. 40 reference cycles from that edge. Cycles
-   0-10 settle, 30 are measured.
+The procedure (architecture, section Verification; design review DR-9,
+DR-10, F11, F14):
+1. Presets at the oscillator level (benches/loop_deck.py, osc_level: the
+   oscillator with every load the whole multiplier puts on the cores, the
+   reference buffer, the pulse generator, the bias block, vtune held at the
+   DAC's level), at the whole run's own step, method and options:
+   - free-running runs (the reference at rest, so no pulse) find the bank code
+     nearest 28 x fref at vtune = vdd/2 (bisection: code 0 is the highest
+     frequency), then the vtune that gives 28 x fref in that band (secant),
+     then the 14-bit word whose DAC average gives that vtune (the DAC's DC
+     levels at the two codes around it, from one DC run of the dac block);
+   - one run with injection, the reference slipping 70 MHz/28 above the
+     oscillator: the kick of each injection against its phase gives the
+     phase response, whose stable zero is the locked phase (output 0's
+     rising crossing against the pulse centre) and whose slope there is
+     beta; the same run gives the delay from a reference edge to the pulse
+     centre and to the sampler's clock, and the sampler data's crossing
+     against output 0, so the sampler's null at the locked phase;
+   - one run of the pulse generator alone with its trim code stepped: the
+     mid edge against the code; the code that puts the sampler's clock on
+     its data's crossing at the locked phase stands in for the calibration
+     of the next logic issue.
+2. One short free-running run of the whole multiplier (3.2 ns, the reference
+   at rest, so no pulse) measures the frequency and corrects the word once
+   (the first loop found the oscillator level 6.8-9.7 MHz off the whole
+   deck: F14), and gives the oscillator's phase for the run.
+3. The run: the whole multiplier as the product wires it (top/kabel_octa.sp:
+   no tie-off, no shunt, no .nodeset), the logic in d_cosim, warm-started at
+   the preset codes, started from its operating point and a 20 ps current
+   kick into core 0's base coil; the reference rests until its first rising
+   edge, timed so that the first pulse lands 2 ps late against the locked
+   phase predicted at the oscillator level. 40 reference cycles from that
+   edge: cycles 0-10 give settle_cycles, cycles 0-30 the phase-error
+   trajectory (printed, for the model's comparison), the last 30 the rows.
+   The DAC's output pole starts at the word's average (an initial condition
+   of vtune: the state a warm start reaches after the pole has settled).
 
-Time steps (DR-10): trap integration at 50 steps an oscillator cycle (1.43
-ps), in the pre-runs and the run. At 200 steps the whole deck costs about
-40 ms of ngspice a step (ngspice's rusage over a 0.4 ns transient of the
-whole deck with the bias, refbuf, pulsegen and sampler behavioural, tt,
-2026-12-20): 2.6 hours for the run alone, beyond CI's time. The cycles are
-never cut. The dj measure interpolates crossings between steps: on the behavioural view the same run
-gave dj 0.309 ps at 200 steps and 0.330 ps at 50, dj4 0.319 and 0.343 ps,
-spur -63.5 and -65.3 dBc (loop, KABEL_VIEW=behav, tt, 2026-12-20).
+Time steps (DR-10, F11): trap at 50 steps an oscillator cycle (1.43 ps) in
+every transient here, xtrtol=7 (the configuration's [spice] init), KLU, and
+a .save list of the measured vectors.
 
-Figures of the run (last 30 reference cycles, the eight outputs at 15 fF a side):
-  freq_err_ppm      |f - 28 fref| / (28 fref), straight-line fit of edge times,
-                    the worst of the eight phases
+Figures (last 30 reference cycles, the eight outputs at 15 fF a side):
+  freq_err_ppm      |f - 28 fref| / (28 fref), straight-line fit of edge
+                    times, the worst of the eight phases
+  settle_cycles     reference cycles from the first injection until output
+                    0's phase error stays within 0.3 ps of its mean over the
+                    last 30 cycles
   spur_dbc          largest sideband at +-k fref, k = 1..4, worst phase
-  dj_pp_ps          periodic jitter folded over one reference period (the
-                    specification's row), worst phase
-  dj4_pp_ps         the same folded over four reference periods (second review
-                    of the plan, case 3: patterns of the 125 MHz logic clock)
+  dj_pp_ps          periodic jitter folded over one reference period, worst
+  dj4_pp_ps         the same folded over four reference periods (second
+                    review of the plan, case 3)
   power_mw          mean power from the three rails at the pads
-  settle_slope_ppm  slope of the phase error over cycles 0-10, as ppm
+  p_<block>_mw      power by block, from the probes in each block's supply
+  preset_err_mhz    the frequency error that the sawtooth of output 0's
+                    edges over the last 30 cycles implies (the slope of its
+                    edge error against the edge's place after the pulse)
   ripple_osc_mv     peak-to-peak of vdd_osc on the die (DR-11)
-  bb_mean           mean of the sampler's sign (+1 = core 3 inverted positive)
+  bb_mean           mean of the sampler's sign
   null_offset_ps    mean time of the sampler data's crossing after its clock
                     edge: the sampler null against the injection null (DR-3)
-  p_<block>_mw      power by block, from the probes in each block's supply
-  beta, lock_phase_ps  from the pre-run's phase response
-  s_per_cycle       ngspice seconds per reference cycle of the run (DR-10)
+  beta              slope of the oscillator level's phase response at its
+                    stable zero; beta_run from the run's decay over cycles
+                    0-10
+  lock_phase_ps     output 0's crossing against the pulse centre at lock
+  s_per_cycle       ngspice seconds per reference cycle of the run
+  mem_peak_mb       peak resident memory of an ngspice run of this bench
 """
 
 import math
 import os
+import resource
 import subprocess
 import time
 import numpy as np
@@ -65,11 +83,24 @@ FREF = 500e6
 NMUL = 28
 F_TARGET = NMUL * FREF
 T_REF = 1 / FREF
-CYCLES = 40
+# The sign-off runs the defaults; the one-off check of the step (50 against
+# 100 steps an oscillator cycle, design review F11) sets KABEL_STEPS_PER_CYCLE
+# and KABEL_CYCLES by hand (its result: this header, Time steps).
+CYCLES = int(os.environ.get("KABEL_CYCLES", "40"))
 SETTLE = 10
-FIGURES = ["freq_err_ppm", "spur_dbc", "dj_pp_ps", "dj4_pp_ps", "power_mw", "settle_slope_ppm", "ripple_osc_mv",
-           "bb_mean", "null_offset_ps", "beta", "s_per_cycle"]
-STEPS_PER_CYCLE = 50
+MEASURED = CYCLES - SETTLE
+STEPS_PER_CYCLE = int(os.environ.get("KABEL_STEPS_PER_CYCLE", "50"))
+STEP = 1 / (F_TARGET * STEPS_PER_CYCLE)
+START_LATE = 2e-12          # the run's reference against the predicted locked phase
+SETTLE_BAND = 0.3e-12       # row settle: within 0.3 ps of the last 30 cycles' mean
+T_FREE = 3.2e-9             # the free-running runs: length, and the fit's window from 2.0 ns
+T_FIT = 2.0e-9
+T_PRE = 3.2e-9              # the phase-response run: the reference's first edge
+SLIP = 70e6                 # ... and its offset above the oscillator
+PRE_CYCLES = 12
+FIGURES = ["freq_err_ppm", "settle_cycles", "spur_dbc", "dj_pp_ps", "dj4_pp_ps", "power_mw", "preset_err_mhz",
+           "ripple_osc_mv", "bb_mean", "null_offset_ps", "beta", "beta_run", "lock_phase_ps", "s_per_cycle",
+           "mem_peak_mb"]
 
 
 # ---------------------------------------------------------------- helpers
@@ -80,62 +111,62 @@ def crossings(t, x, rising=True):
 
 
 def line_fit(times, period_guess):
-    """Fit t_n = t0 + n T to crossings (n from rounding): returns (t0, T)."""
-    n = np.round((times - times[0]) / period_guess)
+    """Fit t_n = t0 + n T to crossings: returns (t0, T). n counts cycles by
+    the crossings' own median spacing, not by period_guess (a guess 8% off
+    miscounts a cycle within 13 periods and pulls the fit to the guess); the
+    guess is used only when there are too few crossings for a median."""
+    step = float(np.median(np.diff(times))) if len(times) > 2 else period_guess
+    n = np.round((times - times[0]) / step)
     T, t0 = np.polyfit(n, times, 1)
     return t0, T
 
 
+def wrap(x, period):
+    return (x + period / 2) % period - period / 2
+
+
 def read_wave(path, names):
     data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * len(names):
+        raise kb.BenchError(f"{path.name}: {data.shape} columns, not {2 * len(names)}")
     t = data[:, 0]
     return t, {name: data[:, 2 * i + 1] for i, name in enumerate(names)}
 
 
-# ---------------------------------------------------------------- 1. preset
-def osc_deck(vdd, vcc, band, vt, t_stop, step):
-    return f"""{kb.deck_head('kabel-octa loop bench: free-running oscillator')}
-Xosc o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n t0p t0n tsp tsn
-+ bd4 bd3 bd2 bd1 bd0 vtune pp pn mp mn rkp rkn en vbb vtn vbi vcs vdd_osc vdd vcc 0 oscillator
-{kb.band_sources(band)}
-Vtune vtune 0 {vt}
-Vdd vdd 0 {vdd}
-Vdo vdd_osc 0 {vdd}
-Vcc vcc 0 {vcc}
-Ven en 0 {vdd}
-{kb.bias_block()}
-Vpp pp vbi pulse(0 0.3 10p 5p 5p 20p 10)
-Vpn pn vbi pulse(0 -0.3 10p 5p 5p 20p 10)
-Vmp mp vbi 0
-Vmn mn vbi 0
-{chr(10).join(f"Cl{k}{s} o{k}{s} 0 15f" for k in range(8) for s in "pn")}
-Ct0p t0p 0 20f
-Ct0n t0n 0 20f
-Ctsp tsp 0 20f
-Ctsn tsn 0 20f
-Rrkp rkp vdd_osc 200
-Rrkn rkn vdd_osc 200
-.options method=trap
-.tran {step} {t_stop} 0 {step}
-.control
-run
-let d0 = v(o0p)-v(o0n)
-meas tran ta when d0=0 rise=1 from=2.5n
-meas tran tb when d0=0 rise=22 from=2.5n
-let fosc = 21/(tb-ta)
-print fosc
-.endc
-.end
-"""
+def wrdata(path, pairs):
+    """wrdata of differential pairs (or single nodes) in the order given."""
+    return f"wrdata {path} " + " ".join(f"v({p})-v({n})" if n else f"v({p})" for p, n in pairs) + "\n"
+
+
+# ---------------------------------------------------------------- 1. presets
+def osc_run(vdd, vcc, band, vt, tag, trim=ld.TRIM_MID, inj_en=0, ref=None, t_stop=T_FREE):
+    """One oscillator-level transient; returns the wave file's columns."""
+    pairs = [("o0p", "o0n"), ("pls_p", "pls_n"), ("inp", "inn"), ("ck_p", "ck_n"), ("tsn", "tsp")]
+    names = ["o0", "pls", "ref", "ck", "data"]
+    saves = [f"v({n})" for p in pairs for n in p]
+    ref_lines = ref if ref else ld.reference(1.0, FREF, 0)      # at rest throughout
+    deck = (ld.head(f"kabel-octa loop bench: oscillator level, {tag}", whole=False) + ld.osc_level(vdd, vcc, band, vt, trim, inj_en) + ref_lines + ld.kick("xosc.")
+            + ld.tran(STEP, t_stop, saves) + ".control\nrun\n" + wrdata("osc_wave.txt", pairs) + ".endc\n.end\n")
+    kb.ngspice(deck, f"osc_{tag}")
+    return read_wave(kb.run_dir() / "osc_wave.txt", names)
+
+
+def free_frequency(t, o0, t_stop=T_FREE):
+    x = crossings(t, o0)
+    x = x[(x > T_FIT) & (x < t_stop - 20e-12)]
+    if len(x) < 10:
+        raise kb.BenchError(f"the oscillator did not start ({len(x)} crossings from {T_FIT * 1e9} ns)")
+    t0, T = line_fit(x, 1 / F_TARGET)
+    return 1 / T, t0, T
 
 
 def osc_freq(vdd, vcc, band, vt, tag):
-    text, _ = kb.ngspice(osc_deck(vdd, vcc, band, vt, 4.2e-9, 0.7e-12), f"preset_{tag}")
-    return kb.measured(text, "fosc")
+    t, w = osc_run(vdd, vcc, band, vt, tag)
+    return free_frequency(t, w["o0"])[0]
 
 
 def preset(vdd, vcc):
-    """(band, vtune, slope Hz/V) for 28 x fref, by short free-running runs."""
+    """(band, vtune, slope Hz/V) for 28 x fref, by free-running runs at the oscillator level."""
     mid = vdd / 2
     f = {}
     lo, hi = 0, 31            # code 0 is the highest frequency
@@ -150,216 +181,236 @@ def preset(vdd, vcc):
         if b not in f:
             f[b] = osc_freq(vdd, vcc, b, mid, f"b{b}")
     band = min(f, key=lambda b: abs(f[b] - F_TARGET))
-    print(f"# preset: band frequencies at vtune {mid:.2f} V: " + ", ".join(f"{b}: {f[b] / 1e9:.4f}" for b in sorted(f)))
-    # secant on vtune
+    print(f"# preset: band frequencies at vtune {mid:.2f} V (GHz): " + ", ".join(f"{b}: {f[b] / 1e9:.4f}" for b in sorted(f)))
     v0, v1 = mid, mid + (0.1 if f[band] < F_TARGET else -0.1)
     f0, f1 = f[band], osc_freq(vdd, vcc, band, v1, "v1")
-    for step in range(4):
-        if abs(f1 - f0) < 1e3:
+    for k in range(4):
+        if abs(f1 - F_TARGET) < 0.1e6 or abs(f1 - f0) < 1e3:
             break
         v2 = v1 + (F_TARGET - f1) * (v1 - v0) / (f1 - f0)
         v2 = min(max(v2, 0.02), vdd - 0.02)
         v0, f0, v1 = v1, f1, v2
-        f1 = osc_freq(vdd, vcc, band, v1, f"v{step + 2}")
+        f1 = osc_freq(vdd, vcc, band, v1, f"v{k + 2}")
         print(f"# preset: band {band}, vtune {v1:.5f} V: {f1 / 1e9:.6f} GHz")
-        if abs(f1 - F_TARGET) < 0.2e6:
-            break
-    slope = (f1 - f0) / (v1 - v0) if v1 != v0 else 1e8
-    if abs(f1 - F_TARGET) > 5e6:
+    slope = (f1 - f0) / (v1 - v0) if v1 != v0 else float("nan")
+    if abs(f1 - F_TARGET) > 2e6 or not math.isfinite(slope):
         raise kb.BenchError(f"no vtune in band {band} reaches {F_TARGET / 1e9} GHz: {f1 / 1e9:.4f} GHz at {v1:.3f} V")
     return band, v1, slope
 
 
 def dac_levels(vdd):
-    """The DAC's DC output at every code, from one DC run of the dac block."""
+    """The DAC's DC output at every code, from one DC session of the dac block."""
     deck = f"""* kabel-octa loop bench: DAC levels
 .include {kb.env('SIGNOFF_HEADER')}
 .include {kb.netlist()}
 Xdac c7 c6 c5 c4 c3 c2 c1 c0 vt vdd 0 dac
 Vdd vdd 0 {vdd}
 {chr(10).join(f"Vc{b} c{b} 0 0" for b in range(8))}
+* tight tolerances: at the default reltol the levels carry about 0.13 LSB of
+* solver noise (the DAC's notes), against steps of one LSB
+.options klu reltol=1e-6 vntol=1e-9
 .control
 set noaskquit
 """ + "\n".join(
         "\n".join(f"alter vc{b} dc = {vdd * ((code >> b) & 1)}" for b in range(8)) + f"\nop\nlet lv{code} = v(vt)\nprint lv{code}"
         for code in range(256)) + "\n.endc\n.end\n"
     text, _ = kb.ngspice(deck, "dac_levels")
-    return [kb.measured(text, f"lv{code}") for code in range(256)]
+    levels = [kb.measured(text, f"lv{code}") for code in range(256)]
+    if any(b <= a for a, b in zip(levels, levels[1:])):
+        raise kb.BenchError("the DAC's levels are not monotonic")
+    return levels
 
 
 def word_for(vt, levels):
     for k in range(255):
         if levels[k] <= vt <= levels[k + 1]:
             frac = (vt - levels[k]) / (levels[k + 1] - levels[k])
-            return int(round(64 * (k + frac))), levels[k] + round(64 * frac) / 64 * (levels[k + 1] - levels[k])
+            word = int(round(64 * (k + frac)))
+            code, rest = divmod(word, 64)
+            level = levels[code] + rest / 64 * (levels[min(code + 1, 255)] - levels[code])
+            return word, level
     raise kb.BenchError(f"vtune {vt:.4f} V lies outside the DAC's span {levels[0]:.4f}..{levels[255]:.4f} V")
 
 
-# ---------------------------------------------------------------- 2. pre-run
-WAVES = ["o0p", "o0n", "o1p", "o1n", "o2p", "o2n", "o3p", "o3n", "o4p", "o4n", "o5p", "o5n", "o6p", "o6n", "o7p", "o7n",
-         "xtop.xosc.b2p", "xtop.xosc.b2n", "xtop.pls_p", "xtop.pls_n", "xtop.tsn", "xtop.tsp", "xtop.ck_p", "xtop.ck_n",
-         "xtop.q_p", "xtop.q_n", "vdd_osc", "vtune", "inp", "inn"]
-
-
-def kick_line():
-    """The start: 1 mA for 20 ps into core 0's base-coil end b0p, out of b0n
-    (about 0.1 V on the base tank), from 10 ps. A current, not an .ic: the
-    base coil is a short at DC, so a forced base voltage fights the coil's
-    few ohms and the transient's operating point failed (doc/failures.md)."""
-    return "Ikick xtop.xosc.b0n xtop.xosc.b0p pwl(0 0 10p 0 12p 1m 30p 1m 32p 0)"
-
-
-T_PRE = 4.2e-9          # the pre-run's first reference edge
-SLIP = 70e6             # the pre-run's injection runs this far above the oscillator
-PRE_CYCLES = 10
-
-
-def phase_at(times, period, when):
-    """Fit t_n = t0 + n T to the crossings and return the crossing time nearest 'when'."""
-    t0, T = line_fit(times, period)
-    return t0 + round((when - t0) / T) * T, T
-
-
-def prerun(vdd, vcc, band, code, vt, f_est, tag, cycles=PRE_CYCLES):
-    """Whole deck, logic held at the preset, injection enabled, the reference
-    at rest until T_PRE and then periodic at (f_est + SLIP)/28: the injection
-    slips across the oscillator's whole period in about 10 cycles, sampling
-    its phase response with the reference path in its steady state."""
-    fref_pre = (f_est + SLIP) / NMUL
-    t_stop = T_PRE + cycles / fref_pre + 0.3e-9
-    step = 1 / (F_TARGET * STEPS_PER_CYCLE)
-    deck = (ld.head("kabel-octa loop bench: pre-run", vdd, vcc, ld.run_top()) + ld.top() + ld.forced_logic(band, code, 1, 1)
-            + ld.reference(T_PRE, fref_pre, cycles + 1) + f".ic v(vtune)={vt:.6f}\n" + kick_line() + "\n"
-            + f".options method=trap\n.tran {step:.4e} {t_stop:.4e} 0 {step:.4e}\n.control\nrun\n"
-            + "wrdata pre_wave.txt v(xtop.xosc.b2p)-v(xtop.xosc.b2n) v(xtop.pls_p)-v(xtop.pls_n) v(inp)-v(inn) "
-            + "v(xtop.ck_p)-v(xtop.ck_n) v(xtop.tsn)-v(xtop.tsp)\n"
-            + ".endc\n.end\n")
-    text, seconds = kb.ngspice(deck, f"prerun_{tag}", minutes=180)
-    t, w = read_wave(kb.run_dir() / "pre_wave.txt", ["c2", "pls", "ref", "ck", "data"])
-    c2f = crossings(t, w["c2"], rising=False)        # core 2 inverted rises where core 2 falls
-    free = c2f[(c2f > 2.5e-9) & (c2f < T_PRE - 0.05e-9)]
-    if len(free) < 15:
-        raise kb.BenchError(f"the oscillator did not start in the pre-run ({len(free)} crossings before the reference)")
+def phase_response(vdd, vcc, band, vt, f_est):
+    """The oscillator level with injection, the reference at rest until
+    T_PRE and then periodic at (f_est + SLIP)/28: the injection slips across
+    the oscillator's whole period in about 12 cycles and samples its phase
+    response with the reference path in its steady state."""
+    fref = (f_est + SLIP) / NMUL
+    t_stop = T_PRE + PRE_CYCLES / fref + 0.3e-9
+    t, w = osc_run(vdd, vcc, band, vt, "phase", inj_en=1, ref=ld.reference(T_PRE, fref, PRE_CYCLES + 1), t_stop=t_stop)
+    o0 = crossings(t, w["o0"])
+    free = o0[(o0 > T_FIT) & (o0 < T_PRE - 0.05e-9)]
+    if len(free) < 10:
+        raise kb.BenchError(f"the oscillator did not start before the reference ({len(free)} crossings)")
     t0, T = line_fit(free, 1 / F_TARGET)
-    if cycles == 0:
-        # a repeat at a corrected word: the free-running part only
-        print(f"# pre-run {tag} (free-running part only): f before the reference {1 / T / 1e9:.6f} GHz, {seconds:.0f} s")
-        return dict(f_before=1 / T, t0=t0, T=T)
-    # the reference's rising edges: for each rise through +0.1 V, the last
-    # zero crossing before it (at rest the difference is zero, and its
-    # numerical noise crosses zero too)
+    # the reference's rising edges: each rise through +0.1 V, back to its zero crossing
     zero = crossings(t, w["ref"], rising=True)
     ref_x = np.array([zero[zero < u].max() for u in crossings(t, w["ref"] - 0.1, rising=True)
-                      if u > T_PRE and len(zero[zero < u])])
-    amp = float(np.max(w["pls"][t > T_PRE]))
-    up = crossings(t, w["pls"] - amp / 2, rising=True)
-    dn = crossings(t, w["pls"] - amp / 2, rising=False)
-    centres, delays = [], []
-    # from the second edge: before the first, the reference rests at its mean
-    # and the pulse generator's input is balanced, so its first pulse may be
-    # partial (it lands on the locked phase in the run, where a kick is nil)
-    for rx in ref_x[1:cycles]:
-        u, d = up[(up > rx) & (up < rx + 0.4e-9)], dn[(dn > rx) & (dn < rx + 0.5e-9)]
+                      if u > T_PRE - 0.1e-9 and len(zero[zero < u])])
+    pls = w["pls"]
+    after = t > T_PRE
+    half = (float(np.max(pls[after])) + float(np.min(pls[after]))) / 2
+    up, dn = crossings(t, pls - half, True), crossings(t, pls - half, False)
+    centres, delays, widths = [], [], []
+    for rx in ref_x[:PRE_CYCLES]:
+        u, d = up[(up > rx) & (up < rx + 0.5e-9)], dn[(dn > rx) & (dn < rx + 0.6e-9)]
         if len(u) == 0 or len(d) == 0:
-            raise kb.BenchError(f"no injection pulse after the reference edge at {rx * 1e9:.3f} ns (pulse height {amp:.3f} V)")
+            raise kb.BenchError(f"no injection pulse after the reference edge at {rx * 1e9:.3f} ns")
         centres.append((u[0] + d[0]) / 2)
         delays.append(centres[-1] - rx)
-    # the phase in each interval between pulses: the crossing nearest the next
-    # pulse's centre, extrapolated from a fit inside the interval
+        widths.append(d[0] - u[0])
+    # the phase in each interval between pulses, extrapolated to the next pulse
     kicks = []
     for k in range(1, len(centres) - 1):
-        before = c2f[(c2f > centres[k - 1] + 0.25e-9) & (c2f < centres[k] - 0.15e-9)]
-        after = c2f[(c2f > centres[k] + 0.25e-9) & (c2f < centres[k + 1] - 0.15e-9)]
-        if len(before) < 8 or len(after) < 8:
+        before = o0[(o0 > centres[k - 1] + 0.25e-9) & (o0 < centres[k] - 0.1e-9)]
+        later = o0[(o0 > centres[k] + 0.25e-9) & (o0 < centres[k + 1] - 0.1e-9)]
+        if len(before) < 8 or len(later) < 8:
             continue
-        pred, Tb = phase_at(before, T, centres[k])
-        t_after, Ta = phase_at(after, T, pred)
-        kicks.append(((pred - centres[k] + T / 2) % T - T / 2, t_after - pred))
+        tb, Tb = line_fit(before, T)
+        pred = tb + round((centres[k] - tb) / Tb) * Tb
+        ta, Ta = line_fit(later, T)
+        after_pred = ta + round((pred - ta) / Ta) * Ta
+        kicks.append((wrap(pred - centres[k], T), after_pred - pred))
     if len(kicks) < 6:
-        raise kb.BenchError(f"only {len(kicks)} pulses of the pre-run could be read")
+        raise kb.BenchError(f"only {len(kicks)} pulses of the phase-response run could be read")
     e = np.array([k[0] for k in kicks])
     d = np.array([k[1] for k in kicks])
     w_ = 2 * math.pi / T
     A = np.column_stack([np.sin(w_ * e), np.cos(w_ * e), np.ones_like(e)])
     (a, b, c), *_ = np.linalg.lstsq(A, d, rcond=None)
-    amp_k, ph = math.hypot(a, b), math.atan2(b, a)      # kick = amp_k sin(w e + ph) + c
-    if amp_k <= 0:
-        raise kb.BenchError("the injection gives no phase response in the pre-run")
-    # c is the drift of the free-running oscillator between pulses that the
-    # fit's crossing-to-crossing extrapolation leaves (near zero); the locked
-    # phase is where the kick is zero and opposes the error
-    if abs(c) >= amp_k:
-        raise kb.BenchError(f"the injection's phase response (swing {amp_k * 1e12:.3f} ps, mean {c * 1e12:.3f} ps a pulse) "
-                            "has no zero: it cannot hold the oscillator at this offset")
-    x1 = math.asin(-c / amp_k)
+    amp, ph = math.hypot(a, b), math.atan2(b, a)      # kick = amp sin(w e + ph) + c
+    if amp <= abs(c):
+        raise kb.BenchError(f"the phase response (swing {amp * 1e12:.3f} ps, mean {c * 1e12:.3f} ps a pulse) has no zero")
+    x1 = math.asin(-c / amp)
     stable = [x for x in (x1, math.pi - x1) if math.cos(x) < 0][0]
-    e_lock = ((stable - ph) / w_ / T + 0.5) % 1 * T - 0.5 * T
-    beta = -amp_k * w_ * math.cos(stable)
-    # free-running frequency during the injection window: from the periods
-    # measured between pulses
-    periods = []
-    for k in range(1, len(centres) - 1):
-        seg = c2f[(c2f > centres[k] + 0.25e-9) & (c2f < centres[k + 1] - 0.15e-9)]
-        if len(seg) >= 8:
-            periods.append(line_fit(seg, T)[1])
-    f_free = 1 / float(np.mean(periods))
-    # the sampler's clock after each reference edge, and the data's delay
-    # from core 2's fall to the sampler's input (core 3, inverted: its rising
-    # crossing, about 45 degrees later)
+    e_lock = wrap((stable - ph) / w_, T)
+    beta = -amp * w_ * math.cos(stable)
+    # the sampler: its clock after each reference edge; its data's rising
+    # crossing against output 0's, from the free-running part
     ckx = crossings(t, w["ck"], rising=True)
-    d_ck = float(np.mean([ckx[(ckx > rx) & (ckx < rx + T_REF / 2)][0] - rx for rx in ref_x[1:cycles]
-                          if len(ckx[(ckx > rx) & (ckx < rx + T_REF / 2)])]))
+    d_cks = [ckx[(ckx > rx) & (ckx < rx + T_REF / 2)][0] - rx for rx in ref_x[1:PRE_CYCLES]
+             if len(ckx[(ckx > rx) & (ckx < rx + T_REF / 2)])]
+    if len(d_cks) < PRE_CYCLES // 2:
+        raise kb.BenchError(f"the sampler's clock rises within half a reference period after only {len(d_cks)} "
+                            f"of {PRE_CYCLES - 1} reference edges")
+    d_ck = float(np.mean(d_cks))
     dx = crossings(t, w["data"], rising=True)
-    late = c2f[c2f > T_PRE + 2e-9]
-    d_data = float(np.median([dx[np.argmin(abs(dx - (c + 12e-12)))] - c for c in late]))
-    print(f"# pre-run {tag}: f before the reference {1 / T / 1e9:.6f} GHz, f between pulses {f_free / 1e9:.6f} GHz "
-          f"({(f_free - F_TARGET) / 1e6:+.3f} MHz), injection delay {np.mean(delays) * 1e12:.2f} ps (spread "
-          f"{np.ptp(delays) * 1e12:.2f}), kicks {[(round(x * 1e12, 2), round(y * 1e12, 3)) for x, y in kicks]}, "
-          f"lock at {e_lock * 1e12:.2f} ps, beta {beta:.3f}, {seconds:.0f} s")
-    # at the locked phase the data crosses at centre + e_lock + d_data, the
-    # clock at centre - delay + d_ck: the data's lead on the clock to null
-    offset = e_lock + d_data + float(np.mean(delays)) - d_ck
-    print(f"# pre-run {tag}: sampler clock {d_ck * 1e12:.2f} ps after the reference edge, data {d_data * 1e12:.2f} ps "
-          f"after core 2's fall; at lock the data would cross {offset * 1e12:+.2f} ps after the clock")
-    return dict(f_free=f_free, f_before=1 / T, t0=t0, T=T, delay=float(np.mean(delays)), e_lock=e_lock, beta=beta,
-                offset=offset)
+    d_data = float(np.median([wrap(dx[np.argmin(abs(dx - x))] - x, T) for x in free[2:]]))
+    offset = wrap(e_lock + d_data + float(np.mean(delays[1:])) - d_ck, T)
+    print(f"# phase response: kicks (error ps, kick ps) {[(round(x * 1e12, 2), round(y * 1e12, 3)) for x, y in kicks]}")
+    print(f"# phase response: lock at {e_lock * 1e12:+.2f} ps (output 0 against the pulse centre), beta {beta:.3f}, "
+          f"pulse {np.mean(widths) * 1e12:.1f} ps wide, {np.mean(delays[1:]) * 1e12:.2f} ps after the reference edge "
+          f"(first pulse {delays[0] * 1e12:.2f} ps); sampler clock {d_ck * 1e12:.2f} ps after it, data "
+          f"{d_data * 1e12:+.2f} ps after output 0: at lock the data crosses {offset * 1e12:+.2f} ps after the clock "
+          f"(trim code {ld.TRIM_MID})")
+    return dict(e_lock=e_lock, beta=beta, delay0=delays[0], delay=float(np.mean(delays[1:])), offset=offset,
+                edge0=ref_x[0] - T_PRE)
 
 
-def trim_delays(vdd, vcc):
-    """The replica's mid-pulse edge against its trim code: refbuf and one
-    pulsegen with the reference running, one short run a code."""
-    lines = []
-    for code in range(16):
-        lines += [f"alter vt{b} dc = {vdd * ((code >> b) & 1)}" for b in range(4)]
-        lines += [f"tran 1p 7n 0 1p", "let dm = v(mid_p)-v(mid_n)", "let dr = v(inp)-v(inn)",
-                  "meas tran tr when dr=0.05 rise=1 td=2.5n", "meas tran tm when dm=0.05 rise=1 td=2.9n",
-                  f"let md{code} = tm - tr", f"print md{code}"]
-    deck = f"""* kabel-octa loop bench: the replica's trim
+def trim_delays(vdd, vcc, codes):
+    """The mid edge against the trim code: the reference buffer and the pulse
+    generator with their loads, the code held for two reference periods each
+    and read on the second."""
+    period, n = T_REF, len(codes)
+    t_first = 1.0e-9
+    pwl = {b: ["0 0"] for b in range(ld.TRIM_BITS)}
+    for i, code in enumerate(codes):
+        at = t_first + (2 * i + 0.5) * period + 0.25 * period     # between a falling and the next rising edge
+        for b in range(ld.TRIM_BITS):
+            level = vdd * ((code >> b) & 1)
+            pwl[b] += [f"{at:.6e} {pwl[b][-1].split()[1]}", f"{at + 20e-12:.6e} {level}"]
+    trims = " ".join(f"trim{b}" for b in range(ld.TRIM_BITS - 1, -1, -1))
+    t_stop = t_first + 2 * n * period + 0.2e-9
+    deck = f"""* kabel-octa loop bench: the pulse generator's trim
 .include {kb.env('SIGNOFF_HEADER')}
 .include {kb.netlist()}
-{kb.SHUNT}
+Xbias vcs vbb vbi vtn vdd vcc 0 bias
 Xref inp inn ref_p ref_n vcs vcc 0 refbuf
-Xpg ref_p ref_n vdd vt3 vt2 vt1 vt0 pls_p pls_n mid_p mid_n vbi vcs vcc 0 pulsegen
-{kb.bias_block()}Vdd vdd 0 {vdd}
+Xccr ref_p ref_n ref500 vcs vcc vdd 0 cml2cmos
+Xpg ref_p ref_n ref500 inj_en inj_skip {trims} pls_p pls_n mid_p mid_n vbi vcs vdd vcc 0 pulsegen
+* the replica stage's input (an npn13G2 pair of the injection pair's size) as a capacitive load
+Cmp mid_p 0 15f
+Cmn mid_n 0 15f
+Cpp pls_p 0 15f
+Cpn pls_n 0 15f
+Vdd vdd 0 {vdd}
 Vcc vcc 0 {vcc}
-{chr(10).join(f"Vt{b} vt{b} 0 0" for b in range(4))}
-* the loads of the replica's outputs in the whole multiplier, about
-Cl1 pls_p 0 15f
-Cl2 pls_n 0 15f
-Cl3 mid_p 0 15f
-Cl4 mid_n 0 15f
-{ld.reference(1.0e-9, FREF, 4)}
-.options method=trap
-.control
-{chr(10).join(lines)}
-.endc
+Vinj inj_en 0 {vdd}
+Vskip inj_skip 0 0
+{chr(10).join(f"Vtr{b} trim{b} 0 pwl({' '.join(pwl[b])})" for b in range(ld.TRIM_BITS))}
+{ld.reference(t_first, FREF, 2 * n + 1)}{ld.tran(0.5e-12, t_stop, ['v(inp)', 'v(inn)', 'v(mid_p)', 'v(mid_n)'])}.control
+run
+{wrdata('trim_wave.txt', [('inp', 'inn'), ('mid_p', 'mid_n')])}.endc
 .end
 """
-    text, _ = kb.ngspice(deck, "trim")
-    return [kb.measured(text, f"md{code}") for code in range(16)]
+    kb.ngspice(deck, "trim")
+    t, w = read_wave(kb.run_dir() / "trim_wave.txt", ["ref", "mid"])
+    rx = crossings(t, w["ref"])
+    mx = crossings(t, w["mid"])
+    out = {}
+    for i, code in enumerate(codes):
+        edge = rx[(rx > t_first + (2 * i + 1) * period - 0.3e-9) & (rx < t_first + (2 * i + 1) * period + 0.3e-9)]
+        if len(edge) != 1:
+            raise kb.BenchError(f"trim run: no reference edge for code {code}")
+        m = mx[(mx > edge[0]) & (mx < edge[0] + period / 2)]
+        if len(m) == 0:
+            raise kb.BenchError(f"trim run: no mid edge for code {code}")
+        out[code] = m[0] - edge[0]
+    return out
 
 
-# ---------------------------------------------------------------- 3. the run
+def choose_trim(vdd, vcc, offset):
+    """The code whose mid edge cancels the sampler's offset at the locked
+    phase (a later mid edge moves the clock later): each bit's weight from
+    one run, then the binary code nearest the offset."""
+    codes = [ld.TRIM_MID, 0] + [1 << b for b in range(ld.TRIM_BITS)] + [(1 << ld.TRIM_BITS) - 1]
+    d = trim_delays(vdd, vcc, codes)
+    weights = [d[1 << b] - d[0] for b in range(ld.TRIM_BITS)]
+    model = lambda code: d[0] + sum(weights[b] for b in range(ld.TRIM_BITS) if (code >> b) & 1)
+    span = (d[(1 << ld.TRIM_BITS) - 1] - d[0], model((1 << ld.TRIM_BITS) - 1) - d[0])
+    want = d[ld.TRIM_MID] + offset
+    code = min(range(1 << ld.TRIM_BITS), key=lambda c: abs(model(c) - want))
+    print(f"# trim: bit weights {[round(x * 1e12, 3) for x in weights]} ps; range {span[0] * 1e12:.2f} ps "
+          f"(sum of the bits {span[1] * 1e12:.2f} ps); offset at code {ld.TRIM_MID} {offset * 1e12:+.2f} ps: code {code}, "
+          f"residue {(want - model(code)) * 1e12:+.2f} ps by the bits' sum")
+    return code
+
+
+# ---------------------------------------------------------------- 2, 3. whole multiplier
+WAVES = [("o0p", "o0n"), ("o1p", "o1n"), ("o2p", "o2n"), ("o3p", "o3n"), ("o4p", "o4n"), ("o5p", "o5n"), ("o6p", "o6n"),
+         ("o7p", "o7n"), ("xtop.pls_p", "xtop.pls_n"), ("xtop.tsn", "xtop.tsp"), ("xtop.ck_p", "xtop.ck_n"),
+         ("xtop.q_p", "xtop.q_n"), ("inp", "inn"), ("vdd_osc", None), ("vtune", None)]
+WAVE_NAMES = [f"o{k}" for k in range(8)] + ["pls", "data", "ck", "q", "ref", "vdd_osc", "vtune"]
+PROBES = ["vppor", "vppor_c", "vpbias_d", "vpbias_c", "vpref", "vppg_c", "vppg_d", "vposc_d", "vposc_c", "vpt4", "vpsam", "vpd4", "vpd7",
+          "vpcc_c", "vpcc_d", "vppr", "vpdes", "vpdac"]
+
+
+def probe_rail(name):
+    return "vdd" if name.endswith("_d") or name in ("vppor", "vppr", "vpdes", "vpdac") else "vcc"
+
+
+def whole_deck(vdd, vcc, title, logic, ref, vt, t_stop, trim, measures=""):
+    saves = sorted({f"v({n})" for p in WAVES for n in p if n} | {"i(vsvdd)", "i(vsvcc)", "i(vsosc)"}
+                   | {f"i(v.xtop.{p})" for p in PROBES})
+    return (ld.head(title) + ld.supplies(vdd, vcc) + ld.loads() + ld.top() + ld.trim_sources(trim) + "Vskip inj_skip 0 0\n"
+            + logic + ref + f".ic v(vtune)={vt:.6f}\n" + ld.kick("xtop.xosc.") + ld.tran(STEP, t_stop, saves)
+            + ".control\nrun\nrusage time accept\n" + wrdata("run_wave.txt", WAVES) + measures + ".endc\n.end\n")
+
+
+def whole_free(vdd, vcc, band, code, vt, trim):
+    """The short free-running run of the whole multiplier: the logic held at
+    the preset by sources, the reference at rest (no pulse)."""
+    deck = whole_deck(vdd, vcc, "kabel-octa loop bench: whole multiplier, free-running", ld.forced_logic(band, code, 1, 1),
+                      ld.reference(1.0, FREF, 0), vt, T_FREE, trim)
+    text, seconds = kb.ngspice(deck, "whole_free", minutes=30)
+    t, w = read_wave(kb.run_dir() / "run_wave.txt", WAVE_NAMES)
+    f, t0, T = free_frequency(t, w["o0"])
+    print(f"# whole multiplier, free-running: {f / 1e9:.6f} GHz ({(f - F_TARGET) / 1e6:+.3f} MHz), {seconds:.0f} s")
+    return f, t0, T
+
+
 def build_cosim():
     folder = kb.run_dir() / "cosim"
     folder.mkdir(exist_ok=True)
@@ -374,90 +425,86 @@ def build_cosim():
     return target
 
 
-def main_run(vdd, vcc, band, word, code, vt, t_first, so, trim):
+def main_run(vdd, vcc, band, word, vt, t_first, so, trim):
     t_stop = t_first + CYCLES * T_REF + 0.3e-9
-    step = 1 / (F_TARGET * STEPS_PER_CYCLE)
-    probes = " ".join(f"v({n})" for n in WAVES)
-    supplies = "i(vsvdd) i(vsvcc) i(vsosc)"
-    blocks = ["vppor", "vppor_c", "vpbias_d", "vpbias_c", "vpref", "vppgi", "vppgr", "vposc_d", "vposc_c", "vpt4",
-              "vpsam", "vpd4", "vpd7", "vpcc_c", "vpcc_d", "vppr", "vpdes", "vpdac"]
     t_w0 = t_first + SETTLE * T_REF
-    meas = "\n".join(f"meas tran ib_{b} avg i(v.xtop.{b}) from={t_w0:.6e} to={t_w0 + 30 * T_REF:.6e}" for b in blocks)
-    meas += "\n" + "\n".join(f"meas tran is_{s} avg i({s}) from={t_w0:.6e} to={t_w0 + 30 * T_REF:.6e}" for s in ("vsvdd", "vsvcc", "vsosc"))
-    deck = (ld.head("kabel-octa loop bench: the locked run", vdd, vcc, ld.run_top()) + ld.top(trim) + ld.cosim_logic(band, word, so, vdd)
-            + ld.reference(t_first, FREF, CYCLES + 2) + f".ic v(vtune)={vt:.6f}\n" + kick_line() + "\n"
-            + f".options method=trap\n.tran {step:.4e} {t_stop:.4e} 0 {step:.4e}\n.control\nrun\n"
-            + f"wrdata run_wave.txt {probes}\n{meas}\n.endc\n.end\n")
-    text, seconds = kb.ngspice(deck, "run", minutes=240)
-    return text, seconds, blocks
+    window = f"from={t_w0:.6e} to={t_w0 + MEASURED * T_REF:.6e}"
+    meas = "".join(f"meas tran ib_{p} avg i(v.xtop.{p}) {window}\n" for p in PROBES)
+    meas += "".join(f"meas tran is_{s} avg i({s}) {window}\n" for s in ("vsvdd", "vsvcc", "vsosc"))
+    deck = whole_deck(vdd, vcc, "kabel-octa loop bench: the locked run", ld.cosim_logic(band, word, so, vdd),
+                      ld.reference(t_first, FREF, CYCLES + 2), vt, t_stop, trim, meas)
+    text, seconds = kb.ngspice(deck, "run", minutes=75)
+    return text, seconds, t_stop
 
 
+# ---------------------------------------------------------------- body
 def body():
     name, vdd, vcc, temp = kb.corner()
     start = time.time()
     so = build_cosim()
-    band, vt, slope = preset(vdd, vcc)
     levels = dac_levels(vdd)
+    band, vt, slope = preset(vdd, vcc)
     word, vt_word = word_for(vt, levels)
-    code = word >> 6
-    f_est = F_TARGET
-    phase = {}
-    for attempt in range(3):
-        # the first pre-run maps the phase response; a repeat at a corrected
-        # word runs only its free-running part (to the first reference edge):
-        # the frequency between pulses is the repeat's free-running one plus
-        # the difference that the first pre-run measured between the two
-        # (the oscillator still settles its amplitude before the reference)
-        if attempt == 0:
-            pre = phase = prerun(vdd, vcc, band, code, vt_word, f_est, "0")
-        else:
-            again = prerun(vdd, vcc, band, code, vt_word, f_est, str(attempt), 0)
-            pre = {**phase, **again, "f_free": again["f_before"] + phase["f_free"] - phase["f_before"]}
-            print(f"# pre-run {attempt}: f between pulses, estimated {pre['f_free'] / 1e9:.6f} GHz "
-                  f"({(pre['f_free'] - F_TARGET) / 1e6:+.3f} MHz)")
-        f_est = pre["f_free"]
-        miss = pre["f_free"] - F_TARGET
-        if abs(miss) <= 0.3e6:
-            break
-        vt = vt_word - miss / slope
-        word, vt_word = word_for(vt, levels)
-        code = word >> 6
-    else:
-        raise kb.BenchError(f"the preset stays {miss / 1e6:.3f} MHz from 28 x fref after three pre-runs")
-    # the first injection lands on the locked phase: core 2 falls through zero
-    # e_lock after the pulse centre. Free-running, core 2 falls at t0 + n T.
-    # the replica's trim that puts the sampler's clock on the data's crossing
-    # at the locked phase: the bench stands in for the calibration that the
-    # next logic issue builds (second review of the plan, case 1)
-    mids = trim_delays(vdd, vcc)
-    trim = min(range(16), key=lambda c: abs((mids[c] - mids[8]) - pre["offset"]))
-    print(f"# trim: mid edge {[round((m - mids[8]) * 1e12, 2) for m in mids]} ps against code 8; "
-          f"offset {pre['offset'] * 1e12:+.2f} ps: code {trim}, residue {(pre['offset'] - (mids[trim] - mids[8])) * 1e12:+.2f} ps")
-    # the first pulse's centre c must satisfy (t0 + n T) - c = e_lock, and come
-    # before the pre-run's own first edge so that both runs are alike up to it
-    n = math.floor((T_PRE - pre["t0"] + pre["e_lock"]) / pre["T"]) - 1
-    centre = pre["t0"] + n * pre["T"] - pre["e_lock"]
-    t_first = centre - pre["delay"]
-    print(f"# preset: band {band}, word {word} (code {code}, vtune {vt_word:.5f} V), first reference edge at "
+    osc = phase_response(vdd, vcc, band, vt_word, F_TARGET)
+    trim = choose_trim(vdd, vcc, osc["offset"])
+    # the short whole-multiplier run; the word corrected once by the preset's slope
+    f_whole, t0, T1 = whole_free(vdd, vcc, band, word >> 6, vt_word, trim)
+    miss = f_whole - F_TARGET
+    word, vt_new = word_for(vt_word - miss / slope, levels)
+    # the run's oscillator phase: the short run's crossings, rescaled to the
+    # corrected frequency from the start (the kick at 10 ps sets the phase)
+    T2 = 1 / (f_whole + slope * (vt_new - vt_word))
+    # the first pulse lands START_LATE after the locked phase: output 0 crosses
+    # at centre + e_lock when locked
+    target = T_FREE + 0.2e-9
+    n = round((target - t0) / T1)
+    t_cross = t0 * T2 / T1 + n * T2
+    centre = t_cross - osc["e_lock"] + START_LATE
+    t_first = centre - osc["delay0"] - osc["edge0"]
+    print(f"# preset: band {band}, word {word} (code {word >> 6}, vtune {vt_new:.5f} V), trim {trim}; the whole "
+          f"multiplier was {miss / 1e6:+.3f} MHz off at the oscillator level's word; first reference edge at "
           f"{t_first * 1e9:.4f} ns; {time.time() - start:.0f} s before the run")
-    text, seconds, blocks = main_run(vdd, vcc, band, word, code, vt_word, t_first, so, trim)
-    return measure(text, seconds, blocks, t_first, pre, vdd, vcc, trim)
+    text, seconds, t_stop = main_run(vdd, vcc, band, word, vt_new, t_first, so, trim)
+    fig = measure(text, t_first, osc, vdd, vcc)
+    fig["s_per_cycle"] = seconds / (t_stop / T_REF)
+    fig["mem_peak_mb"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
+    fig["trim"] = float(trim)
+    fig["band"] = float(band)
+    fig["word"] = float(word)
+    print(f"# run: {seconds:.0f} s of ngspice for {t_stop * 1e9:.2f} ns; bench {time.time() - start:.0f} s")
+    return fig
 
 
-def measure(text, seconds, blocks, t_first, pre, vdd, vcc, trim):
+def measure(text, t_first, osc, vdd, vcc):
     wave = kb.run_dir() / "run_wave.txt"
-    t_w0 = t_first + SETTLE * T_REF
-    t_w1 = t_w0 + 30 * T_REF
-    fig = {}
-    worst = {"freq_err_ppm": 0.0, "spur_dbc": -1e9, "dj_pp_ps": 0.0, "dj4_pp_ps": 0.0}
+    t, w = read_wave(wave, WAVE_NAMES)
+    # the reference's edges and the pulses of the run
+    zero = crossings(t, w["ref"], rising=True)
+    ref_x = np.array([zero[zero < u].max() for u in crossings(t, w["ref"] - 0.1, rising=True)
+                      if u > t_first - 0.1e-9 and len(zero[zero < u])])
+    if len(ref_x) < CYCLES:
+        raise kb.BenchError(f"the run shows {len(ref_x)} reference edges, not {CYCLES}")
+    after = t > ref_x[0]
+    half = (float(np.max(w["pls"][after])) + float(np.min(w["pls"][after]))) / 2
+    up, dn = crossings(t, w["pls"] - half, True), crossings(t, w["pls"] - half, False)
+    centres = []
+    for rx in ref_x[:CYCLES]:
+        u, d = up[(up > rx) & (up < rx + 0.5e-9)], dn[(dn > rx) & (dn < rx + 0.6e-9)]
+        if len(u) == 0 or len(d) == 0:
+            raise kb.BenchError(f"no injection pulse after the reference edge at {rx * 1e9:.3f} ns")
+        centres.append((u[0] + d[0]) / 2)
+    centres = np.array(centres)
+    t_w0, t_w1 = ref_x[SETTLE], ref_x[SETTLE] + MEASURED * T_REF
+    # the specification's figures on each of the eight phases
+    fig, worst = {}, {"freq_err_ppm": 0.0, "spur_dbc": -1e9, "dj_pp_ps": 0.0, "dj4_pp_ps": 0.0}
     for k in range(8):
         sig = ["--sig", f"{2 * k + 1},{2 * k + 2}"]
         window = ["--from", t_w0, "--to", t_w1]
         fr = kb.kabel_meas(["freq", wave, *sig, *window, "--fref", FREF, "--n", NMUL])
         sp = kb.kabel_meas(["spur", wave, *sig, *window, "--fref", FREF, "--n", NMUL])
-        d1 = kb.kabel_meas(["dj", wave, *sig, *window, "--fref", FREF, "--n", NMUL, "--t0", t_first, "--fold", 1])
-        d4 = kb.kabel_meas(["dj", wave, *sig, "--from", t_w0, "--to", t_w0 + 28 * T_REF, "--fref", FREF, "--n", NMUL,
-                            "--t0", t_first, "--fold", 4])
+        d1 = kb.kabel_meas(["dj", wave, *sig, *window, "--fref", FREF, "--n", NMUL, "--t0", ref_x[0], "--fold", 1])
+        d4 = kb.kabel_meas(["dj", wave, *sig, "--from", t_w0, "--to", t_w0 + min(28, MEASURED // 4 * 4) * T_REF, "--fref", FREF, "--n", NMUL,
+                            "--t0", ref_x[0], "--fold", 4])
         worst["freq_err_ppm"] = max(worst["freq_err_ppm"], fr["freq_err_ppm"])
         worst["spur_dbc"] = max(worst["spur_dbc"], sp["spur_dbc"])
         worst["dj_pp_ps"] = max(worst["dj_pp_ps"], d1["dj_pp_ps"])
@@ -465,48 +512,60 @@ def measure(text, seconds, blocks, t_first, pre, vdd, vcc, trim):
         print(f"# phase {k}: {fr['freq_ghz']:.6f} GHz, {fr['freq_err_ppm']:.3f} ppm, spur {sp['spur_dbc']:.2f} dBc, "
               f"dj {d1['dj_pp_ps']:.3f} ps, dj4 {d4['dj_pp_ps']:.3f} ps")
     fig.update(worst)
-    t, w = read_wave(wave, WAVES)
-    # settle: phase error of output 0 per reference cycle, cycles 0..10
-    x0 = crossings(t, w["o0p"] - w["o0n"])
-    errs = []
+    # output 0's phase error in each reference cycle: its edges against the
+    # grid of 28 x fref anchored at that cycle's reference edge
+    x0 = crossings(t, w["o0"])
+    errs, after_pulse = [], []
     for c in range(CYCLES):
-        a = t_first + c * T_REF
+        a = ref_x[c]
         e = x0[(x0 >= a) & (x0 < a + T_REF)]
         if len(e) < NMUL - 1:
             raise kb.BenchError(f"output 0 has {len(e)} edges in reference cycle {c}")
-        # against the ideal grid of 28 x fref anchored at the reference edge
-        ideal = a + np.round((e - a) * F_TARGET) / F_TARGET
-        errs.append(np.mean(((e - ideal) * F_TARGET + 0.5) % 1 - 0.5) / F_TARGET)
-    slope = np.polyfit(np.arange(SETTLE + 1), np.array(errs[:SETTLE + 1]), 1)[0]
-    fig["settle_slope_ppm"] = abs(slope) / T_REF * 1e6
+        # circular mean over the cycle's edges (a phase near half a period
+        # would split a plain mean of wrapped errors)
+        ph = np.angle(np.mean(np.exp(2j * math.pi * F_TARGET * (e - a))))
+        errs.append(float(ph / (2 * math.pi * F_TARGET)))
+        if c >= SETTLE:
+            # each edge's error by its place after the pulse: the sawtooth
+            x = x0[(x0 > centres[c]) & (x0 <= centres[c] + T_REF)]
+            after_pulse += [(j, x[j] - a) for j in range(len(x))]
+    errs = np.array(errs)
+    final = float(np.angle(np.mean(np.exp(2j * math.pi * F_TARGET * errs[SETTLE:]))) / (2 * math.pi * F_TARGET))
+    errs = final + wrap(errs - final, 1 / F_TARGET)
+    outside = [c for c in range(CYCLES) if abs(errs[c] - final) > SETTLE_BAND]
+    fig["settle_cycles"] = float(outside[-1] + 1 if outside else 0)
+    for c in range(min(31, CYCLES)):
+        print(f"# phase_error cycle {c}: {(errs[c] - final) * 1e12:+.4f} ps")
+    # beta from the decay: e(c+1) = (1 - beta) e(c) against the final phase
+    dev = errs[:SETTLE + 1] - final
+    big = np.abs(dev[:-1]) > 0.05e-12
+    fig["beta_run"] = float(1 - np.polyfit(dev[:-1][big], dev[1:][big], 1)[0]) if big.sum() >= 3 else float("nan")
+    # the sawtooth's slope: edge error against its place after the pulse
+    j = np.array([p[0] for p in after_pulse], float)
+    err = wrap(np.array([p[1] for p in after_pulse]) - final, 1 / F_TARGET)
+    slope = np.polyfit(j, err, 1)[0]                    # seconds of error per edge
+    fig["preset_err_mhz"] = abs(slope) * F_TARGET ** 2 / 1e6
     win = (t >= t_w0) & (t <= t_w1)
     fig["ripple_osc_mv"] = float(np.ptp(w["vdd_osc"][win])) * 1e3
-    # sampler: sign of q half a period after each clock edge; null offset
-    ck = crossings(t, w["xtop.ck_p"] - w["xtop.ck_n"])
+    # the sampler: its sign half a period after each clock edge, and its null
+    ck = crossings(t, w["ck"])
     ck = ck[(ck >= t_w0) & (ck < t_w1)]
-    q = w["xtop.q_p"] - w["xtop.q_n"]
-    signs = [np.sign(np.interp(c + T_REF / 2, t, q)) for c in ck]
-    fig["bb_mean"] = float(np.mean(signs)) if signs else float("nan")
-    data = w["xtop.tsn"] - w["xtop.tsp"]
-    dx = np.concatenate([crossings(t, data, True), crossings(t, data, False)])
-    offs = [dx[np.argmin(abs(dx - c))] - c for c in ck]
-    fig["null_offset_ps"] = float(np.mean(offs)) * 1e12 if offs else float("nan")
-    # power
+    if len(ck) < MEASURED - 1:
+        raise kb.BenchError(f"the sampler's clock shows {len(ck)} edges in the last {MEASURED} cycles")
+    fig["bb_mean"] = float(np.mean([np.sign(np.interp(c + T_REF / 2, t, w["q"])) for c in ck]))
+    dx = crossings(t, w["data"], rising=True)
+    fig["null_offset_ps"] = float(np.mean([wrap(dx[np.argmin(abs(dx - c))] - c, 1 / F_TARGET) for c in ck])) * 1e12
+    # power from the pads, and by block
+    rails = {"vdd": vdd, "vcc": vcc}
     p = -(kb.measured(text, "is_vsvdd") * vdd + kb.measured(text, "is_vsvcc") * vcc + kb.measured(text, "is_vsosc") * vdd)
     fig["power_mw"] = p * 1e3
-    rail = {"vppor": vdd, "vppor_c": vcc, "vpbias_d": vdd, "vpbias_c": vcc, "vpref": vcc, "vppgi": vcc, "vppgr": vcc,
-            "vposc_d": vdd, "vposc_c": vcc, "vpt4": vcc, "vpsam": vcc, "vpd4": vcc, "vpd7": vcc, "vpcc_c": vcc,
-            "vpcc_d": vdd, "vppr": vdd, "vpdes": vdd, "vpdac": vdd}
-    for b in blocks:
-        fig[f"p_{b[2:]}_mw"] = abs(kb.measured(text, f"ib_{b}")) * rail[b] * 1e3
+    for probe in PROBES:
+        fig[f"p_{probe[2:]}_mw"] = abs(kb.measured(text, f"ib_{probe}")) * rails[probe_rail(probe)] * 1e3
     fig["p_vdd_osc_mw"] = abs(kb.measured(text, "is_vsosc")) * vdd * 1e3
-    fig["beta"] = pre["beta"]
-    fig["lock_phase_ps"] = pre["e_lock"] * 1e12
-    fig["s_per_cycle"] = seconds / (t_first / T_REF + CYCLES)
-    fig["trim"] = float(trim)
-    view = "behavioural view" if os.environ.get("KABEL_VIEW") == "behav" else "transistors"
-    np.savetxt(kb.run_dir() / "phase_error.csv", np.column_stack([np.arange(len(errs)), np.array(errs) * 1e12]),
-               delimiter=",", header=f"# view: {view}\ncycle,phase_error_ps", comments="")
+    fig["beta"] = osc["beta"]
+    fig["lock_phase_ps"] = osc["e_lock"] * 1e12
+    np.savetxt(kb.run_dir() / "phase_error.csv", np.column_stack([np.arange(CYCLES), (errs - final) * 1e12]),
+               delimiter=",", header="cycle,phase_error_ps", comments="")
     return fig
 
 

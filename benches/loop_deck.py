@@ -1,12 +1,18 @@
-"""Decks of kabel-octa's loop bench: the whole multiplier (top/kabel_octa.sp)
-with its supplies, reference, loads and logic.
+"""Decks of kabel-octa's loop bench: the whole multiplier (top/kabel_octa.sp,
+as the product wires it) and the oscillator level that sets the presets.
 
-Supplies (DR-11): each rail from an ideal source through a bond wire of 1 nH
-and 0.2 ohm to the die, where top/kabel_octa.sp puts its decap. Ground is
-ideal. The reference: each pad through 50 ohm from a source of 1.25 V DC with
-a 0.4 Vpp square wave (0.8 Vppd), 20-80% edges of 40 ps, no noise, resting
-at its mean until its first rising crossing. Loads: 15 fF a side on the eight
-outputs (the serializer's inputs).
+Supplies of the whole deck (DR-11): each rail from an ideal source through a
+bond wire of 1 nH and 0.2 ohm to the die, where top/kabel_octa.sp puts its
+decap. Ground is ideal. The reference: each pad through 50 ohm from a source
+of 1.25 V DC with a 0.4 Vpp square wave a side (0.8 Vppd), 20-80% edges of
+40 ps, no noise. Before its first rising crossing it rests 10 mV a side below
+and above its mean (20 mV differential, low): the reference buffer then
+resolves a definite low level, so the reference's CMOS clock path and the
+prescaler have a definite operating point, while the buffer's 2.5 ns input
+coupling starts within 20 mV of its running level (a reference resting at
+a rail level left it 0.2 V off and timed the first edges up to 33 ps early:
+doc/failures.md). Loads: 15 fF a side on the eight outputs (the
+serializer's inputs).
 
 The logic runs in d_cosim (rtl/kabel_ctrl_cosim.sv built with vlnggen in the
 run folder) behind one input vector and one output vector, bit orders as in
@@ -14,25 +20,27 @@ its header. d_cosim in ngspice 45 drives no output at the DC operating point
 (doc/failures.md), so for the first nanosecond the deck ORs the stored codes
 into the logic's outputs (out = logic | (pre & stored bit)); the logic shows
 the same codes by then, and the hand-over is without a step.
+
+The cost levers of the tool notes (section "Cost of the whole deck"): KLU in
+every transient deck here, a .save list of only the vectors the measures
+read, and xtrtol=7 in the sign-off configuration's [spice] init.
 """
 
 import kabel_bench as kb
 
 BOND_L, BOND_R = "1n", "0.2"
 T_REF_EDGE = 40e-12 / 0.6          # 0-100% of a 40 ps 20-80% edge
+REST = 0.01                        # the reference's resting offset a side (V)
+TRIM_BITS = 7
+TRIM_MID = 1 << (TRIM_BITS - 1)    # 64: the trim's centre code
 
 
 def bits(value, width):
     return [(value >> b) & 1 for b in range(width - 1, -1, -1)]   # most significant first
 
 
-def head(title, vdd, vcc, top_file=None):
-    return f"""* {title}
-.include {kb.env('SIGNOFF_HEADER')}
-.include {kb.netlist()}
-.include {top_file or kb.ROOT / 'top' / 'kabel_octa.sp'}
-{kb.SHUNT}
-{kb.bias_nodeset('xtop.')}* supplies through their bond wires (DR-11)
+def supplies(vdd, vcc):
+    return f"""* supplies through their bond wires (DR-11)
 Vsvdd svdd 0 {vdd}
 Lbvdd svdd bvdd {BOND_L}
 Rbvdd bvdd vdd {BOND_R}
@@ -42,39 +50,53 @@ Rbvcc bvcc vcc {BOND_R}
 Vsosc sosc 0 {vdd}
 Lbosc sosc bosc {BOND_L}
 Rbosc bosc vdd_osc {BOND_R}
-* loads of the serializer, 15 fF a side
-{chr(10).join(f"Cl{k}{s} o{k}{s} 0 15f" for k in range(8) for s in "pn")}
 """
 
 
+def loads():
+    """The serializer's inputs on the eight outputs, 15 fF a side."""
+    return "\n".join(f"Cl{k}{s} o{k}{s} 0 15f" for k in range(8) for s in "pn") + "\n"
+
+
+def head(title, whole=True):
+    """Title, the corner's header, the blocks' netlist and, for the whole
+    multiplier, top/kabel_octa.sp."""
+    top_file = f".include {kb.ROOT / 'top' / 'kabel_octa.sp'}\n" if whole else ""
+    return f"* {title}\n.include {kb.env('SIGNOFF_HEADER')}\n.include {kb.netlist()}\n{top_file}"
+
+
 def reference(t_first, fref, periods):
-    """The 50 ohm reference source: each side rests at its mean, 1.25 V, until
-    t_first, where its first rising crossing is; from there a square wave
-    with 40 ps edges (20-80%). Starting at the mean leaves every coupling
-    capacitor of the reference path at its steady level, so the first edges
-    are timed like the later ones (doc/failures.md)."""
+    """The 50 ohm reference source: rests 10 mV a side off its mean (low)
+    until its first rising edge, which starts at t_first - 33 ps and crosses
+    zero near t_first (the runs measure the crossing); from there a square
+    wave with 40 ps edges (20-80%)."""
     period, r = 1 / fref, T_REF_EDGE
-    pts_p, pts_n = ["0 1.25", f"{t_first:.6e} 1.25", f"{t_first + r / 2:.6e} 1.45"], \
-        ["0 1.25", f"{t_first:.6e} 1.25", f"{t_first + r / 2:.6e} 1.05"]
+    lo, hi = 1.05, 1.45
+    pts_p = ["0 {:.4f}".format(1.25 - REST), f"{t_first - r / 2:.12e} {1.25 - REST:.4f}", f"{t_first + r / 2:.12e} {hi}"]
+    pts_n = ["0 {:.4f}".format(1.25 + REST), f"{t_first - r / 2:.12e} {1.25 + REST:.4f}", f"{t_first + r / 2:.12e} {lo}"]
     for k in range(periods):
         fall, rise = t_first + (k + 0.5) * period, t_first + (k + 1) * period
-        pts_p += [f"{fall - r / 2:.6e} 1.45", f"{fall + r / 2:.6e} 1.05", f"{rise - r / 2:.6e} 1.05", f"{rise + r / 2:.6e} 1.45"]
-        pts_n += [f"{fall - r / 2:.6e} 1.05", f"{fall + r / 2:.6e} 1.45", f"{rise - r / 2:.6e} 1.45", f"{rise + r / 2:.6e} 1.05"]
-    return (f"* reference: 1.25 V +- 0.2 V a side through 50 ohm, first rising crossing at {t_first:.6e}\n"
-            f"Vrp srp 0 pwl({' '.join(pts_p)})\nVrn srn 0 pwl({' '.join(pts_n)})\nRrp srp inp 50\nRrn srn inn 50\n")
+        pts_p += [f"{fall - r / 2:.12e} {hi}", f"{fall + r / 2:.12e} {lo}", f"{rise - r / 2:.12e} {lo}", f"{rise + r / 2:.12e} {hi}"]
+        pts_n += [f"{fall - r / 2:.12e} {lo}", f"{fall + r / 2:.12e} {hi}", f"{rise - r / 2:.12e} {hi}", f"{rise + r / 2:.12e} {lo}"]
+    return (f"* reference: 1.25 V +- 0.2 V a side through 50 ohm, resting 20 mV low, first rising crossing near "
+            f"{t_first:.12e}\nVrp srp 0 pwl({' '.join(pts_p)})\nVrn srn 0 pwl({' '.join(pts_n)})\nRrp srp inp 50\nRrn srn inn 50\n")
 
 
-def top(trim=8):
-    t = bits(trim, 4)
-    return (f"Vtr3 trim3 0 {{vdd*{t[0]}}}\nVtr2 trim2 0 {{vdd*{t[1]}}}\nVtr1 trim1 0 {{vdd*{t[2]}}}\n"
-            f"Vtr0 trim0 0 {{vdd*{t[3]}}}\n"
-            "Xtop inp inn o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n\n"
-            "+ band4 band3 band2 band1 band0 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 osc_en inj_en\n"
-            "+ trim3 trim2 trim1 trim0 por_n clk125 div125 ds1 ds0 bb3 bb2 bb1 bb0 vtune vdd vcc vdd_osc 0 kabel_octa\n")
+def trim_sources(trim, prefix="trim"):
+    """The replica trim's bits held by sources (the register of the next
+    logic issue; the loop bench chooses the code)."""
+    return "".join(f"Vtr{b} {prefix}{b} 0 {{vdd*{(trim >> b) & 1}}}\n" for b in range(TRIM_BITS))
+
+
+def top():
+    trims = " ".join(f"trim{b}" for b in range(TRIM_BITS - 1, -1, -1))
+    return ("Xtop inp inn o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n\n"
+            "+ band4 band3 band2 band1 band0 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 osc_en inj_en inj_skip\n"
+            f"+ {trims} por_n clk125 div125 ds1 ds0 bb3 bb2 bb1 bb0 vtune vdd vcc vdd_osc 0 kabel_octa\n")
 
 
 def forced_logic(band, code, osc_en=1, inj_en=0):
-    """The logic's outputs held by sources (open loop: pre-runs)."""
+    """The logic's outputs held by sources (open loop)."""
     lines = [f"Vfb{b} band{b} 0 {{vdd*{(band >> b) & 1}}}" for b in range(5)]
     lines += [f"Vfd{b} dac{b} 0 {{vdd*{(code >> b) & 1}}}" for b in range(8)]
     lines += [f"Vfo osc_en 0 {{vdd*{osc_en}}}", f"Vfi inj_en 0 {{vdd*{inj_en}}}"]
@@ -113,27 +135,57 @@ def cosim_logic(band, word, so_path, vdd):
     return "\n".join(lines) + "\n"
 
 
-def run_top():
-    """The whole multiplier as the runs use it: a copy of top/kabel_octa.sp in
-    the run folder, in which the bias block's por_n input is tied to vdd.
-    Why (doc/failures.md): ngspice's ways to the operating point (gmin
-    stepping, source stepping, the transient's own) all start with por_n low
-    and the bias block in reset; por_n then rises in one jump (the power-on
-    reset's hysteresis) and the bias loop must leave its hard reset within
-    one Newton solve, which diverges with every block on it. In a locked run
-    por_n stays high (1.1996 V at tt against vdd 1.2 V, at two pMOS gates),
-    so the deck is the product's but for that one wire; the power-on reset
-    still drives the prescalers and the logic, and the power-up bench runs
-    the reset into the bias block (DR-6). A time-switched B-source in its
-    place (vdd at the operating point, por_n after 1 ps) did not converge
-    either (tt, 2026-12-20)."""
-    text = (kb.ROOT / "top" / "kabel_octa.sp").read_text()
-    line = "Xbias por_n vcs vbb vbi vtn vdd_bias vcc_bias gnd bias"
-    if line not in text:
-        raise kb.BenchError("top/kabel_octa.sp has no bias instance of the expected form")
-    text = text.replace(line, "* bench copy (benches/loop_deck.py, run_top): the bias block's por_n input on vdd\n"
-                              "Xbias vdd vcs vbb vbi vtn vdd_bias vcc_bias gnd bias")
-    text = text.replace(".include oscillator.sp", f".include {kb.ROOT / 'top' / 'oscillator.sp'}")
-    path = kb.run_dir() / "run_top.sp"
-    path.write_text(text)
-    return path
+def kick(prefix):
+    """The start: 1 mA for 20 ps into core 0's base-coil end b0p, out of b0n
+    (about 0.1 V on the base tank), from 10 ps. A current, not an .ic: the
+    base coil is a short at DC, so a forced base voltage fights the coil's
+    few ohms (doc/failures.md)."""
+    return f"Ikick {prefix}b0n {prefix}b0p pwl(0 0 10p 0 12p 1m 30p 1m 32p 0)\n"
+
+
+def tran(step, t_stop, saves):
+    """Trap at the run's step, KLU, and only the vectors listed saved."""
+    return (f".options method=trap klu\n.save {' '.join(saves)}\n"
+            f".tran {step:.4e} {t_stop:.4e} 0 {step:.4e}\n")
+
+
+# ---------------------------------------------------------------- oscillator level
+def osc_level(vdd, vcc, band, vt, trim, inj_en):
+    """The oscillator level of the presets (architecture, Verification): the
+    oscillator (osc_array, coils, output and tap buffers, top/oscillator.sp)
+    with every load the whole multiplier puts on it (15 fF a side on the
+    outputs; div4 and div7 on core 0's tap; the sampler on core 3's tap; the
+    replica stage's tap buffer and the sampler's clock input), the reference
+    buffer, the pulse generator with the cml2cmos whose CMOS reference
+    clocks its skip retiming, the bias block, vtune held at the DAC's
+    level by a source (the DAC holds a code; its output is a DC level here,
+    and its pole and devices need not run) and ideal rails. The lines below
+    follow top/kabel_octa.sp's wiring of these blocks."""
+    trims = " ".join(f"trim{b}" for b in range(TRIM_BITS - 1, -1, -1))
+    return f"""* oscillator level: the blocks around the cores, wired as in top/kabel_octa.sp
+.include {kb.ROOT / 'top' / 'oscillator.sp'}
+Xbias vcs vbb vbi vtn vdd vcc 0 bias
+Xref inp inn ref_p ref_n vcs vcc 0 refbuf
+Xccr ref_p ref_n ref500 vcs vcc vdd 0 cml2cmos
+Xpg ref_p ref_n ref500 inj_en inj_skip {trims} pls_p pls_n mid_p mid_n vbi vcs vdd vcc 0 pulsegen
+Xosc o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n t0p t0n tsp tsn
++ band4 band3 band2 band1 band0 vtune pls_p pls_n mid_p mid_n rk_p rk_n osc_en
++ vbb vtn vbi vcs vdd_osc vdd vcc 0 oscillator
+Xt4 rk_p rk_n ck_p ck_n vcs vcc 0 tapbuf
+Xsam tsn tsp ck_p ck_n q_p q_n vcs vcc 0 sampler
+Xd4 t0p t0n d4p d4n osc_en vcs vcc 0 div4
+Xd7 d4p d4n d7p d7n osc_en vcs vcc 0 div7
+* the loads behind the sampler and div7: one cml2cmos input each, about 10 fF a side
+Cqp q_p 0 10f
+Cqn q_n 0 10f
+Cd7p d7p 0 10f
+Cd7n d7n 0 10f
+{kb.band_sources(band, prefix='vbd', node='band')}
+Vtune vtune 0 {vt:.6f}
+{trim_sources(trim)}Vosc osc_en 0 {{vdd}}
+Vinj inj_en 0 {{vdd*{inj_en}}}
+Vskip inj_skip 0 0
+Vdd vdd 0 {vdd}
+Vdo vdd_osc 0 {vdd}
+Vcc vcc 0 {vcc}
+{loads()}"""

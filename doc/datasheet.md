@@ -31,8 +31,9 @@ not restate them as met.
 | o0p/o0n .. o7p/o7n | out | CML, vcc / vcc-0.3 V | the eight phases, phase k at 45k degrees |
 | band4..band0 | in | 1.2 V CMOS | bank code of all four cores |
 | dac7..dac0 | in | 1.2 V CMOS | varactor DAC code (from the logic's sigma-delta) |
-| osc_en, inj_en | in | 1.2 V CMOS | oscillator and injection enables |
-| trim3..trim0 | in | 1.2 V CMOS | the replica's mid-pulse trim (a register of the next logic issue) |
+| osc_en, inj_en | in | 1.2 V CMOS | oscillator and injection enables (inj_en gates the pulse only; the mid edge runs with the oscillator) |
+| inj_skip | in | 1.2 V CMOS | a level from the 125 MHz logic; the pulse generator retimes it and drops the first pulse after it rises (design review F18) |
+| trim6..trim0 | in | 1.2 V CMOS | the mid edge's trim, at least +-10 ps (a register of the next logic issue) |
 | por_n | out | 1.2 V CMOS | power-on reset, to the logic |
 | clk125, div125, ds1 ds0 | out | 1.2 V CMOS | CLK125 (reference / 4), divider / 4 and its Gray state (DR-1) |
 | bb3..bb0 | out | 1.2 V CMOS | four sampler decisions a CLK125 cycle |

@@ -174,6 +174,96 @@ doc/notes/NAME.md; here is the short form.
     loop converges at the cause. Until then the
     transistor loop has no locked run.
 
+## The first loop's review repairs (runs of 2026-12-20 and 2026-12-21)
+
+27. **Coil Q read 14.3, not 10-12** (design review, F5). Cause: each coil's
+    series resistance was set from a half coil's self inductance, so the
+    differential Q came out qc(1 + k_half). Fix: top/coils.sp takes the
+    series R from the differential inductance (rch = w lc / 2qc, rbh =
+    w lb / 2qb); the passive bench now drives each coil alone and reads
+    coil_q_min 10.82, coil_q_max 10.90 (passive, tt, 2026-12-20). The
+    planted fault coil_q_slip (tests/faults/) puts the slip back and must
+    fail coil_q_high.
+28. **The time step moves the oscillator** (the mechanism of F14). Symptom:
+    trap at 50 steps an oscillator cycle reads the free-running oscillator
+    13.7 MHz below 100 steps and 17.6 MHz below 200 (tune bench's deck, bank
+    code 0, vtune low, tt: 14.8715 / 14.8852 / 14.8891 GHz). Cause: trap's
+    phase error at a coarse step. Fix: the loop bench takes its presets at
+    its own step, method and options, and corrects the word once from a
+    short free-running run of the whole deck; preset_err_mhz shows what is
+    left.
+29. **Balanced CML states made mid-rail CMOS.** Symptom: in the whole deck's
+    operating point (no reference edge yet) the reference buffer, the
+    dividers and the sampler sat balanced, so the cml2cmos outputs sat near
+    vdd/2 and the prescalers' flip-flops had no clean state (a metastable
+    DC point; chatter with no reference). Fix: refbuf's first stage rests
+    20 mV to one side (XRoff, 200 ohm), and cml2cmos's input divider rests
+    8 mV to one side (XR2p), so each rests low. 15 mV in cml2cmos broke its
+    200 mVppd case at slow_cold; 8 mV passes (blk_cml2cmos, slow_cold).
+30. **The whole deck had no operating point at slow_cold** (the new corner).
+    Symptom: every route ngspice has failed (NaN in a device's
+    self-heating), while tt, slow_hot and fast_cold converged with no aid.
+    With the bias block replaced by ideal sources the deck converged in
+    plain Newton: the bias block's numerics are the cause; the bias block
+    alone needed true gmin stepping there. (Scratch tool of the operating
+    point, 2026-12-21.) Fix: see the bias block's notes (doc/notes/bias3.md).
+31. **The power-on reset never released at slow_cold.** Symptom: blk_por
+    showed no rising edge of por_n at slow_cold, and the whole deck's
+    operating point had por_n at 0 (with ideal bias). Cause: the detector's
+    threshold (a 1/1 um nMOS against a divider at 0.35 of the rail) rises
+    above the rail's share at ss and -40 C. Fix: see doc/notes/por2.md.
+32. **The cores ran 60-70% hot on the real bias.** Symptom: the core's
+    redesign (two Nx=8 a side, 10 sink units) met its start and headroom
+    targets on ideal bias, but on the bias block the tt core current read
+    8.5-11.2 mA against 5.3-6.6 mA and vbc reached 0.67 V. Cause: the sinks
+    run in triode at 0.16-0.19 V of drain, while the bias block held its
+    vtn reference's drain at 0.10 V, so the mirror set a larger current.
+    Fix: the reference's drain at 0.175 V (doc/notes/bias3.md).
+33. **An R-2R DAC in place of the string.** A helper's segmented R-2R met
+    its DNL and pole targets with fewer devices, but the specification
+    names an rppd resistor string with a switch tree; it was reverted, and
+    the string DAC was repaired instead (doc/notes/cmos2.md section 2,
+    doc/notes/dac3.md). Symptom of the string at slow_cold before the
+    repair: dnl_max 1.92 LSB at code 127, pole 1.09 MHz (blk_dac,
+    slow_cold, 2026-12-20).
+
+34. **The loop bench's frequency read off by a cycle count.** Symptom: the
+    preset's band bisection read 13.6-14.0 GHz for codes 0-15 at tt, not
+    monotonic, and the phase-response run found the oscillator at 15.16 GHz
+    where the preset had put 14.000 GHz (a trial of the bench on a scratch
+    copy, 2026-12-21). Cause: the line fit of the crossings counted cycles
+    by the target period; 8% off, a cycle was miscounted every 13 periods,
+    and the fit returned nearly the guess. Fix: cycles are counted by the
+    crossings' own median spacing.
+35. **The whole deck's operating point depends on the codes.** Symptom: at
+    tt the whole deck (forced logic, reference at rest) converged at band
+    17, DAC code 128 and failed at band 14 with the same DAC code and trim
+    (every ngspice route; singular matrix at a bank switch node of core 0,
+    then node voltages of 1e60 V); with self-heating off in every npn13G2
+    it still failed (scratch runs of the operating point, 2026-12-21). The
+    deck sits at the edge of Newton's reach. Cause and fix: doc/notes/op.md.
+
+36. **Beta far below 0.2 from core 0 alone** (design review F3). Symptom:
+    with the pulse on a DC level and the new single pulse generator, beta
+    read 0.032 at tt (blk_inject), and 0.077 once the pulse reached full
+    swing (-0.52 to +0.28 V at the pair's bases, 37 ps wide). Cause of the
+    first figure: the gate was fed by the interpolators' slow edges and
+    never switched fully (+0.04 V peak). Fix: a line buffer after each
+    interpolator and 0.4 mA gates into 0.5 kohm (doc/notes/inject.md,
+    pgout). Left: with full steering the charge a pulse moves is set by
+    the pair's 3.2 mA tail; beta grows about in proportion, so 0.2 needs
+    about 2.6 times the tail, on core 0 and on the three idle pairs alike
+    (about 25 mW more). Open (signoff/pending, injection_beta).
+37. **The pulse width follows the gate delay over corners** (F7). Symptom:
+    37.1 ps at tt, 53.7 at slow_hot, 42.1 at slow_cold (blk_pulsegen). Cause:
+    a CML stage's delay spreads 1.8 times between fast_cold and slow_hot,
+    and the width is a fixed number of stages. Open: a line whose delay is
+    held by the reference (a delay-locked line) would hold 30-40 ps.
+38. **The pulse generator had no operating point at fast_cold** (the
+    temperature limiting function received NaN, then every stepping
+    failed); tt models at -40 C fail alike, ff models at 27 C converge.
+    Open (signoff/pending, pulsegen_fast_cold_op).
+
 ## Blocks built by helpers (full records in doc/notes/)
 
 - **bias** (buf.md section 3, bias2.md section 3): a low-current second

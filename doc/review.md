@@ -10,14 +10,43 @@ means the part is not built yet and stands in signoff/pending.
 |---|---|---|---|
 | DR-1 | band search: coarse count windows, irreversible decisions | model lock_us over 490/500/510 MHz x 8 start phases; logic bench case with a wrong first decision | pending: the band search, the DIV125 count with the prescaler's Gray state, and the model are the next logic and model issue (signoff/pending: band_search, model) |
 | DR-2 | tracking DAC too coarse: needs a 14-bit word and a sigma-delta | logic bench (tb/kabel_ctrl_tb.sv): sdm_mean, sdm_sweep, sdm_jumps, sdm_shaping (second-order shaping, 38.5 dB a decade); row tracking_wander (model) | sigma-delta built and tested; tracking_wander comes with the model (pending) |
-| DR-3 | sampler must decide at the pulse centre, over PVT | blk_pulsegen: mid_vs_centre_ps (-0.49 ps at tt after the output followers); loop bench's pre-run: where the sampler's data crosses against its clock at the predicted locked phase, and null_offset_ps in the run | open: the transistor injection locks away from the pulse centre, and the lock phase moves with the corner: with core 3 as data the null is +2.4 ps at tt and -5.2 ps at slow_hot (pre-runs of the sign-off run, 2026-12-20), beyond the replica trim's +-2.6 ps at slow_hot (signoff/pending: sampler_null_corners); the trim's calibration is pending (R2-1) |
+| DR-3 | sampler must decide at the pulse centre, over PVT | blk_pulsegen: mid_err_ps (project row mid_edge); loop bench's pre-run: where the sampler's data crosses against its clock at the predicted locked phase, and null_offset_ps in the run | open: one pulse generator whose mid edge runs with injection off (design review F2), trim[6:0] of -13.1/+10.7 ps at tt; blk_pulsegen mid_err_ps +0.05 ps at tt, -0.56 at slow_hot, +0.96 at slow_cold, no operating point at fast_cold (2026-12-21); null_offset_ps waits for a locked run; the trim's calibration is pending (R2-1) |
 | DR-4 | rail crossings: AC-couple taps, level-shift the pulse, state coupling and DC levels | start bench: vbc_fwd_max_v (worst base-collector forward bias of a core device) and headroom_min_v (least voltage across a core's emitter sink) at each corner; headers of every rail-crossing block | measured at each corner (README results) |
 | DR-5 | core current must be set, not rectified | start bench: core_current_min_ma, core_current_max_ma over corners and codes (limit of the plan: +-25%); osc_array's emitter sinks from the bias block's vtn | measured (README results) |
-| DR-6 | power-up deadlock: the reference path needs bias before the logic runs | bench powerup (por, bias, refbuf, cml2cmos, presc4 from 0 V at tt): clk125_first_ns, the project's row powerup_clk125 | run at tt (README results) |
+| DR-6 | power-up deadlock: the reference path needs bias before the logic runs | bench powerup (por, bias, refbuf, cml2cmos, presc4 from 0 V at tt): clk125_first_ns, the project's row powerup_clk125 | met at tt: por_n rises at 371.7 ns and CLK125's first edge after it at 375.4 ns (powerup, tt, 2026-12-21); the power-on reset releases at all four corners (blk_por, 2026-12-21) |
 | DR-7 | reference lost while locked | model case (reference absent 1 us); logic bench case | pending: watchdog and register port on the host clock are the next logic issue |
 | DR-8 | temperature drift rails the DAC | tune: fine_min_mhz against step_max_mhz; model ramp_spur_dbc (stretch row) and a relock case | fine range measured at each corner (tune); near_rail, re-acquisition and the model's drift fit pending |
-| DR-9 | the locked run does not start in lock | logic bench cases warm_preset and track_entry; loop bench: preset within 0.3 MHz, reference delayed to the predicted locked phase, settle_slope_ppm; row locked | built; the run's figures: README results |
-| DR-10 | CI cost of the whole deck | loop bench: s_per_cycle (ngspice seconds per reference cycle of the whole deck); the README records it and the wall time of the full sign-off run; 50 steps an oscillator cycle, with the dj check of that choice in the loop bench's header | measured: the whole deck costs about 40 ms a step; see README |
-| DR-11 | supply feedthrough invisible with ideal shared sources | the whole deck: vdd_osc on its own pin; every rail through a bond wire (1 nH, 0.2 ohm) onto on-die decap; loop bench ripple_osc_mv | measured at each corner (README results) |
+| DR-9 | the locked run does not start in lock | logic bench cases warm_preset and track_entry; loop bench: preset within 0.3 MHz, reference 2 ps late against the predicted locked phase, settle_cycles (row settle); row locked | built; not yet run on the transistors: the loop bench has no locked run (signoff/pending: locked) |
+| DR-10 | CI cost of the whole deck | loop bench: s_per_cycle (ngspice seconds per reference cycle of the whole deck); the README records it and the wall time of the full sign-off run; 50 steps an oscillator cycle, with the dj check of that choice in the loop bench's header | built (design review F11); not yet measured on a locked run: s_per_cycle and mem_peak_mb are printed by the run |
+| DR-11 | supply feedthrough invisible with ideal shared sources | the whole deck: vdd_osc on its own pin; every rail through a bond wire (1 nH, 0.2 ohm) onto on-die decap; loop bench ripple_osc_mv | built; ripple_osc_mv not yet measured: no locked run |
 | DR-12 | a measure that finds nothing must not pass | meas unit tests (make -C meas test): flat, truncated, cut, unparsed, NaN and missing-column cases give nan and a non-zero exit; every bench prints nan and exits 1 on a failed run or measure (benches/kabel_bench.py) | tested |
-| DR-13 | power budget arithmetic | loop bench: power by block from a current probe in each block's supply (p_*_mw), row power | measured at tt (README results) |
+| DR-13 | power budget arithmetic | loop bench: power by block from a current probe in each block's supply (p_*_mw), row power | built (a probe in each block's supply; one pulse generator with a probe on each of its rails); not yet measured: no locked run |
+
+## The review of the first loop (F1-F19)
+
+The review of the first loop, of the revised plan, and of a published figure
+held against the passive bench (design review, sections "Review of the first
+loop", "Review of the revised plan" and "A published figure held against the
+passive bench"). Figures name their run; runs of 2026-12-21 unless dated.
+
+| id | finding (short) | test or run that covers it | state |
+|---|---|---|---|
+| F1 | no DC operating point with the bias block's reset wired in | the loop bench runs top/kabel_octa.sp as wired (no tie-off of por_n, no rshunt, no .nodeset); the whole deck's operating point at every corner | open: the bias block has no reset input and starts by its own start-up; por_n resets presc4, deser4 and the logic only; the loop bench runs top/kabel_octa.sp as wired with no aid. The operating point converges only for some corners and codes (doc/failures.md, 35; doc/notes/op.md), so no locked run yet (signoff/pending: whole_deck_op) |
+| F2 | the sampler null moves with the corner; two pulse generators | one pulse generator whose mid edge runs with injection off; matched sampler inputs (blk_sampler); trim[6:0]; loop null_offset_ps at every corner | built, not yet measured in the loop: one pulse generator (blocks/pulsegen.sp) whose mid edge runs with injection off; blk_sampler's matched inputs (offset -1.08..+0.54 ps over four corners, doc/notes/buf2.md); null_offset_ps waits for a locked run |
+| F3 | beta 0.04-0.06: the pair rested balanced | pulse on a DC level, pair fully steered at rest, larger tail; loop beta at every corner; row settle | open: the pulse sits on a DC level and fully steers the pair (-0.52 to +0.28 V at tt); beta 0.077 at tt (blk_inject) against 0.2-0.3 (signoff/pending: injection_beta; doc/failures.md, 36) |
+| F4 | vbb above vdd_osc at -40 C, 1.14 V; the cores saturate | corner slow_cold; vbb = Vbe + 0.15 V (blk_bias vbb_err); start vbc_fwd_max_v at most 0.5 V at every corner | met in the start bench at four corners: vbc_fwd_max_v 0.26 (tt), 0.09 (slow_hot), 0.31 (slow_cold), 0.40 V (fast_cold) against the project row core_headroom's 0.5 V; blk_bias vbb_err -3.8/-12.1/+13.6/-0.6 mV (start and blk_bias, 2026-12-21) |
+| F5 | coil Q 14.3 from a half coil's inductance | rows coil_q_low, coil_q_high (passive); planted fault coil_q_slip must fail coil_q_high | met: coil_q_min 10.82, coil_q_max 10.90 at four corners (passive, 2026-12-21); the planted fault coil_q_slip is in signoff/kabel_octa.toml |
+| F6 | coupling ratio and passive gain ratio far from the published design | the stretch row mode_gain_ratio with a coupling sweep | pending: the stretch rows of the flow-and-datasheet issue (signoff/pending: mode_gain_ratio_stretch) |
+| F7 | pulse width 26-48 ps and mid edge -2.5/+1.8 ps over corners | blk_pulsegen pulse_width_ps and mid_err_ps at every corner | open: project rows pulse_width and mid_edge: width 37.1 ps (tt), 53.7 (slow_hot), 42.1 (slow_cold), no operating point at fast_cold; mid edge +0.05/-0.56/+0.96 ps (blk_pulsegen, 2026-12-21; signoff/pending) |
+| F8 | bias 23 mW, two pulse generators 27 mW | one pulse generator; loop power by block (p_*_mw) | partly: one pulse generator, but 22.8 mW at tt against its 12 mW (signoff/pending: pulsegen_power); bias 6.5 mW of its own at tt (blk_bias); power by block waits for a locked run |
+| F9 | a bias device at Vce 1.64 V, avalanche base current | blk_bias vce_max_v and ib_min_ua at every corner | met in blk_bias at four corners: vce_max_v 1.09/1.07/1.29/1.19 V against the model's 1.6 V, every base current positive (ib_min_ua 0.007-0.054) (blk_bias, 2026-12-21) |
+| F10 | dividers shown only at 13-15 GHz | blk_div: /28 exact at 12.2, 13.72, 14.28 and 16.3 GHz at every corner | met: /28 exact at 12.2, 13.72, 14.28 and 16.3 GHz at four corners (blk_div, 2026-12-20; doc/notes/div2.md) |
+| F11 | the whole deck's cost | xtrtol=7, KLU, .save; presets at the oscillator level; loop s_per_cycle and mem_peak_mb; CI wall time in the README | built: xtrtol=7 in the init lines, KLU and a .save list in every transient deck, presets at the oscillator level and one 3.2 ns whole-deck run; s_per_cycle and mem_peak_mb wait for a locked run; the 50-against-100-step check too (signoff/pending: step_check) |
+| F12 | tracking bandwidth 4.5 MHz by the linear estimate | model ftl_bw_mhz; the filter's header | pending: the model issue (signoff/pending: tracking_bandwidth_estimate) |
+| F13 | stale records | `make run` prints its table or says that the run failed and where its log is; this file; the datasheet's device counts; headers | repaired: `make run` prints its table or says that the run failed and where its log is; the stale headers named in the review (pulse generator, kabel_track, kabel_ctrl) corrected; this file gives the run behind each state |
+| F14 | presets 6.8-9.7 MHz off the whole deck | presets at the run's own step; one short whole-deck run corrects the word; loop preset_err_mhz (project row, 0.3 MHz) | built, not yet measured: presets at the run's step (trap at 50 steps a cycle, xtrtol=7, KLU) and one word correction from the short whole-deck run; project row preset_err (signoff/pending) |
+| F15 | pulses into several cores kick the spacing | beta from core 0 alone; loop beta and dj at every corner | built: only core 0 is pulsed; cores 1-3 carry identical idle pairs resting as core 0's does (blocks/osc_array.sp); the loop's beta and dj wait for a locked run |
+| F16 | lock declared before the trim's calibration converged | logic bench case from +-10 ps; model lock_us | pending: the logic issue (signoff/pending: replica_trim_calibration, lock_detection) |
+| F17 | a 5-bit trim steps 0.65 ps | blk_pulsegen trim_step_max_ps (at most 0.2 ps) over at least +-10 ps; the logic's dead band and the wander row | open: trim[6:0] spans -13.1/+10.7 ps at tt (blk_pulsegen), but its largest step reads 0.29 ps against 0.2 (project row trim_step; signoff/pending); the logic's dead band comes with the calibration |
+| F18 | inj_skip gates four pulses | blk_pulsegen skip_dropped = 1 at every corner; the logic's statement of which bit follows and the locked run's skips | built in the pulse generator: skip_dropped 1 at tt, slow_hot and slow_cold (blk_pulsegen; no operating point at fast_cold); the logic's side pending (signoff/pending: inj_skip_logic) |
+| F19 | the passive bench cannot tell the modes apart | a unit case of the passive method with the published coils; the stretch row mode_gain_ratio | pending: the stretch rows of the flow-and-datasheet issue (signoff/pending: passive_method) |

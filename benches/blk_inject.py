@@ -212,19 +212,7 @@ def free_frequency(vdd, vcc, vbe, vtn, band, pulse, tag):
 
 
 def find_band(vdd, vcc, vbe, vtn):
-    f = {}
-    lo, hi = 0, 31              # code 0 is the highest frequency
-    while hi - lo > 1:
-        b = (lo + hi) // 2
-        f[b] = free_frequency(vdd, vcc, vbe, vtn, b, "pg", f"band_{b}")
-        if f[b] > F_TARGET:
-            lo = b
-        else:
-            hi = b
-    for b in (lo, hi):
-        if b not in f:
-            f[b] = free_frequency(vdd, vcc, vbe, vtn, b, "pg", f"band_{b}")
-    band = min((lo, hi), key=lambda b: abs(f[b] - F_TARGET))
+    band, f = kb.band_bisect(lambda b: free_frequency(vdd, vcc, vbe, vtn, b, "pg", f"band_{b}"), F_TARGET)
     return band, f[band]
 
 

@@ -171,6 +171,25 @@ print v_dac255
 
 
 
+def band_bisect(freq_of, target):
+    """The bank code whose free-running frequency lies nearest target, by
+    bisection over codes 0-31 (code 0 is the highest frequency): freq_of(code)
+    runs and returns a frequency. Returns (band, {code: frequency})."""
+    f = {}
+    lo, hi = 0, 31
+    while hi - lo > 1:
+        b = (lo + hi) // 2
+        f[b] = freq_of(b)
+        if f[b] > target:
+            lo = b
+        else:
+            hi = b
+    for b in (lo, hi):
+        if b not in f:
+            f[b] = freq_of(b)
+    return min((lo, hi), key=lambda b: abs(f[b] - target)), f
+
+
 def band_sources(code, prefix="vbd", node="bd"):
     """Voltage sources standing for the logic's band[4:0] outputs."""
     return "\n".join(f"{prefix}{bit} {node}{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(5))

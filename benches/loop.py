@@ -168,19 +168,7 @@ def osc_freq(vdd, vcc, band, vt, tag):
 def preset(vdd, vcc):
     """(band, vtune, slope Hz/V) for 28 x fref, by free-running runs at the oscillator level."""
     mid = vdd / 2
-    f = {}
-    lo, hi = 0, 31            # code 0 is the highest frequency
-    while hi - lo > 1:
-        b = (lo + hi) // 2
-        f[b] = osc_freq(vdd, vcc, b, mid, f"b{b}")
-        if f[b] > F_TARGET:
-            lo = b
-        else:
-            hi = b
-    for b in (lo, hi):
-        if b not in f:
-            f[b] = osc_freq(vdd, vcc, b, mid, f"b{b}")
-    band = min(f, key=lambda b: abs(f[b] - F_TARGET))
+    band, f = kb.band_bisect(lambda b: osc_freq(vdd, vcc, b, mid, f"b{b}"), F_TARGET)
     print(f"# preset: band frequencies at vtune {mid:.2f} V (GHz): " + ", ".join(f"{b}: {f[b] / 1e9:.4f}" for b in sorted(f)))
     v0, v1 = mid, mid + (0.1 if f[band] < F_TARGET else -0.1)
     f0, f1 = f[band], osc_freq(vdd, vcc, band, v1, "v1")
@@ -311,18 +299,24 @@ def phase_response(vdd, vcc, band, vt, f_est):
 
 def trim_delays(vdd, vcc, codes):
     """The mid edge against the trim code: the reference buffer and the pulse
-    generator with their loads, the code held for two reference periods each
-    and read on the second."""
+    generator with their loads, the code held for HOLD reference periods
+    each and read on the last (the trim's current DAC settles over a few
+    nanoseconds: read a quarter period after the code changed, as the first
+    form of this deck did, the bit weights at slow_hot came out up to 11 ps
+    off, each reading pulled toward the code before it; the sign-off run of
+    2026-12-21). The code changes 0.75 period after an edge; the reading is
+    the edge HOLD periods later, 0.25 period before the next change."""
+    HOLD = 4
     period, n = T_REF, len(codes)
     t_first = 1.0e-9
     pwl = {b: ["0 0"] for b in range(ld.TRIM_BITS)}
     for i, code in enumerate(codes):
-        at = t_first + (2 * i + 0.5) * period + 0.25 * period     # between a falling and the next rising edge
+        at = t_first + (HOLD * i + 0.5) * period + 0.25 * period  # between a falling and the next rising edge
         for b in range(ld.TRIM_BITS):
             level = vdd * ((code >> b) & 1)
             pwl[b] += [f"{at:.6e} {pwl[b][-1].split()[1]}", f"{at + 20e-12:.6e} {level}"]
     trims = " ".join(f"trim{b}" for b in range(ld.TRIM_BITS - 1, -1, -1))
-    t_stop = t_first + 2 * n * period + 0.2e-9
+    t_stop = t_first + HOLD * n * period + 0.6e-9
     deck = f"""* kabel-octa loop bench: the pulse generator's trim
 .include {kb.env('SIGNOFF_HEADER')}
 .include {kb.netlist()}
@@ -340,7 +334,7 @@ Vcc vcc 0 {vcc}
 Vinj inj_en 0 {vdd}
 Vskip inj_skip 0 0
 {chr(10).join(f"Vtr{b} trim{b} 0 pwl({' '.join(pwl[b])})" for b in range(ld.TRIM_BITS))}
-{ld.reference(t_first, FREF, 2 * n + 1)}{ld.tran(0.5e-12, t_stop, ['v(inp)', 'v(inn)', 'v(mid_p)', 'v(mid_n)'])}.control
+{ld.reference(t_first, FREF, HOLD * n + 1)}{ld.tran(0.5e-12, t_stop, ['v(inp)', 'v(inn)', 'v(mid_p)', 'v(mid_n)'])}.control
 run
 {wrdata('trim_wave.txt', [('inp', 'inn'), ('mid_p', 'mid_n')])}.endc
 .end
@@ -351,7 +345,7 @@ run
     mx = crossings(t, w["mid"])
     out = {}
     for i, code in enumerate(codes):
-        edge = rx[(rx > t_first + (2 * i + 1) * period - 0.3e-9) & (rx < t_first + (2 * i + 1) * period + 0.3e-9)]
+        edge = rx[(rx > t_first + HOLD * (i + 1) * period - 0.3e-9) & (rx < t_first + HOLD * (i + 1) * period + 0.3e-9)]
         if len(edge) != 1:
             raise kb.BenchError(f"trim run: no reference edge for code {code}")
         m = mx[(mx > edge[0]) & (mx < edge[0] + period / 2)]

@@ -10,28 +10,30 @@ locked by a pulse injected once a reference period, and kept on frequency by
 a tracking loop: a bang-bang sampler, a 14-bit tracking word and a
 second-order sigma-delta into an 8-bit resistor-string DAC on MOS varactors.
 
-This is the first closed loop: every block is a first-cut transistor netlist
-on the kit, and the logic holds the tracking filter, the sigma-delta and the
-warm start. The loop locks on the blocks' behavioural views; the whole
-transistor deck does not lock yet (see Results). The band
-search, acquisition, lock detection, the register block, the event-driven
-model, the drawn oscillator cell and the logic's flow are the next issues;
+This is the first closed loop with the first loop's review repaired in part
+(design review F1-F19): every block is a transistor netlist on the kit, and
+the logic holds the tracking filter, the sigma-delta and the warm start. The
+loop locks on the blocks' behavioural views (behav/, from the first loop);
+the whole transistor deck has no locked run yet: its DC operating point is
+found at some corners and codes only (see Results). The band search,
+acquisition, lock detection, the register block, the event-driven model,
+the drawn oscillator cell and the logic's flow are the next issues;
 signoff/pending lists every row, cell and case not met or not built yet.
 
 ## Block diagram
 
 ```
- ref (50 ohm) -> refbuf -+-> pulsegen (injection) --> injection pair on core 0's bases --+
-                         |                                                               |  osc_array: four npn13G2
-                         +-> pulsegen (replica, trim) -> mid-pulse edge                  |  cores, emitter sinks,
-                         |        -> replica injection stage -> tapbuf -> sampler clock  |  5-bit MIM banks, MOS
-                         |                      sampler data <- tapbuf <- core 3 (inv.) -+  varactors; coils: coupled
-                         +-> cml2cmos -> presc4 -> CLK125 -> logic                        |  pi models, k_self, k_cross,
- core 0 -> tapbuf -> div4 -> div7 -> cml2cmos -> presc4 -> DIV125, Gray state -> logic  |  k_D, crossover
- sampler -> cml2cmos -> deser4 -> bb[3:0] at CLK125 -> logic                             |
- logic -> band[4:0]; word -> sigma-delta -> dac[7:0] -> rppd string -> vtune ------------+
- eight cores' taps -> 8 x outbuf (AC-coupled) -> eight phases, 15 fF a side
- por -> bias (vcs, vbb, vbi, vtn), reference path, logic reset
+ ref (50 ohm) -> refbuf -+-> pulsegen (one; inj_en, inj_skip retimed, trim[6:0]) -+
+                         |     pulse on a DC level -> injection pair on core 0 ---+--+  osc_array: four npn13G2
+                         |     mid-pulse edge (runs with injection off)             |  cores, emitter sinks,
+                         |        -> replica injection stage -> tapbuf -> sampler clock  5-bit MIM banks, MOS
+                         |                      sampler data <- tapbuf <- core 3 (inv.)  varactors; identical idle
+                         +-> cml2cmos -> presc4 -> CLK125 -> logic (and skip retiming)   pairs on cores 1-3; coils:
+ core 0 -> tapbuf -> div4 -> div7 -> cml2cmos -> presc4 -> DIV125, Gray state -> logic   coupled pi models, Q 10-12
+ sampler -> cml2cmos -> deser4 -> bb[3:0] at CLK125 -> logic
+ logic -> band[4:0]; word -> sigma-delta -> dac[7:0] -> rppd string -> vtune
+ four cores' bases -> 8 x outbuf (AC-coupled) -> eight phases, 15 fF a side
+ bias (no reset, own start-up) -> vcs, vbb, vbi, vtn;  por -> presc4, deser4, logic reset
 ```
 
 Blocks: blocks/ (one subcircuit a file, sizes explained beside the devices),
@@ -43,59 +45,74 @@ design_review.rst, failures.md, notes/, plots).
 
 ## Results
 
-Figures of the runs of 2026-12-20 (`signoff sim signoff/kabel_octa.toml
-BENCH --corner tt`; the whole sign-off, `signoff run`, judges every corner).
-"pending" rows stand in signoff/pending with their reason and best figure.
+Figures of the whole sign-off run of 2026-12-21 (.ci/run on a clean clone
+of commit 96df9ac: `signoff run signoff/kabel_octa.toml`, every bench at
+every corner; its report is build/signoff/kabel_octa/report.json). Its last
+line: SIGNOFF OPEN (not signed off): every check that failed stands in
+signoff/pending, which CI prints. "pending" rows stand there with their
+reason and best figure; "-" is a corner the row does not judge.
 
-| row | limit | figure at tt | run | state |
-|---|---|---|---|---|
-| range_low (row 1) | at most 13.72 GHz | 12.914 GHz | tune | met |
-| range_high (row 1) | at least 14.28 GHz | 15.486 GHz | tune | met |
-| band_overlap (row 1) | at least 0 MHz | 210.7 MHz | tune | met |
-| mode (row 2) | 1 | 1 | start | met |
-| locked | at most 10 ppm | no locked transistor run yet (4.3 ppm on the behavioural view) | loop | pending |
-| spur (row 3) | at most -40 dBc | no locked transistor run yet (-65.3 dBc on the behavioural view) | loop | pending |
-| dj (row 4) | at most 0.6 ps | no locked transistor run yet (0.33 ps on the behavioural view) | loop | pending |
-| spacing (row 5) | at most 3 deg, 3 sigma | not built (extracted oscillator, mismatch) | - | pending |
-| rj (row 6) | at most 1.0 ps | not built (model) | - | pending |
-| lock_time (row 7) | at most 25 us | not built (model, band search) | - | pending |
-| power (row 8) | at most 250 mW | no locked transistor run yet; the block benches sum to about 219 mW | loop | pending |
-| model_agreement | at most 20% | not built (model) | - | pending |
-| tracking_bandwidth | at most 1 MHz | not built (model); the linear estimate misses it (rtl/kabel_track.sv) | - | pending |
-| tracking_wander | at most 0.6 ps | not built (model) | - | pending |
-| range_fault | 1 | not built (band search) | - | pending |
-| logic_bench | 0 failures | 0 of 11 cases failed | logic | met |
-| logic_setup_slack, logic_hold_slack, logic_drc | at least 0 ns, 0 | not built (flow) | - | pending |
-| spur_stretch (stretch) | at most -45 dBc | no locked transistor run yet | loop | pending |
-| ramp_spur (stretch) | at most -40 dBc | not built (model) | - | pending |
-| mode_gain_ratio (stretch) | at least 1.74 | 1.050 | passive | missed (stretch, gates nothing) |
-| dj_fold4 (project, second review case 3) | at most 0.6 ps | no locked transistor run yet (0.34 ps on the behavioural view) | loop | pending |
-| powerup_clk125 (project, DR-6) | at most 1000 ns | 385.7 ns | powerup | met |
-| mode_loop_gain (project) | at least 0.5 | 2.41 | passive | met |
+| row | limit | tt | slow_hot | slow_cold | fast_cold | run | state |
+|---|---|---|---|---|---|---|---|
+| range_low (row 1) | at most 13.72 GHz | 12.757 | 12.088 | 12.231 | 13.453 | tune | met |
+| range_high (row 1) | at least 14.28 GHz | 15.274 | 14.444 | 14.651 | 16.118 | tune | met |
+| band_overlap (row 1) | at least 0 MHz | 191.2 | 139.0 | 152.6 | 257.4 | tune | met |
+| coil_q_low, coil_q_high | 10-12 | 10.82, 10.90 | 10.82, 10.90 | 10.82, 10.90 | 10.82, 10.90 | passive | met |
+| mode (row 2) | 1 | 1 | 1 | 1 | 1 | start | met |
+| locked | at most 10 ppm | no value: no DC operating point in the presets | as tt | as tt | as tt | loop | pending |
+| settle | at most 10 cycles | no value (as locked) | as tt | as tt | as tt | loop | pending |
+| spur (row 3), spur_stretch | at most -40 (-45) dBc | no value (as locked) | as tt | as tt | as tt | loop | pending |
+| dj (row 4), dj_fold4 | at most 0.6 ps | no value (as locked) | as tt | as tt | as tt | loop | pending |
+| spacing (row 5) | at most 3 deg, 3 sigma | not built (extracted oscillator, mismatch) | | | | - | pending |
+| rj (row 6) | at most 1.0 ps | not built (model) | | | | - | pending |
+| lock_time (row 7) | at most 25 us | not built (model, band search) | | | | - | pending |
+| power (row 8) | at most 250 mW | no value (as locked); the block benches sum to about 202 mW | - | - | - | loop | pending |
+| model_agreement, tracking_bandwidth, tracking_wander, range_fault | | not built (model) | | | | - | pending |
+| logic_bench | 0 failures | 0 | - | - | - | logic | met |
+| logic_setup_slack, logic_hold_slack, logic_drc | at least 0 ns, 0 | not built (flow) | | | | - | pending |
+| mode_gain_ratio (stretch) | at least 1.74 | 1.109 | 1.122 | 1.115 | 1.100 | passive | missed (stretch, gates nothing) |
+| powerup_clk125 (project, DR-6) | at most 1000 ns | 375.5 | - | - | - | powerup | met |
+| mode_loop_gain (project) | at least 0.5 | 1.86 | 0.64 | 2.10 | 2.90 | passive | met |
+| core_headroom (project, F4) | at most 0.5 V | 0.264 | 0.097 | 0.313 | 0.404 | start | met |
+| preset_err (project, F14) | at most 0.3 MHz | no value (as locked) | as tt | as tt | as tt | loop | pending |
+| injection_beta (project, F3) | 0.2-0.3 | no value in the loop (0.077 in blk_inject, by hand) | 0.018 in the loop's presets | no value | no value | loop | pending |
+| pulse_width (project, F7) | 30-40 ps | 37.1 | 53.7 | 42.1 | no value: the bench's operating point failed (27.0 printed after it) | blk_pulsegen | pending |
+| mid_edge (project, F7) | within 1 ps | +0.05 | -0.56 | +0.96 | as above (-0.75 printed) | blk_pulsegen | pending |
+| trim_step (project, F17) | at most 0.2 ps | 0.29 | 4.61 | 0.30 | as above (0.31 printed) | blk_pulsegen | pending |
+| trim_range_low, trim_range_high (project, F17) | at most -10, at least +10 ps | -13.1, +10.7 | -17.6, +14.9 | -15.1, +11.9 | as above (-10.3, +8.3 printed) | blk_pulsegen | pending |
+| skip_once (project, F18) | exactly 1 | 1 | 1 | 1 | as above (1 printed) | blk_pulsegen | pending |
 
-The state: every block is a transistor netlist and the whole transistor
-deck runs (operating point, start, injection, the sampler's clock and data),
-but it has no locked run yet: at tt the loop bench's pre-run converged and
-found the sampler's null inside the replica trim's range, and the repeat at
-the corrected word found no DC operating point (doc/failures.md, 21, 22 and
-26). The closed loop locks on the behavioural view (behav/) with the real
-logic in d_cosim.
+The planted fault coil_q_slip (tests/faults/) fails coil_q_high, as it
+must (faults: 1 of 1 passed).
 
-Cost of the whole deck (DR-10): about 40 ms of ngspice a time step (a
-0.4 ns transient, tt), so the loop bench runs at 50 steps an oscillator
-cycle (its header states the dj check of that choice): a pre-run of 24 ns
-took 1084 s at tt, about 90 s a reference cycle; the whole sign-off run on
-8 cores took 105 minutes of a 107-minute run of .ci/run (clean clone,
-2026-12-20), set by the loop bench at slow_hot, which signoff stopped at its
-time limit, then 105 minutes; the limit is now 90 minutes, so that the whole
-run keeps a margin inside CI's 120.
+The state: every block is a transistor netlist and each block's bench runs
+at the four corners, but the whole transistor deck has no locked run: the
+DC operating point of the oscillator-level deck (the presets) and of the
+whole deck is found at some corners and codes only (doc/failures.md, 35;
+doc/notes/op.md; signoff/pending, whole_deck_op). In the sign-off run the
+loop bench stopped at tt in the preset's secant (vtune 0.649 V), at
+slow_cold and fast_cold at the first bank code, and at slow_hot after its
+presets (band 5, 14.000011 GHz; beta 0.018, pulse 54.5 ps wide) at the
+short whole-deck run's operating point.
+
+Cost (DR-10, design review F11): every transient deck runs with xtrtol=7,
+KLU and a .save list; the whole deck's cost a step and the 40-cycle run's
+time wait for a run that reaches it (the tool notes measured 33-41 ms an
+accepted step with these levers). Bench times in the sign-off run of
+2026-12-21 on 8 cores (from its run folders' file times): tune 12-17
+minutes a corner, start 2-3, passive under one, powerup 5 (tt),
+blk_pulsegen 5-8, the loop bench 1-17 (it stopped at an operating point at
+each corner); the whole .ci/run took 21.9
+minutes of wall time (1314 s, clean clone, 2026-12-21). The loop bench's
+limit is 80 minutes, for the 40-cycle run it is built for.
 
 ## The two commands
 
     make run     # sets up (builds the measurements) and runs the main job:
                  # the locked run of the whole transistor deck at the typical
                  # corner (signoff sim signoff/kabel_octa.toml loop --corner
-                 # tt), then prints its table of results
+                 # tt), then prints its table of results; a failed run says
+                 # so, with the path of its log, and make stops with an error
     make test    # the unit tests of the measurements, the logic bench, and
                  # signoff run signoff/kabel_octa.toml
 
@@ -103,6 +120,9 @@ The project needs the sign-off command `signoff` (on the machine's PATH), the
 IHP SG13G2 kit under PDK_ROOT, ngspice 45 with its d_cosim and vlnggen,
 Verilator, Yosys, g++ and make, and Python 3 with NumPy (and matplotlib for
 `make plots`). `.ci/run` installs the packages and runs `make test`.
+`signoff run` compares signoff/*.limits.toml with the specification's locked
+copies, so the shared project folder (../shared, with lock/) must stand
+beside this one; `signoff lock` makes the same comparison alone.
 
 Only SIGNOFF PASS, the last line of `signoff run`, is signed off. SIGNOFF
 OPEN means that every check that failed stands in signoff/pending with its

@@ -4,9 +4,11 @@ Octa-phase injection-locked clock multiplier on IHP SG13G2: a 490-510 MHz
 reference times 28 gives eight phases, 45 degrees apart, at 13.72-14.28 GHz,
 for the transmitter of a 1/8-rate 112 Gb/s serial link.
 
-State: every block is a first-cut transistor netlist (schematic only, no
-layout, no extraction). Every figure below names the run that made it; all
-runs are of 2026-12-20 on this project's benches (`signoff sim
+State: every block is a transistor netlist (schematic only, no layout, no
+extraction), with the first loop's review repaired in part (design review
+F1-F19; doc/review.md). Every figure below names the run that made it; the
+runs are of 2026-12-21 (the sign-off run of .ci/run on a clean clone unless
+another run is named) on this project's benches (`signoff sim
 signoff/kabel_octa.toml BENCH --corner CORNER`). The specification's rows
 that are not met or not built yet stand in signoff/pending; this sheet does
 not restate them as met.
@@ -18,7 +20,7 @@ not restate them as met.
 | vdd (oscillator on its own pin vdd_osc, DAC, level converters, CMOS, logic) | 1.2 V +-5% |
 | vcc (HBT CML blocks) | 2.5 V +-5% |
 | temperature | -40 to 125 C |
-| corners simulated | tt (27 C, 1.2/2.5 V); slow_hot (ss, wcs, 125 C, 1.14/2.375 V); fast_cold (ff, bcs, -40 C, 1.26/2.625 V) |
+| corners simulated | tt (27 C, 1.2/2.5 V); slow_hot (ss, wcs, 125 C, 1.14/2.375 V); slow_cold (ss, wcs, -40 C, 1.14/2.375 V: the headroom corner); fast_cold (ff, bcs, -40 C, 1.26/2.625 V) |
 | reference | 490-510 MHz, 0.8 Vppd into 2 x 50 ohm on die, 1.25 V common mode |
 | outputs | eight CML phases on vcc, each loaded by a serializer input of 15 fF a side |
 | supplies in the whole deck | each rail through a bond wire of 1 nH and 0.2 ohm onto on-die decap: 22 pF (vdd), 44 pF (vdd_osc), 44 pF (vcc) (DR-11) |
@@ -42,133 +44,139 @@ not restate them as met.
 
 ## Frequency range (row 1: tune bench, free-running, transistors)
 
-| figure | tt | slow_hot | fast_cold |
-|---|---|---|---|
-| lowest frequency, code 31, DAC code 0 (fmin_ghz) | 12.914 | 12.233 | 13.603 |
-| highest frequency, code 0, DAC code 255 (fmax_ghz) | 15.486 | 14.668 | 16.310 |
-| least overlap of adjacent codes (MHz) | 210.7 | 158.3 | 281.5 |
-| largest bank step (MHz) | 100.0 | 96.5 | 104.3 |
-| least fine range of a code (MHz) | 260.5 | 215.5 | 333.7 |
-| oscillator gain at code 16 (MHz/V) | 285.8 | 232.9 | 345.4 |
+| figure | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| lowest frequency, code 31, DAC code 0 (fmin_ghz) | 12.757 | 12.088 | 12.231 | 13.453 |
+| highest frequency, code 0, DAC code 255 (fmax_ghz) | 15.274 | 14.444 | 14.651 | 16.118 |
+| least overlap of adjacent codes (MHz) | 191.2 | 139.0 | 152.6 | 257.4 |
+| largest bank step (MHz) | 96.9 | 93.6 | 94.3 | 98.8 |
+| least fine range of a code (MHz) | 242.5 | 188.9 | 203.1 | 309.9 |
+| oscillator gain at code 16 (MHz/V) | 261.8 | 212.7 | 231.3 | 316.1 |
 
-Runs: tune at each corner. Frequencies are read at 50 time steps an
-oscillator cycle (1.4 ps), which reads about 0.1% below a run at twice the
-steps (bank code 30, tt: 13.2242 against 13.2337 GHz); the extracted
-oscillator will move them further (tool notes, section IHP SG13G2).
-The tuning curves at tt: doc/tuning_tt.png (tools/plots.py from the tune
-bench's table).
+The range holds 13.72-14.28 GHz with at least 1% to spare at each end at
+every corner (fmax at slow_hot at least 14.423 GHz, fmin at fast_cold at
+most 13.583 GHz), after the fixed capacitance was cut from 269 to 267 fF a
+side (269 fF gave 14.412 GHz at slow_hot: tune, 2026-12-21, before the
+change). Frequencies are read at 50 time steps an oscillator cycle (1.4 ps);
+trap at that step reads the oscillator lower than at finer steps (13.7 MHz
+below 100 steps at tt, code 0: doc/failures.md, 28); the extracted
+oscillator will move them further (tool notes, section IHP SG13G2). The
+tuning curves at tt: doc/tuning_tt.png (tools/plots.py from the first
+loop's tune table, 2026-12-20; not regenerated for this issue's cores).
 
-## Start-up mode and core bias (row 2 and DR-4, DR-5: start bench)
+## Start-up mode and core bias (row 2, DR-4, DR-5, design review F4: start bench)
 
-Codes 0 and 31, both kick polarities, 8 ns free-running each.
+Codes 0 and 31, both kick polarities, 8 ns free-running each, on the bias
+block (vbb = Vbe + 0.15 V, the sinks' reference drain at 0.175 V).
 
-| figure | tt | slow_hot | fast_cold |
-|---|---|---|---|
-| wanted_mode (1 = every start in the lagging 45-degree mode) | 1 | 1 | 1 |
-| core current, least / largest (mA) | 8.07 / 9.14 | 6.79 / 7.59 | 9.54 / 11.07 |
-| oscillator current from vdd_osc (mA) | 38.2 | 31.8 | 46.3 |
-| worst base-collector forward bias of a core device (V) | 0.52 | 0.20 | 0.81 |
-| least voltage across a core's emitter sink (V) | 0.146 | 0.173 | 0.128 |
-| least base amplitude (Vppd) | 0.69 | 0.43 | 0.93 |
-
-The fast corner's 0.81 V base-collector forward bias is at the edge of the
-npn13G2's comfort (saturation onset); it is recorded, not yet designed out.
+| figure | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| wanted_mode (1 = every start in the lagging 45-degree mode) | 1 | 1 | 1 | 1 |
+| core current, least / largest (mA) | 4.95 / 5.99 | 4.30 / 5.03 | 4.63 / 5.18 | 5.69 / 7.04 |
+| oscillator current from vdd_osc (mA) | 27.1 | 22.8 | 23.8 | 32.0 |
+| worst base-collector forward bias of a core device (V; project row core_headroom, at most 0.5) | 0.264 | 0.097 | 0.313 | 0.404 |
+| least voltage across a core's emitter sink (V) | 0.111 | 0.138 | 0.123 | 0.092 |
+| least base amplitude (Vppd) | 0.46 | 0.25 | 0.40 | 0.62 |
 
 ## Coupling and mode selection (passive bench, AC)
 
-| figure | tt | slow_hot | fast_cold |
-|---|---|---|---|
-| effective k_self (corrected for collector and base capacitance) | 0.156 | 0.156 | 0.155 |
-| effective k_cross | -0.267 | -0.269 | -0.266 |
-| ratio alpha = k_self/k_cross ... at the mode (alpha) | -0.582 | -0.581 | -0.583 |
-| alpha at 14 GHz | -0.354 | -0.276 | -0.411 |
-| passive gain ratio, wanted over parasitic mode (stretch row: 1.74) | 1.050 | 1.057 | 1.044 |
-| mode-forced loop gain, wanted pattern | 2.70 at 14.42 GHz | 1.61 at 13.56 GHz | 3.51 at 15.22 GHz |
-| largest loop gain of another pattern | 0.29 | 0.21 | 0 |
+| figure | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| coil Q at 14 GHz at the ports, least / largest (rows coil_q_low, coil_q_high: 10-12) | 10.82 / 10.90 | 10.82 / 10.90 | 10.82 / 10.90 | 10.82 / 10.90 |
+| effective k_self (corrected for collector and base capacitance) | 0.151 | 0.151 | 0.151 | 0.150 |
+| effective k_cross | -0.262 | -0.264 | -0.263 | -0.260 |
+| ratio alpha = k_self/k_cross at the mode | -0.575 | -0.573 | -0.573 | -0.576 |
+| passive gain ratio, wanted over parasitic mode (stretch row: 1.74) | 1.109 | 1.122 | 1.115 | 1.100 |
+| mode-forced loop gain, wanted pattern | 2.27 at 14.22 GHz | 1.10 at 13.12 GHz | 2.52 at 13.70 GHz | 3.45 at 15.20 GHz |
+| largest loop gain of another pattern | 0.41 | 0.47 | 0.42 | 0.55 |
+| margin (project row mode_loop_gain, at least 0.5) | 1.86 | 0.64 | 2.10 | 2.90 |
 
 The published 65 nm design reports a gain ratio of 1.74; this design's
-coils give 1.04-1.06, and its mode selection comes from the phase lead of
+coils give 1.10-1.12, and its mode selection comes from the phase lead of
 the emitter degeneration (doc/failures.md, 1), which the loop-gain margin
-(project row mode_loop_gain) holds.
+(project row mode_loop_gain) holds. The passive method itself cannot tell
+the two modes apart (design review F19; signoff/pending, passive_method).
 
-## The locked run (rows locked, 3, 4, 8: loop bench, whole transistor deck)
+## The locked run (rows locked, settle, 3, 4, 8: loop bench, whole transistor deck)
 
 No locked run of the whole transistor deck yet (signoff/pending: locked,
-spur, dj, power, dj_fold4). What the whole deck has shown, from the loop
-bench's pre-runs in the sign-off run of 2026-12-20 (clean clone):
+settle, spur, dj, power, dj_fold4, preset_err): the DC operating point of
+the loop bench's oscillator-level decks and of the whole deck is found at
+some corners and codes only (doc/failures.md, 35). What the sign-off run of
+2026-12-21 reached:
 
-| figure | tt | slow_hot |
-|---|---|---|
-| free-running frequency between injections, off 28 x fref at the preset word | -6.77 MHz | -9.73 MHz |
-| the preset after correction (free-running part, estimated between pulses) | no operating point at the corrected word | -0.04 MHz |
-| injection delay, reference edge to pulse centre | 30.1 ps | 42.1 ps |
-| locked phase: core 2's fall against the pulse centre | -8.5 ps | -16.9 ps |
-| beta (slope of the phase response at the locked phase) | 0.055 | 0.041 |
-| sampler data (core 3 inverted) against its clock at the locked phase | +2.40 ps | -5.16 ps |
-| replica trim chosen, residue | not reached | code 0, -3.05 ps |
+| figure | tt | slow_hot | slow_cold | fast_cold |
+|---|---|---|---|---|
+| preset band, vtune, frequency (oscillator level) | band 15, 0.649 V, 14.0055 GHz; the next secant step found no operating point | band 5, 0.5935 V, 14.000011 GHz | no operating point at the first band code | as slow_cold |
+| phase response: beta | - | 0.018 | - | - |
+| locked phase: output 0 against the pulse centre | - | +19.5 ps | - | - |
+| pulse width seen at the pair, delay from the reference edge | - | 54.5 ps, 188.2 ps | - | - |
+| sampler data against its clock at the locked phase (trim code 64) | - | +28.5 ps (outside the trim's range) | - | - |
+| the short whole-deck run | - | no operating point | - | - |
 
-fast_cold: the pre-run found no operating point. slow_hot: the preset,
-pre-run, two short repeats and the trim took 45.6 minutes, and its 40-cycle
-run was stopped by the bench's time limit in the sign-off run (then 105
-minutes) before it ended; with the trim at its end the null stays 3.05 ps
-off (signoff/pending, sampler_null_corners).
-
-On the behavioural view (behav/, every block; the logic in d_cosim; loop,
-KABEL_VIEW=behav, tt, 50 steps a cycle), the same bench locks: 4.34 ppm,
-spur -65.3 dBc, dj 0.33 ps, dj over four reference periods 0.34 ps, beta
-0.037. These are figures of the behavioural view, not of the transistors, from a
-run before the bench's operating-point changes (doc/failures.md, 18-22);
-doc/lock_tt.png plots that run's phase error of output 0 against the
-reference cycle (tools/plots.py, titled with the view).
+At tt, beta is 0.077 from core 0 alone (blk_inject, by hand, 2026-12-21;
+doc/notes/inject.md). On the behavioural view of the first loop (behav/,
+2026-12-20) the bench locked: 4.34 ppm, spur -65.3 dBc, dj 0.33 ps; those
+are figures of that view, not of the transistors, and the view predates
+this issue's blocks (signoff/pending, behavioural_views). doc/lock_tt.png
+plots that run (tools/plots.py, titled with the view).
 
 ## Power by block (DR-13: loop bench at tt, current probe in each block's supply)
 
-Not measured on the whole deck yet (no locked run). The blocks' own
-benches at tt add up as follows (each from its block bench, doc/notes/):
+Not measured on the whole deck yet (no locked run). The blocks' own benches
+at tt add up as follows (each from its block bench and record, doc/notes/):
 
-| block | mW |
-|---|---|
-| oscillator, from vdd_osc (start bench: 38.2 mA) | 45.9 |
-| outbuf x 8 | 63.2 |
-| tapbuf x 5 | 19.5 |
-| pulsegen x 2 (with output followers) | 26.8 |
-| refbuf | 7.7 |
-| div4, div7 | 15.3, 10.7 |
-| cml2cmos x 3 | 1.6 |
-| sampler | 4.9 |
-| bias, with vbb's 7 mA load (the injection and idle pairs' current) | 23.1 |
-| presc4 x 2, deser4, dac, por | under 0.2 |
-| sum | about 219 |
+| block | mW at tt | run |
+|---|---|---|
+| oscillator, from vdd_osc (27.1 mA) | 32.6 | start, 2026-12-21 |
+| outbuf x 8 | 62.8 | blk_outbuf, 2026-12-20 (doc/notes/buf2.md) |
+| tapbuf x 5 | 19.7 | blk_tapbuf, 2026-12-20 |
+| pulsegen (one) | 22.8 | blk_pulsegen, 2026-12-21 |
+| refbuf | 7.7 | blk_refbuf, 2026-12-20 |
+| div4, div7 | 13.8-14.4, 9.3-9.4 | blk_div, 2026-12-20 (doc/notes/div2.md) |
+| cml2cmos x 3 | 1.4 | blk_div, 2026-12-20 |
+| sampler | 4.8 | blk_sampler, 2026-12-20 |
+| bias, with 16 mA on vbb (the four injection-type pairs' tails and the base currents) | 26.3 | blk_bias, 2026-12-21 |
+| presc4 x 2, deser4, dac, por | under 0.2 | blk_presc4, blk_deser4, blk_dac, blk_por |
+| sum | about 202 | |
 
-The pulse generators are over their 8 mW budget (signoff/pending,
-pulsegen_power); the sum is inside the 250 mW of row 8.
+The pulse generator is over its 12 mW budget (signoff/pending,
+pulsegen_power); the sum is inside the 250 mW of row 8. div4 exceeds its
+15 mW at fast_cold (17.0-17.6 mW; signoff/pending, div_power_fast_cold).
 
-## Power-up (DR-6: powerup bench, tt)
+## Power-up (DR-6: powerup bench, tt; blk_por at four corners)
 
-por, bias, refbuf, cml2cmos and presc4 from zero volts: por_n rises at
-378.9 ns, CLK125's first edge at 385.7 ns, its period 7.96 ns (project row
-powerup_clk125, limit 1000 ns).
+por, bias, refbuf, cml2cmos and presc4 from zero volts at tt: por_n rises at
+371.7 ns, CLK125's first edge after it at 375.5 ns, its period 8.0 ns
+(project row powerup_clk125, limit 1000 ns). The power-on reset releases at
+every corner: rising thresholds on vdd 0.927 / 0.996 / 1.072 / 0.851 V and
+on vcc 2.058 / 2.108 / 2.256 / 1.968 V (tt / slow_hot / slow_cold /
+fast_cold), 68 mV and 119 mV under the low ends of the rails at slow_cold,
+release 194-299 ns after both rails pass their thresholds (blk_por,
+2026-12-21; doc/notes/por2.md).
 
 ## Block summary
 
-| block | devices (transistors) | supply | figures at tt (run) |
+Transistors counted from the netlists (npn13G2, sg13_lv_nmos and
+sg13_lv_pmos instances, sub-circuits expanded), 2026-12-21.
+
+| block | transistors | supply | figures at tt (run) |
 |---|---|---|---|
-| refbuf | 7 | vcc | 20-80% edge 9.7 ps, 7.7 mW (blk_refbuf) |
-| pulsegen (x2) | 35 | vcc | pulse 34.0 ps at 50%, 0.60 V differential after coupling, mid edge 0.49 ps before the pulse centre, 13.4 mW with its output followers (blk_pulsegen) |
-| osc_array | 4 cores, 8 injection-type pairs | vdd_osc | see start and tune |
-| outbuf (x8) | 5 | vcc | 7.9 mW each (blk_outbuf) |
-| tapbuf (x5) | 4 | vcc | 3.9 mW each (blk_tapbuf) |
-| div4, div7 | 26, 49 | vcc | /28 exact at 13 and 14 GHz at the three corners; 15.3 and 10.7 mW (blk_div) |
-| cml2cmos (x3) | 8 | vcc, vdd | 0.54 mW (blk_div) |
-| sampler | 17 | vcc | offset -0.004 ps (no mismatch), clock to q 17 ps, 4.9 mW (blk_sampler) |
-| presc4 (x2), deser4 | 26, 84 | vdd | switching power only, 12-17 uW (blk_presc4, blk_deser4) |
-| dac | 200 | vdd | 8 bits, two-level folded rppd string, output pole 2 MHz (blk_dac) |
-| bias | 27 | vdd, vcc | 23.1 mW including vbb's 7 mA load (blk_bias) |
-| por | 18 | vdd, vcc | release 211 ns after both rails pass 85% (blk_por) |
+| refbuf | 6 | vcc | 20-80% edge 9.7 ps, 7.7 mW (blk_refbuf) |
+| pulsegen (x1) | 199 (106 npn, 93 MOS: the 7-bit trim's current units and the skip flops) | vcc, vdd | pulse 37.1 ps at 50% at the pair's bases, -0.52 to +0.28 V differential, mid edge +0.05 ps from the pulse centre, trim -13.1/+10.7 ps, one pulse dropped a skip, 22.8 mW (blk_pulsegen) |
+| osc_array | 80 (4 cores of two Nx=8 a side, injection pair Nx=4 on core 0, identical idle pairs on cores 1-3, replica stage, banks, varactors) | vdd_osc | see start and tune; beta 0.077 at tt from core 0 alone (blk_inject) |
+| outbuf (x8) | 5 | vcc | >= 818 mVppd at 0.3 Vppd in, duty 49.96%, 7.9 mW each (blk_outbuf) |
+| tapbuf (x5) | 5 | vcc | 3.9 mW each (blk_tapbuf) |
+| div4, div7 | 25, 48 | vcc | /28 exact at 12.2, 13.72, 14.28 and 16.3 GHz at four corners (blk_div) |
+| cml2cmos (x3) | 8 | vcc, vdd | 0.48 mW (blk_div) |
+| sampler | 15 | vcc | matched data and clock inputs, decision within -1.08..+0.54 ps of the clock over four corners, 4.8 mW (blk_sampler) |
+| presc4 (x2), deser4 | 31, 102 | vdd | keepers on their dynamic nodes; 13.7 and 27.3 uW (blk_presc4, blk_deser4) |
+| dac | 168 | vdd | 8-bit rppd string, Gray-keyed tree; DNL 0.03 LSB, pole 2.1-2.4 MHz (blk_dac) |
+| bias | 28 | vdd, vcc | vbb 3.8 mV under Vbe + 0.15 V, vtn reference drain 175 mV, 6.5 mW of its own (blk_bias) |
+| por | 16 | vdd, vcc | release 194 ns after both rails pass their thresholds, 37 uW (blk_por) |
 
 Figures of the block benches are from the block records in doc/notes/
-(each names its run); the pulse generator's line is from blk_pulsegen after
-its output followers were added (tt, 2026-12-20).
+(each names its run and date).
 
 ## Not yet characterised
 

@@ -241,7 +241,30 @@ doc/notes/NAME.md; here is the short form.
     (every ngspice route; singular matrix at a bank switch node of core 0,
     then node voltages of 1e60 V); with self-heating off in every npn13G2
     it still failed (scratch runs of the operating point, 2026-12-21). The
-    deck sits at the edge of Newton's reach. Cause and fix: doc/notes/op.md.
+    deck sits at the edge of Newton's reach. The oscillator-level deck of
+    the loop bench's presets fails alike at some vtune points (0.500 and
+    0.583 V at tt failed, 0.600 converged, in two runs of the loop bench at
+    tt), and in the sign-off run of 2026-12-21 at tt (secant step at
+    vtune 0.649 V), slow_cold and fast_cold. Tried on the failing decks
+    (diagnosis only, not in a bench): the default sparse solver in place of
+    KLU, and ngspice's transient operating point with supply ramps (optran
+    0 0 0 5p 2n 1n, 0 0 0 20p 10n 5n, 1 1 1 10p 3n 2n): all failed. What
+    was found (doc/notes/op.md): no single block is the cause; the
+    oscillator and the 2.5 V blocks solve in plain Newton, and adding any
+    one 1.2 V block breaks it; presc4's and deser4's dynamic nodes had no DC
+    path (keepers added: the deck then converged at tt and slow_hot and
+    still failed at slow_cold and fast_cold). On the oscillator-level deck
+    that failed at tt in the sign-off run (scratch copies, 2026-12-21,
+    diagnosis only): with the bias block held by ideal sources it still
+    failed, with the reference's cml2cmos replaced by a source it still
+    failed, with both replaced it converged, and with only the pulse
+    generator replaced by its rest levels (real bias, real cml2cmos) it
+    converged: the pulse generator (199 transistors, a level loop on its
+    output sinks, a 7-bit current DAC steered by npn switches, CMOS flops)
+    is the block whose presence, with any one of the two 1.2 V blocks,
+    takes the deck out of Newton's reach; its own bench also fails its
+    operating point at fast_cold (38). Open (signoff/pending,
+    whole_deck_op).
 
 36. **Beta far below 0.2 from core 0 alone** (design review F3). Symptom:
     with the pulse on a DC level and the new single pulse generator, beta
@@ -263,6 +286,18 @@ doc/notes/NAME.md; here is the short form.
     temperature limiting function received NaN, then every stepping
     failed); tt models at -40 C fail alike, ff models at 27 C converge.
     Open (signoff/pending, pulsegen_fast_cold_op).
+
+39. **The loop bench read the trim's bit weights wrong.** Symptom: at
+    slow_hot the trim run gave bit weights of -11.1, -10.3, -9.5, -7.9,
+    -5.0, -0.1 and +10.5 ps (sign-off run, 2026-12-21). Cause: each code
+    was read a quarter period after it was set, while the trim's current
+    DAC (l = 2 um units, 1 pF on their gate line) settles over a few
+    nanoseconds, so each reading leaned toward the code before it. Fix:
+    each code is held four periods and read on the last edge; at slow_hot
+    the weights then read 0.30, 0.68, 1.52, 3.16, 6.03, 10.54 and 17.62 ps
+    (the trim run alone, by hand, 2026-12-21). The sum of the bits (39.9
+    ps) against the range from code 0 to 127 (32.7 ps) shows the trim is
+    not linear; the choice by bit weights can miss by a few ps.
 
 ## Blocks built by helpers (full records in doc/notes/)
 

@@ -373,10 +373,21 @@ def choose_trim(vdd, vcc, offset):
 
 
 # ---------------------------------------------------------------- 2, 3. whole multiplier
-WAVES = [("o0p", "o0n"), ("o1p", "o1n"), ("o2p", "o2n"), ("o3p", "o3n"), ("o4p", "o4n"), ("o5p", "o5n"), ("o6p", "o6n"),
-         ("o7p", "o7n"), ("xtop.pls_p", "xtop.pls_n"), ("xtop.tsn", "xtop.tsp"), ("xtop.ck_p", "xtop.ck_n"),
-         ("xtop.q_p", "xtop.q_n"), ("inp", "inn"), ("vdd_osc", None), ("vtune", None)]
-WAVE_NAMES = [f"o{k}" for k in range(8)] + ["pls", "data", "ck", "q", "ref", "vdd_osc", "vtune"]
+# The eight outputs as single-ended vectors first: kabel_meas takes a phase as
+# two vectors, --sig P,N (vectors 2k+1 and 2k+2 for output k); the rest as
+# differences.
+WAVES = [(f"o{k}{side}", None) for k in range(8) for side in "pn"] + [
+    ("xtop.pls_p", "xtop.pls_n"), ("xtop.tsn", "xtop.tsp"), ("xtop.ck_p", "xtop.ck_n"), ("xtop.q_p", "xtop.q_n"),
+    ("inp", "inn"), ("vdd_osc", None), ("vtune", None)]
+WAVE_NAMES = [f"o{k}{side}" for k in range(8) for side in "pn"] + ["pls", "data", "ck", "q", "ref", "vdd_osc", "vtune"]
+
+
+def read_run_wave():
+    """The run's wave file, with each output's difference added as o0..o7."""
+    t, w = read_wave(kb.run_dir() / "run_wave.txt", WAVE_NAMES)
+    for k in range(8):
+        w[f"o{k}"] = w[f"o{k}p"] - w[f"o{k}n"]
+    return t, w
 PROBES = ["vppor", "vppor_c", "vpbias_d", "vpbias_c", "vpref", "vppg_c", "vppg_d", "vposc_d", "vposc_c", "vpt4", "vpsam", "vpd4", "vpd7",
           "vpcc_c", "vpcc_d", "vppr", "vpdes", "vpdac"]
 
@@ -399,7 +410,7 @@ def whole_free(vdd, vcc, band, code, vt, trim):
     deck = whole_deck(vdd, vcc, "kabel-octa loop bench: whole multiplier, free-running", ld.forced_logic(band, code, 1, 1),
                       ld.reference(1.0, FREF, 0), vt, T_FREE, trim)
     text, seconds = kb.ngspice(deck, "whole_free", minutes=30)
-    t, w = read_wave(kb.run_dir() / "run_wave.txt", WAVE_NAMES)
+    t, w = read_run_wave()
     f, t0, T = free_frequency(t, w["o0"])
     print(f"# whole multiplier, free-running: {f / 1e9:.6f} GHz ({(f - F_TARGET) / 1e6:+.3f} MHz), {seconds:.0f} s")
     return f, t0, T
@@ -471,7 +482,7 @@ def body():
 
 def measure(text, t_first, osc, vdd, vcc):
     wave = kb.run_dir() / "run_wave.txt"
-    t, w = read_wave(wave, WAVE_NAMES)
+    t, w = read_run_wave()
     # the reference's edges and the pulses of the run
     zero = crossings(t, w["ref"], rising=True)
     ref_x = np.array([zero[zero < u].max() for u in crossings(t, w["ref"] - 0.1, rising=True)

@@ -46,8 +46,9 @@ design_review.rst, failures.md, notes/, plots).
 ## Results
 
 Figures of the whole sign-off run of 2026-12-21 (.ci/run on a clean clone
-of commit 96df9ac: `signoff run signoff/kabel_octa.toml`, every bench at
-every corner; its report is build/signoff/kabel_octa/report.json). Its last
+of commit 5e621cc: `signoff run signoff/kabel_octa.toml`, every bench at
+every corner; its report is build/signoff/kabel_octa/report.json; an
+earlier run on 96df9ac gave the same figures but the loop's). Its last
 line: SIGNOFF OPEN (not signed off): every check that failed stands in
 signoff/pending, which CI prints. "pending" rows stand there with their
 reason and best figure; "-" is a corner the row does not judge.
@@ -59,7 +60,7 @@ reason and best figure; "-" is a corner the row does not judge.
 | band_overlap (row 1) | at least 0 MHz | 191.2 | 139.0 | 152.6 | 257.4 | tune | met |
 | coil_q_low, coil_q_high | 10-12 | 10.82, 10.90 | 10.82, 10.90 | 10.82, 10.90 | 10.82, 10.90 | passive | met |
 | mode (row 2) | 1 | 1 | 1 | 1 | 1 | start | met |
-| locked | at most 10 ppm | no value: no DC operating point in the presets | as tt | as tt | as tt | loop | pending |
+| locked | at most 10 ppm | no value: no DC operating point in the presets | no value: the 40-cycle run ended, its measure stopped at a bench bug (below) | as tt | as tt | loop | pending |
 | settle | at most 10 cycles | no value (as locked) | as tt | as tt | as tt | loop | pending |
 | spur (row 3), spur_stretch | at most -40 (-45) dBc | no value (as locked) | as tt | as tt | as tt | loop | pending |
 | dj (row 4), dj_fold4 | at most 0.6 ps | no value (as locked) | as tt | as tt | as tt | loop | pending |
@@ -86,25 +87,35 @@ The planted fault coil_q_slip (tests/faults/) fails coil_q_high, as it
 must (faults: 1 of 1 passed).
 
 The state: every block is a transistor netlist and each block's bench runs
-at the four corners, but the whole transistor deck has no locked run: the
-DC operating point of the oscillator-level deck (the presets) and of the
-whole deck is found at some corners and codes only (doc/failures.md, 35;
-doc/notes/op.md; signoff/pending, whole_deck_op). In the sign-off run the
-loop bench stopped at tt in the preset's secant (vtune 0.649 V), at
-slow_cold and fast_cold at the first bank code, and at slow_hot after its
-presets (band 5, 14.000011 GHz; beta 0.018, pulse 54.5 ps wide) at the
-short whole-deck run's operating point.
+at the four corners. The DC operating point of the oscillator-level deck
+(the presets) and of the whole deck is found at some corners and codes only
+(doc/failures.md, 35; doc/notes/op.md; signoff/pending, whole_deck_op): in
+the sign-off run the loop bench stopped at tt in the preset's secant (vtune
+0.649 V), and at slow_cold and fast_cold at the first bank code. At
+slow_hot the whole transistor deck, as the product wires it and with no
+aid, ran its 40-cycle run to the end: presets band 5, the whole deck 0.557
+MHz below 28 x fref at the preset word before the correction, trim at its
+end (code 127: the sampler's null sits 28.5 ps after its clock at code 64,
+beyond the trim's range); the outputs locked in frequency (pairwise
+differences of the outputs at 13.999956 GHz, 3.1 ppm off 28 x fref over the
+last 30 cycles), but the bench's measure stopped at a bug of its own (it
+took each output as one difference vector where kabel_meas reads P and N:
+doc/failures.md, 40), fixed after the run and not yet rerun, so the rows
+have no value. Power from the pads in that run at slow_hot: 161.5 mW (vcc
+124.2, vdd_osc 24.7, vdd 12.6 mW; the power row is judged at tt only).
 
 Cost (DR-10, design review F11): every transient deck runs with xtrtol=7,
-KLU and a .save list; the whole deck's cost a step and the 40-cycle run's
-time wait for a run that reaches it (the tool notes measured 33-41 ms an
-accepted step with these levers). Bench times in the sign-off run of
-2026-12-21 on 8 cores (from its run folders' file times): tune 12-17
-minutes a corner, start 2-3, passive under one, powerup 5 (tt),
-blk_pulsegen 5-8, the loop bench 1-17 (it stopped at an operating point at
-each corner); the whole .ci/run took 21.9
-minutes of wall time (1314 s, clean clone, 2026-12-21). The loop bench's
-limit is 80 minutes, for the 40-cycle run it is built for.
+KLU and a .save list. The 40-cycle run of the whole deck at slow_hot (83.2
+ns, 59003 accepted steps) took 1418 s of ngspice, 24 ms a step, 34 s a
+reference cycle, with 95 MB resident at mid-run (ps), in the sign-off run
+of 2026-12-21; its presets took 1600 s. Bench times in that run on 8 cores
+(from its run folders' file times): tune 12-17 minutes a corner, start 2-3,
+passive under one, powerup 5 (tt), blk_pulsegen 5-8, the loop bench 1-17
+minutes where it stopped at an operating point and 51 minutes at slow_hot.
+The whole .ci/run took 58.6 minutes of wall time (3518 s, clean clone of
+5e621cc, empty HOME, 2026-12-21; exit 0, SIGNOFF OPEN). The commit after it
+(the loop bench's measure fix, doc/failures.md, 40) has not been through
+CI. The loop bench's limit is 80 minutes.
 
 ## The two commands
 

@@ -99,11 +99,11 @@ the two modes apart (design review F19; signoff/pending, passive_method).
 
 ## The locked run (rows locked, settle, 3, 4, 8: loop bench, whole transistor deck)
 
-No locked run of the whole transistor deck yet (signoff/pending: locked,
-settle, spur, dj, power, dj_fold4, preset_err): the DC operating point of
-the loop bench's oscillator-level decks and of the whole deck is found at
-some corners and codes only (doc/failures.md, 35). What the sign-off run of
-2026-12-21 reached:
+No measured locked run of the whole transistor deck yet (signoff/pending:
+locked, settle, spur, dj, power, dj_fold4, preset_err): the DC operating
+point of the loop bench's oscillator-level decks and of the whole deck is
+found at some corners and codes only (doc/failures.md, 35). What the
+sign-off run of 2026-12-21 (clean clone of 5e621cc) reached:
 
 | figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
@@ -112,7 +112,10 @@ some corners and codes only (doc/failures.md, 35). What the sign-off run of
 | locked phase: output 0 against the pulse centre | - | +19.5 ps | - | - |
 | pulse width seen at the pair, delay from the reference edge | - | 54.5 ps, 188.2 ps | - | - |
 | sampler data against its clock at the locked phase (trim code 64) | - | +28.5 ps (outside the trim's range) | - | - |
-| the short whole-deck run | - | no operating point | - | - |
+| the short whole-deck run, free-running at the preset word | - | 13.999443 GHz (-0.557 MHz); the word corrected once | - | - |
+| trim chosen | - | code 127 (the end of the range; 28.5 ps needed) | - | - |
+| the 40-cycle run | - | ran to its end (1418 s); the outputs' pairwise differences at 13.999956 GHz, 3.1 ppm; the phases' figures not read (a bug of the bench's measure, doc/failures.md, 40) | - | - |
+| power from the pads in that run | - | 161.5 mW (vcc 124.2, vdd_osc 24.7, vdd 12.6) | - | - |
 
 At tt, beta is 0.077 from core 0 alone (blk_inject, by hand, 2026-12-21;
 doc/notes/inject.md). On the behavioural view of the first loop (behav/,

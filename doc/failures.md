@@ -299,6 +299,20 @@ doc/notes/NAME.md; here is the short form.
     ps) against the range from code 0 to 127 (32.7 ps) shows the trim is
     not linear; the choice by bit weights can miss by a few ps.
 
+40. **The loop bench measured pairs of outputs, not phases.** Symptom: in
+    the sign-off run of 2026-12-21 (clean clone of 5e621cc) the 40-cycle run
+    at slow_hot ran to its end, and the measure stopped at phase 4 with an
+    irregular edge train. Cause: the rewritten bench wrote each output as
+    one difference vector, while kabel_meas takes a phase as two vectors
+    (--sig P,N), so its "phase k" was output 2k against output 2k+1, and
+    "phase 4" the pulse against the sampler's data. Fix: the outputs are
+    written single-ended, P and N, as kabel_meas reads them (checked on a
+    synthetic wave file only; the loop bench has not run again since).
+    What the run showed, as read: the differences of outputs 0-7 pairwise
+    at 13.999956 GHz, 3.1 ppm off 28 x fref over the last 30 cycles, so the
+    deck was frequency-locked at slow_hot; their spur and dj figures are of
+    those differences, not of phases, and are not quoted as results.
+
 ## Blocks built by helpers (full records in doc/notes/)
 
 - **bias** (buf.md section 3, bias2.md section 3): a low-current second

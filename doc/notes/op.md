@@ -226,3 +226,22 @@ with changes that add a DC path, as in findings 1 and 4 above.
 - presc4's shared foot nf floats when x0 and x1 are both low (state 01) with
   clk low: not repaired.
 - dac: no change, no bench run.
+
+## Oscillator-level deck (the loop bench's presets), 2026-12-21
+
+Scratch copies of the tt oscillator-level deck that failed in the sign-off
+run (band 15, vtune 0.649 V), operating point only, diagnosis only (none of
+these changes is in the product):
+- bias block held by ideal sources: FAILED; the reference's cml2cmos
+  replaced by a source: FAILED; both replaced: CONVERGED (dynamic gmin).
+- the pulse generator replaced by its rest levels (real bias, real
+  cml2cmos): CONVERGED.
+- the pulse generator's output level loop removed (Qc1, Qc2): CONVERGED at
+  band 15 / 0.649 V and band 14 / 0.583 V, FAILED at band 14 / 0.5 V, band 7
+  / 0.6 V and band 15 / 0.7 V; and without the loop its outputs rest 0.72-0.90
+  V under vbi (blk_pulsegen at tt, slow_hot, slow_cold): not a design option
+  as it stands, but the loop is one of the structures that take the deck
+  out of Newton's reach.
+- the trim switches' bases fed through 2 kohm: FAILED.
+- the default sparse solver in place of KLU: FAILED; ngspice's transient
+  operating point with supply ramps (three settings): FAILED.

@@ -113,9 +113,9 @@ of 2026-12-21; its presets took 1600 s. Bench times in that run on 8 cores
 passive under one, powerup 5 (tt), blk_pulsegen 5-8, the loop bench 1-17
 minutes where it stopped at an operating point and 51 minutes at slow_hot.
 The whole .ci/run took 58.6 minutes of wall time (3518 s, clean clone of
-5e621cc, empty HOME, 2026-12-21; exit 0, SIGNOFF OPEN). The commit after it
-(the loop bench's measure fix, doc/failures.md, 40) has not been through
-CI. The loop bench's limit is 80 minutes.
+5e621cc, empty HOME, 2026-12-21; exit 0, SIGNOFF OPEN). The commits after it
+(the loop bench's measure fix, doc/failures.md, 40, and records) have not
+been through CI. The loop bench's limit is 80 minutes.
 
 ## The two commands
 

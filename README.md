@@ -14,8 +14,10 @@ This is the first closed loop with the first loop's review repaired in part
 (design review F1-F19): every block is a transistor netlist on the kit, and
 the logic holds the tracking filter, the sigma-delta and the warm start. The
 loop locks on the blocks' behavioural views (behav/, from the first loop);
-the whole transistor deck has no locked run yet: its DC operating point is
-found at some corners and codes only (see Results). The band search,
+the whole transistor deck ran locked at slow_hot (3.0 ppm, spur -46.4 dBc,
+dj 1.12 ps on the injected core's outputs) but has no locked run at tt or
+the cold corners: its DC operating point is found at some corners and codes
+only (see Results). The band search,
 acquisition, lock detection, the register block, the event-driven model,
 the drawn oscillator cell and the logic's flow are the next issues;
 signoff/pending lists every row, cell and case not met or not built yet.
@@ -100,8 +102,15 @@ beyond the trim's range); the outputs locked in frequency (pairwise
 differences of the outputs at 13.999956 GHz, 3.1 ppm off 28 x fref over the
 last 30 cycles), but the bench's measure stopped at a bug of its own (it
 took each output as one difference vector where kabel_meas reads P and N:
-doc/failures.md, 40), fixed after the run and not yet rerun, so the rows
-have no value. Power from the pads in that run at slow_hot: 161.5 mW (vcc
+doc/failures.md, 40), fixed after the run, so the sign-off run's rows have
+no value there. The same run deck, rerun by hand with the outputs written
+single-ended and read by the fixed bench's measure (ngspice 1560 s,
+2026-12-21, not a sign-off run): locked 3.04 ppm, spur -46.4 dBc, dj 1.12
+ps (outputs 0 and 4, core 0's, the injected core; 0.11-0.22 ps on the
+others), dj over four periods 1.13 ps, settle 6 cycles, preset error 0.63
+MHz, sampler sign +1 in every cycle with its null 12.3 ps before its clock
+(trim at its end), power from the pads 161.4 mW (pulse generator 19.5,
+oscillator 24.7 from vdd_osc, buffers and taps on vcc 66.7, bias 16.5). Power from the pads in that run at slow_hot: 161.5 mW (vcc
 124.2, vdd_osc 24.7, vdd 12.6 mW; the power row is judged at tt only).
 
 Cost (DR-10, design review F11): every transient deck runs with xtrtol=7,

@@ -116,6 +116,8 @@ sign-off run of 2026-12-21 (clean clone of 5e621cc) reached:
 | trim chosen | - | code 127 (the end of the range; 28.5 ps needed) | - | - |
 | the 40-cycle run | - | ran to its end (1418 s); the outputs' pairwise differences at 13.999956 GHz, 3.1 ppm; the phases' figures not read (a bug of the bench's measure, doc/failures.md, 40) | - | - |
 | power from the pads in that run | - | 161.5 mW (vcc 124.2, vdd_osc 24.7, vdd 12.6) | - | - |
+| the same deck rerun by hand, outputs read single-ended (2026-12-21, not a sign-off run): freq error, spur, dj (worst phase), settle, preset error | - | 3.04 ppm, -46.4 dBc, 1.12 ps (outputs 0 and 4: core 0; 0.11-0.22 ps on the others), 6 cycles, 0.63 MHz | - | - |
+| sampler in that run: mean sign, null against its clock | - | +1 every cycle, -12.3 ps (the trim at its end) | - | - |
 
 At tt, beta is 0.077 from core 0 alone (blk_inject, by hand, 2026-12-21;
 doc/notes/inject.md). On the behavioural view of the first loop (behav/,

@@ -306,8 +306,10 @@ doc/notes/NAME.md; here is the short form.
     one difference vector, while kabel_meas takes a phase as two vectors
     (--sig P,N), so its "phase k" was output 2k against output 2k+1, and
     "phase 4" the pulse against the sampler's data. Fix: the outputs are
-    written single-ended, P and N, as kabel_meas reads them (checked on a
-    synthetic wave file only; the loop bench has not run again since).
+    written single-ended, P and N, as kabel_meas reads them; checked on a
+    synthetic wave file and on the same slow_hot run deck rerun by hand
+    with that write-out, read by the fixed measure (figures in the README,
+    Results); the loop bench has not run through signoff since.
     What the run showed, as read: the differences of outputs 0-7 pairwise
     at 13.999956 GHz, 3.1 ppm off 28 x fref over the last 30 cycles, so the
     deck was frequency-locked at slow_hot; their spur and dj figures are of

@@ -315,16 +315,11 @@ def trim_delays(vdd, vcc, codes):
         for b in range(ld.TRIM_BITS):
             level = vdd * ((code >> b) & 1)
             pwl[b] += [f"{at:.6e} {pwl[b][-1].split()[1]}", f"{at + 20e-12:.6e} {level}"]
-    trims = " ".join(f"trim{b}" for b in range(ld.TRIM_BITS - 1, -1, -1))
     t_stop = t_first + HOLD * n * period + 0.6e-9
     deck = f"""* kabel-octa loop bench: the pulse generator's trim
 .include {kb.env('SIGNOFF_HEADER')}
 .include {kb.netlist()}
-Xbias vcs vbb vbi vtn vdd vcc 0 bias
-Xref inp inn ref_p ref_n vcs vcc 0 refbuf
-Xccr ref_p ref_n ref500 vcs vcc vdd 0 cml2cmos
-Xpg ref_p ref_n ref500 inj_en inj_skip {trims} pls_p pls_n mid_p mid_n vbi vcs vdd vcc 0 pulsegen
-* the replica stage's input (an npn13G2 pair of the injection pair's size) as a capacitive load
+{ld.reference_path()}* the replica stage's input (an npn13G2 pair of the injection pair's size) as a capacitive load
 Cmp mid_p 0 15f
 Cmn mid_n 0 15f
 Cpp pls_p 0 15f

@@ -150,6 +150,16 @@ def tran(step, t_stop, saves):
 
 
 # ---------------------------------------------------------------- oscillator level
+def reference_path():
+    """The bias block, the reference buffer, the cml2cmos of the reference and
+    the pulse generator, wired as in top/kabel_octa.sp (ideal rails vdd and
+    vcc): the oscillator level and the trim run share them."""
+    trims = " ".join(f"trim{b}" for b in range(TRIM_BITS - 1, -1, -1))
+    return ("Xbias vcs vbb vbi vtn vdd vcc 0 bias\nXref inp inn ref_p ref_n vcs vcc 0 refbuf\n"
+            "Xccr ref_p ref_n ref500 vcs vcc vdd 0 cml2cmos\n"
+            f"Xpg ref_p ref_n ref500 inj_en inj_skip {trims} pls_p pls_n mid_p mid_n vbi vcs vdd vcc 0 pulsegen\n")
+
+
 def osc_level(vdd, vcc, band, vt, trim, inj_en):
     """The oscillator level of the presets (architecture, Verification): the
     oscillator (osc_array, coils, output and tap buffers, top/oscillator.sp)
@@ -161,14 +171,9 @@ def osc_level(vdd, vcc, band, vt, trim, inj_en):
     level by a source (the DAC holds a code; its output is a DC level here,
     and its pole and devices need not run) and ideal rails. The lines below
     follow top/kabel_octa.sp's wiring of these blocks."""
-    trims = " ".join(f"trim{b}" for b in range(TRIM_BITS - 1, -1, -1))
     return f"""* oscillator level: the blocks around the cores, wired as in top/kabel_octa.sp
 .include {kb.ROOT / 'top' / 'oscillator.sp'}
-Xbias vcs vbb vbi vtn vdd vcc 0 bias
-Xref inp inn ref_p ref_n vcs vcc 0 refbuf
-Xccr ref_p ref_n ref500 vcs vcc vdd 0 cml2cmos
-Xpg ref_p ref_n ref500 inj_en inj_skip {trims} pls_p pls_n mid_p mid_n vbi vcs vdd vcc 0 pulsegen
-Xosc o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n t0p t0n tsp tsn
+{reference_path()}Xosc o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n t0p t0n tsp tsn
 + band4 band3 band2 band1 band0 vtune pls_p pls_n mid_p mid_n rk_p rk_n osc_en
 + vbb vtn vbi vcs vdd_osc vdd vcc 0 oscillator
 Xt4 rk_p rk_n ck_p ck_n vcs vcc 0 tapbuf

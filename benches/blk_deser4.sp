@@ -65,8 +65,8 @@ Vd2 d2 0 PWL(
 + {t0+53*tb+td2} 0 {t0+53*tb+td2+tr} {vdd} {t0+54*tb+td2} {vdd} {t0+54*tb+td2+tr} 0
 + {t0+56*tb+td2} 0 {t0+56*tb+td2+tr} {vdd} )
 
-X1 d1 c500 c125 q13 q12 q11 q10 vdd1 0 deser4
-X2 d2 c500 c125 q23 q22 q21 q20 vdd2 0 deser4
+X1 d1 c500 c125 rst q13 q12 q11 q10 vdd1 0 deser4
+X2 d2 c500 c125 rst q23 q22 q21 q20 vdd2 0 deser4
 C13 q13 0 10f
 C12 q12 0 10f
 C11 q11 0 10f

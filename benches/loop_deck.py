@@ -164,7 +164,8 @@ def osc_level(vdd, vcc, band, vt, trim, inj_en):
     """The oscillator level of the presets (architecture, Verification): the
     oscillator (osc_array, coils, output and tap buffers, top/oscillator.sp)
     with every load the whole multiplier puts on it (15 fF a side on the
-    outputs; div4 and div7 on core 0's tap; the sampler on core 3's tap; the
+    outputs; div4 on core 0's tap, with div7's input as its load; the
+    sampler on core 3's tap; the
     replica stage's tap buffer and the sampler's clock input), the reference
     buffer, the pulse generator with the cml2cmos whose CMOS reference
     clocks its skip retiming, the bias block, vtune held at the DAC's
@@ -179,12 +180,15 @@ def osc_level(vdd, vcc, band, vt, trim, inj_en):
 Xt4 rk_p rk_n ck_p ck_n vcs vcc 0 tapbuf
 Xsam tsn tsp ck_p ck_n q_p q_n vcs vcc 0 sampler
 Xd4 t0p t0n d4p d4n osc_en vcs vcc 0 div4
-Xd7 d4p d4n d7p d7n osc_en vcs vcc 0 div7
-* the loads behind the sampler and div7: one cml2cmos input each, about 10 fF a side
+* div7 is not here: it loads only div4's outputs, not the cores, and its
+* latches, holding a count with the clock at rest, gave the operating point
+* more than one solution (doc/failures.md, 41); its input stands in for it:
+* 200 fF coupling into about 60 fF of clock bases, 46 fF a side
+Cd4p d4p 0 46f
+Cd4n d4n 0 46f
+* the load behind the sampler: one cml2cmos input, about 10 fF a side
 Cqp q_p 0 10f
 Cqn q_n 0 10f
-Cd7p d7p 0 10f
-Cd7n d7n 0 10f
 {kb.band_sources(band, prefix='vbd', node='band')}
 Vtune vtune 0 {vt:.6f}
 {trim_sources(trim)}Vosc osc_en 0 {{vdd}}

@@ -22,21 +22,23 @@
 *                     current switches of the mid interpolator's 7-bit DAC
 *                     (bases at CMOS levels). A higher code gives a later mid
 *                     edge; the pulse does not move (F17).
-*   pls_p pls_n  out  the pulse, vcc -> vdd_osc crossing, DC-COUPLED (F3):
-*                     each side is an npn follower on vcc, a 4 kohm rppd
-*                     level shift bypassed by 1 pF, and an npn sink whose
-*                     current a level loop sets so that pls_n's rest level
-*                     equals vbi (its mean, through 21 kohm and 0.2 pF,
-*                     against vbi). High level about vbi, low level about
-*                     vbi - 0.4 V. At rest pls_n is high and pls_p low: the
-*                     injection pair rests fully steered; during a pulse the
-*                     sides swap.
+*   pls_p pls_n  out  the pulse, vcc -> vdd_osc crossing: each side is an npn
+*                     follower on vcc coupled through 1 pF to the port, and
+*                     the port is held at its rest level through 3 kohm (F3:
+*                     the pair rests fully steered): pls_n rests at vbi, pls_p
+*                     at vbi - 0.4 V (vlo), and during a pulse (35 ps, 1.7%
+*                     duty, 3 ns coupling) each side moves by the gate's
+*                     0.4 V less the coupling's loss (about 0.36 V), so the
+*                     sides swap. The rest levels shift by the pulse's mean,
+*                     under 7 mV.
 *   mid_p mid_n  out  500 MHz square wave whose rising crossing (mid_p up)
 *                     marks the pulse centre at trim code 64; the same output
-*                     stage and level loop sink bias as pls, so the replica
-*                     stage sees pls's levels (DC-coupled, vbi / vbi - 0.4 V).
+*                     stage as pls, held at vmd = vbi - 0.2 V, so that each
+*                     side swings between about vbi and vbi - 0.4 V like pls
+*                     (the replica stage sees pls's levels).
 *   vbi          in   DC level from the bias block (about Vbe + 0.15 V), vdd
-*                     domain level; only a base (the level loop) hangs on it.
+*                     domain level: the rest levels hang on it (pls_n's 3 kohm
+*                     and the 51 uA reference string to vmd and vlo).
 *   vcs          in   CML tail bias (0.3 V on each tail's R_E), vcc domain.
 *   vdd          1.2 V rail: the retiming flops and gates, the trim
 *                inverters, the nMOS bias mirror (25 uA).
@@ -69,19 +71,19 @@
 *   by nMOS switches either into the gate (gen high) or, through the npn
 *   cascode Qh, into the rest side (gen low): with inj_en low or during a
 *   skipped period the rest side carries the whole current, as at rest.
-*   Outputs (pg_out): see pls_p pls_n above.
+*   Outputs (pg_out): see pls_p pls_n above. The first form set the rest
+*   levels DC-coupled, with a level loop on the output sinks (pls_n's mean
+*   against vbi); that loop took the whole multiplier's operating point out
+*   of the solver's reach (design review F1; doc/failures.md, 41), so the
+*   outputs are now coupled and their rest levels are set by resistors.
 *   Retiming: two static transmission-gate flops on refc's falling edge,
 *   q1 = inj_skip, q2 = q1 one period later; gen = inj_en AND NOT (q1 AND NOT q2).
-* Known shortfalls (doc/notes/inject.md, section pgout; blk_pulsegen and
-* blk_inject runs of 2026-12-21): the pulse now swings from -0.52 V to about
-* +0.28 V at the pair's bases, 37 ps wide at tt, but 42 ps at slow_cold and
-* 54 ps at slow_hot (the
-* line's gate delays spread over the corners, F7); beta reaches 0.077 at tt,
-* short of 0.2-0.3; the power (18-23 mW) is above the 12 mW row; a
-* skip disturbs mid and the next pulse; the operating point fails at
-* fast_cold (and at -40 C with tt models too).
-* pgout changes: a pg_buf sharpener after each interpolator (xA, xB, xM),
-* the gates at 0.8 mA into 0.5 kohm, the xA/xB split 48/80.
+* Known shortfalls (blk_pulsegen, 2026-12-21, with the coupled outputs): the
+* pulse is 37.3 ps at tt, 53.9 ps at slow_hot and 41.3 ps at slow_cold (the
+* line's gate delays spread over the corners, F7); the mid edge sits 1.1-3.2
+* ps before the pulse centre at code 64 (the xA/xB split was set with the
+* first output stage); 16.7-20.6 mW against the 12 mW row; no operating
+* point at fast_cold; beta from core 0 short of 0.2 (doc/failures.md, 36).
 .subckt pg_buf ip in op on vcs vcc gnd
 XQa on ip e gnd npn13G2 Nx=1
 XQb op in e gnd npn13G2 Nx=1
@@ -137,12 +139,11 @@ XRq vcc q gnd rppd w=4u l=7.2u                $ 0.5 kohm: 0.4 V at 0.8 mA, half 
 XRr vcc r gnd rppd w=4u l=7.2u
 .ends pg_and
 
-.subckt pg_out q port vsk vcc gnd
+.subckt pg_out q port ref vcc gnd
 XQf vcc q fe gnd npn13G2 Nx=2                 $ output follower
 XRs fe gnd gnd rppd w=1u l=14u                $ 3.8 kohm: about 0.4 mA
-XRl fe port gnd rppd w=2u l=29.6u             $ 4 kohm level shift, I_sink x 4 kohm = vcc - Vbe - vbi
-XCl fe port cap_cmim w=26u l=26u              $ 1 pF: the shift holds over a pulse (4 ns)
-XQp port vsk gnd gnd npn13G2 Nx=3             $ level sink, 1.5 x the loop's diode current
+XCl fe port cap_cmim w=26u l=26u              $ 1 pF against the pair's ~0.1 pF: about 0.9 of the swing passes
+XRd port ref gnd rppd w=0.5u l=5.8u           $ 3 kohm to the rest level: with 1 pF, 3 ns (the pulse is 35 ps, 1.7% duty)
 .ends pg_out
 
 .subckt pg_inv a y vdd gnd
@@ -273,23 +274,22 @@ XRhk hd gnd gnd rhigh w=0.5u l=118u
 Xgm xmp xmn fsh fsl sh sl fmp fmn mq mr vdd gnd hdm vgn vcc gnd pg_and
 XQhm mr vdh hdm gnd npn13G2 Nx=2
 XRhkm hdm gnd gnd rhigh w=0.5u l=118u
-* ---- outputs on vbi
-Xop1 pr pls_p vsk vcc gnd pg_out
-Xop2 pq pls_n vsk vcc gnd pg_out
-Xom1 mr mid_p vskm vcc gnd pg_out
-Xom2 mq mid_n vskm vcc gnd pg_out
-XRskm vsk vskm gnd rppd w=1u l=7.4u           $ 2 kohm with 2 pF: mid's sinks take the loop's DC level
-XCskm vskm gnd cap_cmim w=36u l=36u           $ but not the pulse's kicks on vsk (mid must not move with pls)
-* level loop: pls_n's mean (its rest level; the pulse's 1.7% duty moves it
-* under 10 mV) against vbi; Qc2 steals from the feed of the sinks' diode
-XRse pls_n sn gnd rppd w=0.5u l=38u           $ 21 kohm with 0.2 pF: 4 ns, the loop's dominant pole
-XCse sn gnd cap_cmim w=12u l=12u
-XQc1 vcc sn ec gnd npn13G2 Nx=1
-XQc2 vsk vbi ec gnd npn13G2 Nx=1
-XRtc ec gnd gnd rppd w=1u l=4.9u              $ 1.3 kohm: 0.15 mA, as much as the feed: the loop can turn the sinks off
-XRfd vcc vsk gnd rppd w=0.5u l=21u            $ 11 kohm: 0.15 mA feed
-XQsd vsk vsk gnd gnd npn13G2 Nx=1
-XCsk vsk gnd cap_cmim w=26u l=26u            $ 1 pF: the sinks' Cbc kicks stay small
+* ---- outputs: each coupled through 1 pF and held at its rest level through
+* 3 kohm. pls_n rests at vbi (its high level), pls_p at vlo = vbi - 0.4 V,
+* mid_p and mid_n (a square wave, half the time on each level) at vmd = vbi
+* - 0.2 V, so that every output swings between vbi and vbi - 0.4 V. The rest
+* levels are vbi less a vgn-mirror current through rppd: a ratio of rppd times
+* the tails' 0.3 V, like the swings. No loop (F1: the level loop of the first
+* form took the deck's operating point out of the solver's reach).
+Xop1 pr pls_p vlo vcc gnd pg_out
+Xop2 pq pls_n vbi vcc gnd pg_out
+Xom1 mr mid_p vmd vcc gnd pg_out
+Xom2 mq mid_n vmd vcc gnd pg_out
+XRr1 vbi vmd gnd rppd w=0.5u l=7.4u           $ 3.9 kohm x 51 uA: vmd = vbi - 0.2 V
+XRr2 vmd vlo gnd rppd w=0.5u l=7.4u           $ the same again: vlo = vbi - 0.4 V
+XMr vlo vgn gnd gnd sg13_lv_nmos w=40.8u l=2u ng=34   $ 34 units of the vgn mirror
+XCr1 vmd gnd cap_cmim w=26u l=26u             $ 1 pF each: the outputs' coupled kicks stay small
+XCr2 vlo gnd cap_cmim w=26u l=26u
 * ---- inj_skip retiming and the gate's enable (vdd)
 Xic1 refc cb vdd gnd pg_inv
 Xic2 cb c vdd gnd pg_inv

@@ -93,7 +93,7 @@ Xccr ref_p ref_n ref500 vcs vcc_cc vdd_cc gnd cml2cmos
 Xccs q_p q_n bbs vcs vcc_cc vdd_cc gnd cml2cmos
 Xprr ref500 por_n clk125 rs1 rs0 vdd_pr gnd presc4
 Xprd div500 por_n div125 ds1 ds0 vdd_pr gnd presc4
-Xdes bbs ref500 clk125 bb3 bb2 bb1 bb0 vdd_des gnd deser4
+Xdes bbs ref500 clk125 por_n bb3 bb2 bb1 bb0 vdd_des gnd deser4
 
 * ---- varactor DAC ----
 Xdac dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 vtune vdd_dac gnd dac

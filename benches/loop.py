@@ -35,8 +35,11 @@ DR-10, F11, F14):
    phase predicted at the oscillator level. 40 reference cycles from that
    edge: cycles 0-10 give settle_cycles, cycles 0-30 the phase-error
    trajectory (printed, for the model's comparison), the last 30 the rows.
-   The DAC's output pole starts at the word's average (an initial condition
-   of vtune: the state a warm start reaches after the pole has settled).
+   The DAC's output pole starts at the word's average (the state a warm
+   start reaches after the pole has settled): a switch of 10 ohm holds vtune
+   at that level for the operating point and opens at 1-2 ps (ld.vtune_preset;
+   an .ic of vtune in its place left the whole deck with no operating point
+   at tt, doc/failures.md, 43).
 
 Time steps (DR-10, F11): trap at 50 steps an oscillator cycle (1.43 ps) in
 every transient here, xtrtol=7 (the configuration's [spice] init), KLU, and
@@ -395,7 +398,7 @@ def whole_deck(vdd, vcc, title, logic, ref, vt, t_stop, trim, measures=""):
     saves = sorted({f"v({n})" for p in WAVES for n in p if n} | {"i(vsvdd)", "i(vsvcc)", "i(vsosc)"}
                    | {f"i(v.xtop.{p})" for p in PROBES})
     return (ld.head(title) + ld.supplies(vdd, vcc) + ld.loads() + ld.top() + ld.trim_sources(trim) + "Vskip inj_skip 0 0\n"
-            + logic + ref + f".ic v(vtune)={vt:.6f}\n" + ld.kick("xtop.xosc.") + ld.tran(STEP, t_stop, saves)
+            + logic + ref + ld.vtune_preset(vt) + ld.kick("xtop.xosc.") + ld.tran(STEP, t_stop, saves)
             + ".control\nrun\nrusage time accept\n" + wrdata("run_wave.txt", WAVES) + measures + ".endc\n.end\n")
 
 

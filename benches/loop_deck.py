@@ -143,6 +143,17 @@ def kick(prefix):
     return f"Ikick {prefix}b0n {prefix}b0p pwl(0 0 10p 0 12p 1m 30p 1m 32p 0)\n"
 
 
+def vtune_preset(vt):
+    """The DAC's output pole at the word's average when the run starts: a
+    source at that level through a 10 ohm switch that is closed for the
+    operating point and opens between 1 and 2 ps. The DAC's string can only
+    give whole codes at DC, and the pole (80 ns) would take the run's length
+    to reach the sigma-delta's average; the switch stands for the settled
+    pole of a warm start (doc/failures.md, 43)."""
+    return (f"Vvtp vtp 0 {vt:.6f}\nSvtp vtp vtune svtp 0 swvtp\nVsvtp svtp 0 pwl(0 1 1p 1 2p 0)\n"
+            ".model swvtp sw(vt=0.5 vh=0.1 ron=10 roff=1e12)\n")
+
+
 def tran(step, t_stop, saves):
     """Trap at the run's step, KLU, and only the vectors listed saved."""
     return (f".options method=trap klu\n.save {' '.join(saves)}\n"
@@ -158,6 +169,17 @@ def reference_path():
     return ("Xbias vcs vbb vbi vtn vdd vcc 0 bias\nXref inp inn ref_p ref_n vcs vcc 0 refbuf\n"
             "Xccr ref_p ref_n ref500 vcs vcc vdd 0 cml2cmos\n"
             f"Xpg ref_p ref_n ref500 inj_en inj_skip {trims} pls_p pls_n mid_p mid_n vbi vcs vdd vcc 0 pulsegen\n")
+
+
+def inj_source(inj_en, vdd):
+    """inj_en of the oscillator-level runs. With injection, the run starts
+    from the operating point with injection off and inj_en rises at 0.5 ns,
+    2.7 ns before the reference's first edge, as the logic raises it after
+    its reset: with inj_en high at DC the operating point at slow_hot was not
+    found at any of 20 points (doc/notes/op.md, op3), with it low it was."""
+    if not inj_en:
+        return "Vinj inj_en 0 0"
+    return f"Vinj inj_en 0 pwl(0 0 0.5n 0 0.52n {vdd})"
 
 
 def osc_level(vdd, vcc, band, vt, trim, inj_en):
@@ -192,7 +214,7 @@ Cqn q_n 0 10f
 {kb.band_sources(band, prefix='vbd', node='band')}
 Vtune vtune 0 {vt:.6f}
 {trim_sources(trim)}Vosc osc_en 0 {{vdd}}
-Vinj inj_en 0 {{vdd*{inj_en}}}
+{inj_source(inj_en, vdd)}
 Vskip inj_skip 0 0
 Vdd vdd 0 {vdd}
 Vdo vdd_osc 0 {vdd}

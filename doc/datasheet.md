@@ -136,14 +136,14 @@ at tt add up as follows (each from its block bench and record, doc/notes/):
 | oscillator, from vdd_osc (27.1 mA) | 32.6 | start, 2026-12-21 |
 | outbuf x 8 | 62.8 | blk_outbuf, 2026-12-20 (doc/notes/buf2.md) |
 | tapbuf x 5 | 19.7 | blk_tapbuf, 2026-12-20 |
-| pulsegen (one) | 22.8 | blk_pulsegen, 2026-12-21 |
+| pulsegen (one) | 20.6 | blk_pulsegen, 2026-12-21 (outputs coupled onto rest levels) |
 | refbuf | 7.7 | blk_refbuf, 2026-12-20 |
 | div4, div7 | 13.8-14.4, 9.3-9.4 | blk_div, 2026-12-20 (doc/notes/div2.md) |
 | cml2cmos x 3 | 1.4 | blk_div, 2026-12-20 |
 | sampler | 4.8 | blk_sampler, 2026-12-20 |
 | bias, with 16 mA on vbb (the four injection-type pairs' tails and the base currents) | 26.3 | blk_bias, 2026-12-21 |
 | presc4 x 2, deser4, dac, por | under 0.2 | blk_presc4, blk_deser4, blk_dac, blk_por |
-| sum | about 202 | |
+| sum | about 200 | |
 
 The pulse generator is over its 12 mW budget (signoff/pending,
 pulsegen_power); the sum is inside the 250 mW of row 8. div4 exceeds its
@@ -152,8 +152,9 @@ pulsegen_power); the sum is inside the 250 mW of row 8. div4 exceeds its
 ## Power-up (DR-6: powerup bench, tt; blk_por at four corners)
 
 por, bias, refbuf, cml2cmos and presc4 from zero volts at tt: por_n rises at
-371.7 ns, CLK125's first edge after it at 375.5 ns, its period 8.0 ns
-(project row powerup_clk125, limit 1000 ns). The power-on reset releases at
+371.7 ns, CLK125's first edge after it at 375.6 ns (static presc4; 375.5 ns
+with the first form), its period 8.0 ns (project row powerup_clk125, limit
+1000 ns; powerup, signoff sim at tt, 2026-12-21). The power-on reset releases at
 every corner: rising thresholds on vdd 0.927 / 0.996 / 1.072 / 0.851 V and
 on vcc 2.058 / 2.108 / 2.256 / 1.968 V (tt / slow_hot / slow_cold /
 fast_cold), 68 mV and 119 mV under the low ends of the rails at slow_cold,
@@ -168,14 +169,14 @@ sg13_lv_pmos instances, sub-circuits expanded), 2026-12-21.
 | block | transistors | supply | figures at tt (run) |
 |---|---|---|---|
 | refbuf | 6 | vcc | 20-80% edge 9.7 ps, 7.7 mW (blk_refbuf) |
-| pulsegen (x1) | 199 (106 npn, 93 MOS: the 7-bit trim's current units and the skip flops) | vcc, vdd | pulse 37.1 ps at 50% at the pair's bases, -0.52 to +0.28 V differential, mid edge +0.05 ps from the pulse centre, trim -13.1/+10.7 ps, one pulse dropped a skip, 22.8 mW (blk_pulsegen) |
+| pulsegen (x1) | 193 (99 npn, 94 MOS: the 7-bit trim's current units and the skip flops) | vcc, vdd | outputs coupled onto rest levels (no level loop, doc/failures.md, 41): pulse 37.3 ps at 50% at the pair's bases, 0.76 V differential swing, pls_n's rest 7 mV under vbi, mid edge -2.28 ps from the pulse centre, trim -12.8/+10.3 ps, one pulse dropped a skip, 20.6 mW (blk_pulsegen, 2026-12-21) |
 | osc_array | 80 (4 cores of two Nx=8 a side, injection pair Nx=4 on core 0, identical idle pairs on cores 1-3, replica stage, banks, varactors) | vdd_osc | see start and tune; beta 0.077 at tt from core 0 alone (blk_inject) |
 | outbuf (x8) | 5 | vcc | >= 818 mVppd at 0.3 Vppd in, duty 49.96%, 7.9 mW each (blk_outbuf) |
 | tapbuf (x5) | 5 | vcc | 3.9 mW each (blk_tapbuf) |
 | div4, div7 | 25, 48 | vcc | /28 exact at 12.2, 13.72, 14.28 and 16.3 GHz at four corners (blk_div) |
 | cml2cmos (x3) | 8 | vcc, vdd | 0.48 mW (blk_div) |
 | sampler | 15 | vcc | matched data and clock inputs, decision within -1.08..+0.54 ps of the clock over four corners, 4.8 mW (blk_sampler) |
-| presc4 (x2), deser4 | 31, 102 | vdd | keepers on their dynamic nodes; 13.7 and 27.3 uW (blk_presc4, blk_deser4) |
+| presc4 (x2), deser4 | 52, 178 | vdd | static master-slave flip-flops (doc/failures.md, 41), deser4 reset by por_n; errors 0 at four corners; clock to out 332 ps (239-477 ps over the corners), 26.1 and 51.7 uW (blk_presc4, blk_deser4, 2026-12-21) |
 | dac | 168 | vdd | 8-bit rppd string, Gray-keyed tree; DNL 0.03 LSB, pole 2.1-2.4 MHz (blk_dac) |
 | bias | 28 | vdd, vcc | vbb 3.8 mV under Vbe + 0.15 V, vtn reference drain 175 mV, 6.5 mW of its own (blk_bias) |
 | por | 16 | vdd, vcc | release 194 ns after both rails pass their thresholds, 37 uW (blk_por) |

@@ -315,6 +315,68 @@ doc/notes/NAME.md; here is the short form.
     deck was frequency-locked at slow_hot; their spur and dj figures are of
     those differences, not of phases, and are not quoted as results.
 
+41. **The operating point's stepping met folds: latches that flip, a level
+    loop, bias branches** (design review F1; runs of 2026-12-21, 08:15-10:05,
+    doc/notes/op.md, section op3). Symptom: as in 35, the whole deck and the
+    oscillator-level deck converged at some codes and not at others, and a
+    change anywhere flipped the result. Cause, found by watching ngspice's
+    dynamic gmin stepping (its debug print of each step) and solving the
+    deck at the shunt just above the step where it stopped and at twice that
+    (diagnosis only): the stepping stops at a fold, where the branch it
+    follows ends. At each fold one of these moved: a latch that holds a
+    state at DC and flips as the clocks come up along the path (presc4's and
+    deser4's keeper latches, the pulse generator's retiming flops, div7's
+    count), the pulse generator's output level loop, or a bias loop with a
+    second branch under the stepping's shunts (vcs and vtn at slow_cold and
+    tt, vbb at fast_cold). Fixes: the pulse generator's outputs are coupled
+    through 1 pF onto rest levels set by resistors (no loop); presc4 and
+    deser4 are static flip-flops with every node driven in both clock
+    phases, deser4 with the reset from por_n that the architecture gives it
+    (52 and 178 MOS; errors 0 at four corners, blk_presc4 and blk_deser4,
+    2026-12-21); the loop bench's oscillator level leaves out div7, which
+    loads only div4's outputs, with its input capacitance in its place.
+    Result (scratch sweeps of the operating point, forced codes): whole deck
+    14/15 at tt, 15/15 at slow_hot, 3/15 at slow_cold, 5/15 at fast_cold
+    (bands 0/8/15/24/31 by DAC codes 0/128/255); oscillator level 54/54 at
+    tt and 48/54 at slow_hot (bands 7-16 by vtune 0.45-0.85 V). Tried and
+    not kept (each made the sweeps worse, or moved the fold): a clear of the
+    retiming flops by inj_skip low (two forms), the vcs amplifier's tail as
+    a resistor, 7 kohm amplifier loads, a follower on vtn fed from vcc.
+    Open (signoff/pending, whole_deck_op): the cold corners, where the bias
+    block's vbb and vtn loops and the dividers' held count remain.
+
+42. **The sampler's clock crossed zero before the reference edges.**
+    Symptom: in the sign-off run of f43d0f8 (CI, 2026-12-21) the loop bench
+    at tt stopped in its phase-response run: "the sampler's clock rises
+    within half a reference period after only 1 of 11 reference edges". The
+    clock (the fifth tapbuf's output) rose between 0.04 ns before and 0.06
+    ns after each reference edge, not about 0.1 ns after it, and crossed zero many times
+    before the first edge. Cause: the fifth tapbuf carries the replica
+    stage's 500 MHz square through outbuf's two input couplings (0.5 ns and
+    1.1 ns), so each 1 ns half drooped to the buffer's balanced rest, and
+    the clock crossed zero where the droop met the offsets, not where mid
+    switched; with mid's outputs now coupled onto one rest level the rest
+    is balanced. Fix: the tapbuf's bias resistors five times larger (50
+    kohm and 25 kohm: 2.5 ns and 5.4 ns), in all five instances so the cores
+    still load alike; at 14 GHz nothing changes (blk_tapbuf at tt: 0.275 V
+    a side). The oscillator level's operating point at tt with it: 54 of 54
+    points (scratch sweep, 2026-12-21).
+
+43. **The locked run had no operating point with vtune's .ic.** Symptom: in
+    a loop bench run at tt by hand (signoff sim, 2026-12-21, 09:58-10:25, the
+    blocks of failure 42) the presets, the phase response (beta 0.117), the
+    trim (code 81) and the free-running whole deck (+2.598 MHz) ran, and the
+    40-cycle run stopped at its operating point (gmin stepping failed, then
+    every other route). Cause, by trying the run's deck as a two-step
+    transient (diagnosis): with `.ic v(vtune)` at its value or 1-5 mV either
+    side the operating point failed every time; with no .ic it converged;
+    with vtune held by a source through 10 ohm it failed; with the same
+    source through a 10 ohm switch that opens at 1-2 ps it converged at the
+    three values within 1 mV of the DAC's own level for the run's code and
+    failed at 4-6 mV from it. Fix: the switch (loop_deck.vtune_preset) in
+    place of the .ic, at the word's average as before. The whole deck's
+    operating point stays at the edge of the solver's reach (41).
+
 ## Blocks built by helpers (full records in doc/notes/)
 
 - **bias** (buf.md section 3, bias2.md section 3): a low-current second

@@ -31,7 +31,7 @@ passive bench"). Figures name their run; runs of 2026-12-21 unless dated.
 
 | id | finding (short) | test or run that covers it | state |
 |---|---|---|---|
-| F1 | no DC operating point with the bias block's reset wired in | the loop bench runs top/kabel_octa.sp as wired (no tie-off of por_n, no rshunt, no .nodeset); the whole deck's operating point at every corner | open: the bias block has no reset input and starts by its own start-up; por_n resets presc4, deser4 and the logic only; the loop bench runs top/kabel_octa.sp as wired with no aid. The operating point converges only for some corners and codes (doc/failures.md, 35; doc/notes/op.md), so no locked run yet (signoff/pending: whole_deck_op) |
+| F1 | no DC operating point with the bias block's reset wired in | the loop bench runs top/kabel_octa.sp as wired (no tie-off of por_n, no rshunt, no .nodeset); the whole deck's operating point at every corner | open: the bias block has no reset input and starts by its own start-up; por_n resets presc4, deser4 (now with its reset port) and the logic only; the loop bench runs top/kabel_octa.sp as wired with no aid. The causes found: folds of ngspice's gmin stepping at latches that flip and at a level loop (doc/failures.md, 41; doc/notes/op.md, op3); repaired: the pulse generator's level loop out, presc4 and deser4 static. The whole deck's operating point (forced codes, scratch sweeps of 2026-12-21): 14/15 at tt, 15/15 at slow_hot, 3/15 at slow_cold, 5/15 at fast_cold; the cold corners stay open (signoff/pending: whole_deck_op) |
 | F2 | the sampler null moves with the corner; two pulse generators | one pulse generator whose mid edge runs with injection off; matched sampler inputs (blk_sampler); trim[6:0]; loop null_offset_ps at every corner | built, not yet measured in the loop: one pulse generator (blocks/pulsegen.sp) whose mid edge runs with injection off; blk_sampler's matched inputs (offset -1.08..+0.54 ps over four corners, doc/notes/buf2.md); null_offset_ps waits for a locked run |
 | F3 | beta 0.04-0.06: the pair rested balanced | pulse on a DC level, pair fully steered at rest, larger tail; loop beta at every corner; row settle | open: the pulse sits on a DC level and fully steers the pair (-0.52 to +0.28 V at tt); beta 0.077 at tt (blk_inject) against 0.2-0.3 (signoff/pending: injection_beta; doc/failures.md, 36) |
 | F4 | vbb above vdd_osc at -40 C, 1.14 V; the cores saturate | corner slow_cold; vbb = Vbe + 0.15 V (blk_bias vbb_err); start vbc_fwd_max_v at most 0.5 V at every corner | met in the start bench at four corners: vbc_fwd_max_v 0.26 (tt), 0.09 (slow_hot), 0.31 (slow_cold), 0.40 V (fast_cold) against the project row core_headroom's 0.5 V; blk_bias vbb_err -3.8/-12.1/+13.6/-0.6 mV (start and blk_bias, 2026-12-21) |

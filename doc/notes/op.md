@@ -245,3 +245,103 @@ these changes is in the product):
 - the trim switches' bases fed through 2 kohm: FAILED.
 - the default sparse solver in place of KLU: FAILED; ngspice's transient
   operating point with supply ramps (three settings): FAILED.
+
+# op3: the stepping's folds, and the repairs (design review F1), 2026-12-21
+
+Runs of 2026-12-21, 08:15-10:05 (machine date), ngspice-45, one thread each,
+operating point only (`op`), KLU. Scratch tools (not kept in the project):
+decks built with benches/loop_deck.py's own functions from a copy of
+blocks/ ("whole": the product deck with forced codes, the reference at rest
+and vtune's initial condition, as the loop bench's free-running run;
+"oscillator level": osc_level() with the reference at rest). "Diagnosis"
+marks what was used only to look (ngspice's debug print, gshunt, scaled
+sources, stubs in place of blocks); none of it is in a bench or a block.
+
+## Method
+
+- ngspice's dynamic gmin stepping prints each step with `set ngdebug`
+  (diagnosis). In every failing deck the step shrank towards one value of
+  the shunt, say g0, and failed there: the branch the stepping follows ends
+  (a fold). Solving the same deck with `.options gshunt=` at 1.15 g0 and
+  2 g0 (each converged) and listing the node voltages that differ most
+  shows what turns over at the fold.
+- The source stepping, where it was the route tried (oscillator level at
+  slow_cold, before the repairs), stopped at 86.5% of the supplies; the
+  deck with every source scaled to 85% and 86% (diagnosis) showed the
+  pulse generator's second retiming flop flipping there.
+
+## What turned over at the folds (before the repairs)
+
+| deck | corner | fold (shunt, S) | what moved |
+|---|---|---|---|
+| whole | tt | 6.8e-6 | the reference's CMOS clock (ref500) coming up, and with it the pulse generator's retiming flops, deser4's latches and presc4's dynamic nodes |
+| whole | slow_cold | 8.1e-6 | div500 coming up, presc4 (divider side), deser4; vbb |
+| whole | fast_cold | 1.2e-6 | vbb's loop on a second branch (vbb 0.23 V against 0.90 V) |
+| oscillator level | tt | 8.4e-7 | the bias block's vtn section (vq 0.22 against 0.74 V, vtn 0.08 against 0.63 V) while vcs comes up |
+| oscillator level | tt, vtune 0.9 V | 1.4e-7 | div7's latches (its held count) |
+| oscillator level | slow_cold | 86.5% of supplies (source stepping) | the pulse generator's second retiming flop |
+
+Under the stepping's largest shunts (1e-3 S on every node, also on every
+resistor's internal nodes) the CML blocks are dead (vcs at 0 V up to about
+3e-5 S) while the CMOS gates already switch, so every latch in the deck
+takes a state early and the clocks (ref500, div500, the sampler's output)
+come up later along the path; a latch that holds a state and is clocked
+while the clock comes up flips, and the branch ends.
+
+## Sweeps of the operating point (CONVERGED of 15, or of 54)
+
+Whole deck: bands 0, 8, 15, 24, 31 by DAC codes 0, 128, 255. Oscillator
+level: bands 0, 8, 15, 24, 31 by vtune 0.3, 0.6, 0.9 V (of 15), or bands 7,
+11, 13, 14, 15, 16 by vtune 0.45 to 0.85 V in 0.05 V steps (of 54).
+
+| blocks | whole tt | whole slow_hot | whole slow_cold | whole fast_cold | osc. level tt | osc. level slow_hot |
+|---|---|---|---|---|---|---|
+| b1: the pulse generator's outputs coupled onto rest levels | 6/15 | - | - | - | 10/15 (fails at 0.9 V, div7) | - |
+| b8: b1, a clear of the retiming flops, static presc4 and deser4 | 14/15 | 15/15 | 4/15 | 2/15 | 0/15 (vtn fold) | 15/15 |
+| b11: b1, static presc4 and deser4 | 12/15 | 14/15 | 1/15 | 3/15 | - | - |
+| as committed (b11, the reference string at 34 units), oscillator level with div7's input in place of div7 | 14/15 | 15/15 | 3/15 | 5/15 | 54/54 | 48/54 (fails at 0.75 V, the retiming flops) |
+
+Not kept: the clear of the retiming flops by inj_skip low (NAND/NOR form,
+and pull-device form) took the oscillator level at tt to 0/15 (the vtn
+fold); with div7 out of the deck the pull-device form gave 54/54 at tt and
+42/54 at slow_hot (a fold in the CML bias nodes). The bias block alone with
+the vcs amplifier's tail as a resistor, or its loads at 7 kohm with 150 uA,
+or vtn driven by a follower from vcc: the vcs or vtn branch moved, not
+gone; with the follower, 37 of 120 points converged.
+
+## Later the same morning (10:00-10:25): the replica clock, injection off at DC
+
+- The first CI sign-off run of these blocks (f43d0f8) stopped the loop
+  bench at tt in its phase-response run on a clock check, not on an
+  operating point: the fifth tapbuf let the replica's 500 MHz square droop
+  to its rest (doc/failures.md, 42); repaired in tapbuf (longer couplings).
+  The same run stopped at slow_hot in the phase-response run's operating
+  point, at slow_cold in the whole deck's (whole_free) and at fast_cold in
+  the first band code's.
+- Oscillator level with injection (inj_en high at DC), bands 5/7/11/15 by
+  vtune 0.5-0.7 V: 20/20 at tt and 0/20 at slow_hot; the fold at slow_hot
+  is where the CML blocks come up along the stepping (vcs). A start-up
+  resistor from vcc to vcs (3 kohm, scratch) gave 20/20 there but took the
+  whole deck at tt, band 15, DAC codes 118-148, from 10/11 to 7/11, so it
+  was not kept. Kept instead, in the loop bench: the oscillator-level runs
+  with injection start with inj_en low at DC and raise it at 0.5 ns, 2.7 ns
+  before the reference's first edge, as the logic raises it after its
+  reset. With that (bands 5/7/11/14/15 by vtune 0.5-0.7 V): 25/25 at tt,
+  slow_hot and slow_cold, 10/25 at fast_cold; without injection the same
+  counts.
+- The whole deck with inj_en low at DC instead of high (forced codes, the
+  15 points above): 14 against 13 at tt, 15 against 14 at slow_hot, 2
+  against 3 at slow_cold, 3 against 3 at fast_cold: no change worth a
+  change of the run, so the whole-deck runs keep inj_en high at DC.
+
+## Not done
+
+- The cold corners (slow_cold, fast_cold): the bias block's vbb and vtn
+  loops and the dividers' and sampler's held states; the blocks were not
+  changed for them in this pass.
+- One loop bench run at tt by hand (signoff sim, 09:17, the committed
+  blocks with div7 still in the oscillator level) found the band (15) and
+  stopped at the secant's first point, vtune 0.70 V, with no operating
+  point: the div7 fold above, which is why div7 left the oscillator level.
+  The loop bench was not rerun by hand after that; the sign-off run of the
+  CI (README) is its first run.

@@ -377,6 +377,22 @@ doc/notes/NAME.md; here is the short form.
     place of the .ic, at the word's average as before. The whole deck's
     operating point stays at the edge of the solver's reach (41).
 
+44. **The tt run started 20 ps off the locked phase.** Symptom: the first
+    40-cycle run of the whole transistor deck at tt to its end (the loop
+    bench's own deck with the switch of 43, run by hand, 2026-12-21,
+    10:29-10:58; figures in the README, Results) read a phase error of
+    +8.4 ps at the first pulse and -20.8 ps at the second, where the bench
+    aims at +2 ps; from there it decayed by about 0.9 a cycle (beta 0.117
+    in the oscillator-level run), crossed zero at cycle 20 and went on to
+    +1.8 ps at cycle 30, with the sampler's mean sign -0.27: the tracking
+    loop still moving the word. So the last 30 cycles read 136 ppm, spur
+    -42.3 dBc, dj 1.82 ps, settle 40. Cause not found in this pass: the 29
+    ps between the first two pulses is far more than one injection can move
+    (about 1 ps at beta 0.117); candidates are the logic's hand-over of the
+    DAC code at 1 ns (the sigma-delta's first codes against the word's
+    average that the switch set) and the first pulses after the coupled
+    outputs' rest. Open (signoff/pending: locked, settle).
+
 ## Blocks built by helpers (full records in doc/notes/)
 
 - **bias** (buf.md section 3, bias2.md section 3): a low-current second

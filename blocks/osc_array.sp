@@ -11,13 +11,13 @@
 *              bypassed here (DR-5)
 *   band4..band0  bank code, 1.2 V CMOS from the logic; 0 = highest frequency
 *   vtune      varactor control from the DAC, 0 to vdd (higher = higher f)
-*   pls_p pls_n   injection pulse from pulsegen, DC-coupled from the vcc
-*              domain (design review F3): high level about vbi, low level
-*              about vbi - 0.4 V. At rest pls_n is high and pls_p low (the
+*   pls_p pls_n   injection pulse from pulsegen, coupled from the vcc domain
+*              onto rest levels pulsegen holds (design review F3): high level
+*              about vbi, low level about vbi - 0.4 V. At rest pls_n is high and pls_p low (the
 *              pair fully steered into b0n); during a pulse the sides swap.
 *              The pair's collectors are core 0's bases.
-*   mid_p mid_n   pulsegen's mid-pulse edge (a 500 MHz square wave), on the
-*              same DC levels as pls, into the replica stage
+*   mid_p mid_n   pulsegen's mid-pulse edge (a 500 MHz square wave), swinging
+*              between the same levels as pls, into the replica stage
 *   rk_p rk_n  output of the replica injection stage (a copy of core 0's
 *              injection pair into resistor loads on vdd_osc), DC near
 *              vdd_osc - 0.2 V (0 or 0.39 V drop, half the time each); it
@@ -77,8 +77,8 @@ Xk2 c2p c2n b2p b2n bt2 band4 band3 band2 band1 band0 bb4 bb3 bb2 bb1 bb0 vtune 
 Xk3 c3p c3n b3p b3n bt3 band4 band3 band2 band1 band0 bb4 bb3 bb2 bb1 bb0 vtune vtni vbb vdd_osc gnd osc_core
 
 * ---- injection (design review F3, F15): one driven pair on core 0, into
-* its bases (the high impedance of the base resonance). pulsegen drives
-* pls_p/pls_n DC-coupled, fully steered at rest (all of the tail in b0n) and
+* its bases (the high impedance of the base resonance). pulsegen holds
+* pls_p/pls_n at rest levels, fully steered at rest (all of the tail in b0n) and
 * fully steered the other way for the 30-40 ps of a pulse: a differential
 * step of twice the tail, where the first loop's balanced rest gave one tail.
 * The on side's base sits at vbi at rest and in the pulse, so the emitters
@@ -98,8 +98,8 @@ Xmi0 ei0 vtni gnd gnd sg13_lv_nmos w=56u l=0.26u ng=14
 Xni0p b0p pls_n cap_cmim w=2.25u l=2.25u
 Xni0n b0n pls_p cap_cmim w=2.25u l=2.25u
 * ---- identical idle pairs on cores 1-3, resting as core 0's pair rests:
-* the n sides' bases on vbi (pls_n's rest level, which pulsegen's level loop
-* holds on vbi), the p sides' on vpl, pls_p's mean through 20 kohm and 0.2 pF
+* the n sides' bases on vbi (pls_n's rest level, to which pulsegen holds it
+* through 3 kohm), the p sides' on vpl, pls_p's mean through 20 kohm and 0.2 pF
 * (the pulse leaves under 4 mV on it, and the p devices are off by 0.4 V).
 * So each core's base coil carries the same DC current (the whole tail in
 * its n half) and each base the same capacitance; no pulse reaches cores

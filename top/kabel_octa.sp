@@ -11,7 +11,7 @@
 *   inj_skip        a level from the 125 MHz logic; the pulse generator
 *                   retimes it and drops the first pulse after it rises (F18)
 * Signal path (architecture, section Signal flow):
-*   refbuf -> pulsegen -> pulse on a DC level -> osc_array's injection pair
+*   refbuf -> pulsegen -> pulse on rest levels -> osc_array's injection pair
 *          on core 0 (one pulse generator: design review F2, F3)
 *   pulsegen's mid-pulse edge (it runs with injection off) -> replica
 *          injection stage in osc_array -> fifth tapbuf -> sampler clock (DR-3)
@@ -67,7 +67,7 @@ Xbias vcs vbb vbi vtn vdd_bias vcc_bias gnd bias
 
 * ---- reference path ----
 Xref inp inn ref_p ref_n vcs vcc_ref gnd refbuf
-* the one pulse generator (F2): the pulse on a DC level near vbi into core
+* the one pulse generator (F2): the pulse on rest levels near vbi into core
 * 0's injection pair, gated by inj_en; its mid-pulse edge runs while the
 * oscillator runs and drives the replica stage; ref500 clocks inj_skip's
 * retiming

@@ -46,18 +46,21 @@ not restate them as met.
 
 | figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| lowest frequency, code 31, DAC code 0 (fmin_ghz) | 12.757 | 12.088 | 12.231 | 13.453 |
-| highest frequency, code 0, DAC code 255 (fmax_ghz) | 15.274 | 14.444 | 14.651 | 16.118 |
-| least overlap of adjacent codes (MHz) | 191.2 | 139.0 | 152.6 | 257.4 |
-| largest bank step (MHz) | 96.9 | 93.6 | 94.3 | 98.8 |
-| least fine range of a code (MHz) | 242.5 | 188.9 | 203.1 | 309.9 |
-| oscillator gain at code 16 (MHz/V) | 261.8 | 212.7 | 231.3 | 316.1 |
+| lowest frequency, code 31, DAC code 0 (fmin_ghz) | 12.732 | 12.067 | 12.208 | 13.425 |
+| highest frequency, code 0, DAC code 255 (fmax_ghz) | 15.234 | 14.410 | 14.615 | 16.071 |
+| least overlap of adjacent codes (MHz) | 190.4 | 138.5 | 151.9 | 256.3 |
+| largest bank step (MHz) | 96.2 | 93.7 | 93.6 | 98.1 |
+| least fine range of a code (MHz) | 241.4 | 188.1 | 202.2 | 308.4 |
+| oscillator gain at code 16 (MHz/V) | 260.4 | 211.5 | 230.1 | 314.4 |
 
-The range holds 13.72-14.28 GHz with at least 1% to spare at each end at
-every corner (fmax at slow_hot at least 14.423 GHz, fmin at fast_cold at
-most 13.583 GHz), after the fixed capacitance was cut from 269 to 267 fF a
-side (269 fF gave 14.412 GHz at slow_hot: tune, 2026-12-21, before the
-change). Frequencies are read at 50 time steps an oscillator cycle (1.4 ps);
+The range holds 13.72-14.28 GHz at every corner with 0.9% to spare at the
+top at slow_hot (14.410 GHz against the 1% target of 14.423 GHz) and 2.2%
+at the bottom at fast_cold (tune, sign-off run of 2239ce4). The bank was
+re-centred for 1% at each end (the fixed capacitance cut from 269 to 267 fF
+a side, 14.444 GHz at slow_hot in the run of 5e621cc); the tapbufs' longer
+bias resistors (doc/failures.md, 42) took 34 MHz off the top at slow_hot
+and 21-47 MHz off the other corners' ends, and the bank was not re-centred
+again. Frequencies are read at 50 time steps an oscillator cycle (1.4 ps);
 trap at that step reads the oscillator lower than at finer steps (13.7 MHz
 below 100 steps at tt, code 0: doc/failures.md, 28); the extracted
 oscillator will move them further (tool notes, section IHP SG13G2). The
@@ -99,28 +102,34 @@ the two modes apart (design review F19; signoff/pending, passive_method).
 
 ## The locked run (rows locked, settle, 3, 4, 8: loop bench, whole transistor deck)
 
-No measured locked run of the whole transistor deck yet (signoff/pending:
-locked, settle, spur, dj, power, dj_fold4, preset_err): the DC operating
-point of the loop bench's oscillator-level decks and of the whole deck is
-found at some corners and codes only (doc/failures.md, 35). What the
-sign-off run of 2026-12-21 (clean clone of 5e621cc) reached:
+The whole transistor deck's 40-cycle run reached its end at tt in the
+sign-off run of 2239ce4 (2026-12-21), injection-pulled but not yet locked
+within the 10 ppm row (signoff/pending: locked, settle, spur, dj, dj_fold4,
+preset_err). The other corners stopped at an operating point (doc/notes/op.md,
+op3). What that run reached:
 
 | figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| preset band, vtune, frequency (oscillator level) | band 15, 0.649 V, 14.0055 GHz; the next secant step found no operating point | band 5, 0.5935 V, 14.000011 GHz | no operating point at the first band code | as slow_cold |
-| phase response: beta | - | 0.018 | - | - |
-| locked phase: output 0 against the pulse centre | - | +19.5 ps | - | - |
-| pulse width seen at the pair, delay from the reference edge | - | 54.5 ps, 188.2 ps | - | - |
-| sampler data against its clock at the locked phase (trim code 64) | - | +28.5 ps (outside the trim's range) | - | - |
-| the short whole-deck run, free-running at the preset word | - | 13.999443 GHz (-0.557 MHz); the word corrected once | - | - |
-| trim chosen | - | code 127 (the end of the range; 28.5 ps needed) | - | - |
-| the 40-cycle run | - | ran to its end (1418 s); the outputs' pairwise differences at 13.999956 GHz, 3.1 ppm; the phases' figures not read (a bug of the bench's measure, doc/failures.md, 40) | - | - |
-| power from the pads in that run | - | 161.5 mW (vcc 124.2, vdd_osc 24.7, vdd 12.6) | - | - |
-| the same deck rerun by hand, outputs read single-ended (2026-12-21, not a sign-off run): freq error, spur, dj (worst phase), settle, preset error | - | 3.04 ppm, -46.4 dBc, 1.12 ps (outputs 0 and 4: core 0; 0.11-0.22 ps on the others), 6 cycles, 0.63 MHz | - | - |
-| sampler in that run: mean sign, null against its clock | - | +1 every cycle, -12.3 ps (the trim at its end) | - | - |
+| preset band, vtune (oscillator level) | band 14, 0.58931 V | band 4, 0.51768 V | band 6, 0.54321 V | no operating point at the first band code |
+| phase response: beta; pulse width at the pair; delay from the reference edge | 0.115; 37.9 ps; 140.8 ps | 0.042; 54.5 ps; 186.9 ps | 0.116; 42.2 ps; 163.2 ps | - |
+| locked phase: output 0 against the pulse centre | +16.3 ps | +19.9 ps | +16.8 ps | - |
+| sampler data against its clock at the locked phase (trim code 64); trim chosen | +4.80 ps; 81 | +6.47 ps; 63 | +3.07 ps; 72 | - |
+| the short whole-deck run, free-running at the preset word | 14.002598 GHz (+2.598 MHz); the word corrected once to 7966 | 14.000719 GHz (+0.719 MHz) | no operating point | - |
+| the 40-cycle run | ran to its end (83.55 ns, 1238 s of ngspice) | no operating point | - | - |
+| phase error at the first pulses, then | +8.4 ps, -20.8 ps (2 ps aimed at; doc/failures.md, 44); decays about 0.9 a cycle, zero near cycle 20, +1.8 ps at cycle 30 | - | - | - |
+| last 30 cycles: frequency (eight phases), error | 13.99807-13.99812 GHz, 138 ppm (still settling) | - | - | - |
+| spur (worst phase); dj, dj over four periods (worst phase) | -42.3 dBc; 1.83 ps, 2.05 ps (output 4, core 0's; 0.56-0.90 ps on cores 1-3's) | - | - | - |
+| settle, preset error, sampler mean sign, null offset | 40 cycles (the run's end), 0.16 MHz, -0.27, +1.13 ps | - | - | - |
+| vdd_osc ripple on the die; power from the pads | 10.3 mV; 191.7 mW (below) | - | - | - |
 
-At tt, beta is 0.077 from core 0 alone (blk_inject, by hand, 2026-12-21;
-doc/notes/inject.md). On the behavioural view of the first loop (behav/,
+In the sign-off run of 5e621cc (the blocks before this issue's second
+session), the slow_hot run reached its end and, rerun by hand with the
+fixed read-out, read 3.04 ppm, spur -46.4 dBc, dj 1.12 ps, settle 6 cycles
+(doc/failures.md, 40); those blocks are no longer the product's.
+
+At tt, blk_inject by hand read beta 0.077 with the DC-coupled outputs
+(2026-12-21; doc/notes/inject.md); the loop bench's phase response reads
+0.115 with the coupled outputs. On the behavioural view of the first loop (behav/,
 2026-12-20) the bench locked: 4.34 ppm, spur -65.3 dBc, dj 0.33 ps; those
 are figures of that view, not of the transistors, and the view predates
 this issue's blocks (signoff/pending, behavioural_views). doc/lock_tt.png
@@ -128,25 +137,28 @@ plots that run (tools/plots.py, titled with the view).
 
 ## Power by block (DR-13: loop bench at tt, current probe in each block's supply)
 
-Not measured on the whole deck yet (no locked run). The blocks' own benches
-at tt add up as follows (each from its block bench and record, doc/notes/):
+Measured on the whole deck: the loop bench's 40-cycle run at tt (sign-off
+run of 2239ce4), the mean over the last 30 cycles of each block's supply
+probe. The run is injection-pulled but not yet locked within 10 ppm
+(README, Results); the power does not depend on that.
 
-| block | mW at tt | run |
+| block | mW at tt | probe |
 |---|---|---|
-| oscillator, from vdd_osc (27.1 mA) | 32.6 | start, 2026-12-21 |
-| outbuf x 8 | 62.8 | blk_outbuf, 2026-12-20 (doc/notes/buf2.md) |
-| tapbuf x 5 | 19.7 | blk_tapbuf, 2026-12-20 |
-| pulsegen (one) | 20.6 | blk_pulsegen, 2026-12-21 (outputs coupled onto rest levels) |
-| refbuf | 7.7 | blk_refbuf, 2026-12-20 |
-| div4, div7 | 13.8-14.4, 9.3-9.4 | blk_div, 2026-12-20 (doc/notes/div2.md) |
-| cml2cmos x 3 | 1.4 | blk_div, 2026-12-20 |
-| sampler | 4.8 | blk_sampler, 2026-12-20 |
-| bias, with 16 mA on vbb (the four injection-type pairs' tails and the base currents) | 26.3 | blk_bias, 2026-12-21 |
-| presc4 x 2, deser4, dac, por | under 0.2 | blk_presc4, blk_deser4, blk_dac, blk_por |
-| sum | about 200 | |
+| the eight output buffers and four tap buffers (the oscillator level's vcc) | 79.1 | Vposc_c |
+| oscillator cores, from vdd_osc | 29.8 | the vdd_osc pad |
+| pulse generator | 20.6 (vcc 20.5, vdd 0.09) | Vppg_c, Vppg_d |
+| bias (vbb's load current included) | 20.7 (vdd 15.5, vcc 5.1) | Vpbias_d, Vpbias_c |
+| div4 | 14.2 | Vpd4 |
+| div7 | 9.6 | Vpd7 |
+| refbuf | 8.0 | Vpref |
+| sampler | 5.1 | Vpsam |
+| replica tapbuf | 3.9 | Vpt4 |
+| cml2cmos x 3 | 0.7 | Vpcc_d, Vpcc_c |
+| presc4 x 2, deser4, dac, por | 0.16 | Vppr, Vpdes, Vpdac, Vppor, Vppor_c |
+| all, from the three pads | 191.7 | Vsvdd, Vsvcc, Vsosc |
 
-The pulse generator is over its 12 mW budget (signoff/pending,
-pulsegen_power); the sum is inside the 250 mW of row 8. div4 exceeds its
+Row 8 (at most 250 mW at tt) is met. The pulse generator is over its 12 mW
+budget (signoff/pending, pulsegen_power). div4 exceeds its
 15 mW at fast_cold (17.0-17.6 mW; signoff/pending, div_power_fast_cold).
 
 ## Power-up (DR-6: powerup bench, tt; blk_por at four corners)
@@ -170,9 +182,9 @@ sg13_lv_pmos instances, sub-circuits expanded), 2026-12-21.
 |---|---|---|---|
 | refbuf | 6 | vcc | 20-80% edge 9.7 ps, 7.7 mW (blk_refbuf) |
 | pulsegen (x1) | 193 (99 npn, 94 MOS: the 7-bit trim's current units and the skip flops) | vcc, vdd | outputs coupled onto rest levels (no level loop, doc/failures.md, 41): pulse 37.3 ps at 50% at the pair's bases, 0.76 V differential swing, pls_n's rest 7 mV under vbi, mid edge -2.28 ps from the pulse centre, trim -12.8/+10.3 ps, one pulse dropped a skip, 20.6 mW (blk_pulsegen, 2026-12-21) |
-| osc_array | 80 (4 cores of two Nx=8 a side, injection pair Nx=4 on core 0, identical idle pairs on cores 1-3, replica stage, banks, varactors) | vdd_osc | see start and tune; beta 0.077 at tt from core 0 alone (blk_inject) |
+| osc_array | 80 (4 cores of two Nx=8 a side, injection pair Nx=4 on core 0, identical idle pairs on cores 1-3, replica stage, banks, varactors) | vdd_osc | see start and tune; beta 0.115 at tt from core 0 alone (loop bench's phase response, sign-off run of 2239ce4) |
 | outbuf (x8) | 5 | vcc | >= 818 mVppd at 0.3 Vppd in, duty 49.96%, 7.9 mW each (blk_outbuf) |
-| tapbuf (x5) | 5 | vcc | 3.9 mW each (blk_tapbuf) |
+| tapbuf (x5) | 5 | vcc | couplings of 2.5 and 5.4 ns (doc/failures.md, 42); 0.275 V a side (blk_tapbuf, 2026-12-21); 3.9 mW each (the replica's in the loop bench) |
 | div4, div7 | 25, 48 | vcc | /28 exact at 12.2, 13.72, 14.28 and 16.3 GHz at four corners (blk_div) |
 | cml2cmos (x3) | 8 | vcc, vdd | 0.48 mW (blk_div) |
 | sampler | 15 | vcc | matched data and clock inputs, decision within -1.08..+0.54 ps of the clock over four corners, 4.8 mW (blk_sampler) |

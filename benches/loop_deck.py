@@ -187,8 +187,8 @@ def osc_level(vdd, vcc, band, vt, trim, inj_en):
     oscillator (osc_array, coils, output and tap buffers, top/oscillator.sp)
     with every load the whole multiplier puts on it (15 fF a side on the
     outputs; div4 on core 0's tap, with div7's input as its load; the
-    sampler on core 3's tap; the
-    replica stage's tap buffer and the sampler's clock input), the reference
+    sampler on core 3's tap; the replica stage's tap buffer and the
+    sampler's clock input), the reference
     buffer, the pulse generator with the cml2cmos whose CMOS reference
     clocks its skip retiming, the bias block, vtune held at the DAC's
     level by a source (the DAC holds a code; its output is a DC level here,

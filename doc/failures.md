@@ -391,7 +391,19 @@ doc/notes/NAME.md; here is the short form.
     (about 1 ps at beta 0.117); candidates are the logic's hand-over of the
     DAC code at 1 ns (the sigma-delta's first codes against the word's
     average that the switch set) and the first pulses after the coupled
-    outputs' rest. Open (signoff/pending: locked, settle).
+    outputs' rest. Read afterwards from the by-hand run's wave file (12:10,
+    not a bench): vtune leaves the switch's 0.58581 V at once and sits at
+    0.5903-0.5904 V from 2 ns to 4 ns (so the DAC's output, not the preset,
+    sets it within 2 ns: the 80 ns pole does not hold the preset), then
+    drifts to 0.5895 V at 20 ns and 0.5880 V at 80 ns; output 0's frequency
+    is 13.9763 GHz over 0.5-3 ns (the start), 13.9979 GHz over 3-5 ns,
+    13.9896 GHz from 5 to 22 ns, 14.0000 GHz over 40-42 ns and 14.0021 GHz
+    over 70-72 ns. So for its first 20 ns the deck ran about 10 MHz under
+    28 x fref, near the edge of what a kick of at most 1.5 ps a cycle (the
+    phase response at tt) can hold, and the tracking loop brought it in over
+    40 ns. Why the run sits 10 MHz under the free-running whole deck's
+    corrected word is the next thing to find. Open (signoff/pending:
+    locked, settle).
 
 ## Blocks built by helpers (full records in doc/notes/)
 

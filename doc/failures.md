@@ -401,9 +401,15 @@ doc/notes/NAME.md; here is the short form.
     over 70-72 ns. So for its first 20 ns the deck ran about 10 MHz under
     28 x fref, near the edge of what a kick of at most 1.5 ps a cycle (the
     phase response at tt) can hold, and the tracking loop brought it in over
-    40 ns. Why the run sits 10 MHz under the free-running whole deck's
-    corrected word is the next thing to find. Open (signoff/pending:
-    locked, settle).
+    40 ns. The free-running whole deck's own wave file (the by-hand run
+    of 09:58-10:25, with the .ic) shows the same move: vtune from its
+    preset 0.58932 V to 0.5937 V within 2 ns at the forced code 125, so the
+    DAC's output in the whole deck sits about 4.5 mV (one LSB) above the
+    levels of the DAC's separate DC run that the bench maps words with, and
+    that run's frequency (14.0026 GHz over 2-3.2 ns) belongs to 0.5937 V,
+    not to the preset. That alone moves the corrected word by about 3 MHz,
+    not 10-20; why the run sits about 10 MHz under 28 x fref is the next
+    thing to find. Open (signoff/pending: locked, settle).
 
 ## Blocks built by helpers (full records in doc/notes/)
 

@@ -26,19 +26,21 @@
 *                     follower on vcc coupled through 1 pF to the port, and
 *                     the port is held at its rest level through 3 kohm (F3:
 *                     the pair rests fully steered): pls_n rests at vbi, pls_p
-*                     at vbi - 0.4 V (vlo), and during a pulse (35 ps, 1.7%
+*                     at vlo, about 0.45 V under vbi at tt (blk_pulsegen,
+*                     2026-12-21: 0.542 V against 0.988 V; 0.4 V was the
+*                     aim), and during a pulse (35 ps, 1.7%
 *                     duty, 3 ns coupling) each side moves by the gate's
 *                     0.4 V less the coupling's loss (about 0.36 V), so the
 *                     sides swap. The rest levels shift by the pulse's mean,
 *                     under 7 mV.
 *   mid_p mid_n  out  500 MHz square wave whose rising crossing (mid_p up)
 *                     marks the pulse centre at trim code 64; the same output
-*                     stage as pls, held at vmd = vbi - 0.2 V, so that each
-*                     side swings between about vbi and vbi - 0.4 V like pls
+*                     stage as pls, held at vmd, halfway between vbi and vlo,
+*                     so that each side swings between about vbi and vlo like pls
 *                     (the replica stage sees pls's levels).
 *   vbi          in   DC level from the bias block (about Vbe + 0.15 V), vdd
 *                     domain level: the rest levels hang on it (pls_n's 3 kohm
-*                     and the 51 uA reference string to vmd and vlo).
+*                     and the reference string to vmd and vlo).
 *   vcs          in   CML tail bias (0.3 V on each tail's R_E), vcc domain.
 *   vdd          1.2 V rail: the retiming flops and gates, the trim
 *                inverters, the nMOS bias mirror (25 uA).
@@ -275,9 +277,10 @@ Xgm xmp xmn fsh fsl sh sl fmp fmn mq mr vdd gnd hdm vgn vcc gnd pg_and
 XQhm mr vdh hdm gnd npn13G2 Nx=2
 XRhkm hdm gnd gnd rhigh w=0.5u l=118u
 * ---- outputs: each coupled through 1 pF and held at its rest level through
-* 3 kohm. pls_n rests at vbi (its high level), pls_p at vlo = vbi - 0.4 V,
-* mid_p and mid_n (a square wave, half the time on each level) at vmd = vbi
-* - 0.2 V, so that every output swings between vbi and vbi - 0.4 V. The rest
+* 3 kohm. pls_n rests at vbi (its high level), pls_p at vlo (aimed at vbi -
+* 0.4 V, 0.45 V under it at tt), mid_p and mid_n (a square wave, half the
+* time on each level) at vmd, halfway, so that every output swings between
+* about vbi and vlo. The rest
 * levels are vbi less a vgn-mirror current through rppd: a ratio of rppd times
 * the tails' 0.3 V, like the swings. No loop (F1: the level loop of the first
 * form took the deck's operating point out of the solver's reach).
@@ -285,9 +288,10 @@ Xop1 pr pls_p vlo vcc gnd pg_out
 Xop2 pq pls_n vbi vcc gnd pg_out
 Xom1 mr mid_p vmd vcc gnd pg_out
 Xom2 mq mid_n vmd vcc gnd pg_out
-XRr1 vbi vmd gnd rppd w=0.5u l=7.4u           $ 3.9 kohm x 51 uA: vmd = vbi - 0.2 V
-XRr2 vmd vlo gnd rppd w=0.5u l=7.4u           $ the same again: vlo = vbi - 0.4 V
-XMr vlo vgn gnd gnd sg13_lv_nmos w=40.8u l=2u ng=34   $ 34 units of the vgn mirror
+XRr1 vbi vmd gnd rppd w=0.5u l=7.4u           $ 3.9 kohm: vmd half a step under vbi
+XRr2 vmd vlo gnd rppd w=0.5u l=7.4u           $ the same again: vlo (0.45 V under vbi at tt, blk_pulsegen)
+XMr vlo vgn gnd gnd sg13_lv_nmos w=40.8u l=2u ng=34   $ 34 units of the vgn mirror: about 58 uA at tt, more than
+*                                               34 x 1.04 uA (set from 48 units, which gave 0.56 V; not re-set to 0.4 V)
 XCr1 vmd gnd cap_cmim w=26u l=26u             $ 1 pF each: the outputs' coupled kicks stay small
 XCr2 vlo gnd cap_cmim w=26u l=26u
 * ---- inj_skip retiming and the gate's enable (vdd)

@@ -125,7 +125,7 @@ took 1238 s of ngspice, 29.6 s a reference cycle, with 291 MB peak resident
 for the bench's ngspice runs; its presets took 1305 s, the loop bench 2552 s
 in all. The whole .ci/run took 47.2 minutes of wall time (2831 s, clean
 clone of 2239ce4, empty HOME, 2026-12-21; exit 0, SIGNOFF OPEN). The commits
-after it change comments, a docstring and records only (no netlist, no
+after it change comments, a docstring and records only (no device, no
 deck, no limit). The
 loop bench's limit is 80 minutes.
 

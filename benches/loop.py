@@ -31,8 +31,10 @@ DR-10, F11, F14):
    no tie-off, no shunt, no .nodeset), the logic in d_cosim, warm-started at
    the preset codes, started from its operating point and a 20 ps current
    kick into core 0's base coil; the reference rests until its first rising
-   edge, timed so that the first pulse lands 2 ps late against the locked
-   phase predicted at the oscillator level. 40 reference cycles from that
+   edge, timed so that the pulses land 2 ps late against the locked phase
+   predicted at the oscillator level (the grid of the pulses after the
+   first; the first pulse's own offset from it, measured in the
+   phase-response run, is printed). 40 reference cycles from that
    edge: cycles 0-10 give settle_cycles, cycles 0-30 the phase-error
    trajectory (printed, for the model's comparison), the last 30 the rows.
    The DAC's output pole starts at the word's average (the state a warm
@@ -457,16 +459,21 @@ def body():
     # the run's oscillator phase: the short run's crossings, rescaled to the
     # corrected frequency from the start (the kick at 10 ps sets the phase)
     T2 = 1 / (f_whole + slope * (vt_new - vt_word))
-    # the first pulse lands START_LATE after the locked phase: output 0 crosses
-    # at centre + e_lock when locked
+    # the pulses land START_LATE after the locked phase: output 0 crosses at
+    # centre + e_lock when locked. The train's grid (the pulses after the
+    # first, each osc["delay"] after its reference edge) is the one aimed at;
+    # the first pulse lands delay0 + edge0 - delay off it (the phase-response
+    # run's figure, printed)
     target = T_FREE + 0.2e-9
     n = round((target - t0) / T1)
     t_cross = t0 * T2 / T1 + n * T2
     centre = t_cross - osc["e_lock"] + START_LATE
-    t_first = centre - osc["delay0"] - osc["edge0"]
+    t_first = centre - osc["delay"]
+    first_off = osc["delay0"] + osc["edge0"] - osc["delay"]
     print(f"# preset: band {band}, word {word} (code {word >> 6}, vtune {vt_new:.5f} V), trim {trim}; the whole "
           f"multiplier was {miss / 1e6:+.3f} MHz off at the oscillator level's word; first reference edge at "
-          f"{t_first * 1e9:.4f} ns; {time.time() - start:.0f} s before the run")
+          f"{t_first * 1e9:.4f} ns (the first pulse {first_off * 1e12:+.2f} ps off the train's grid); "
+          f"{time.time() - start:.0f} s before the run")
     text, seconds, t_stop = main_run(vdd, vcc, band, word, vt_new, t_first, so, trim)
     fig = measure(text, t_first, osc, vdd, vcc)
     fig["s_per_cycle"] = seconds / (t_stop / T_REF)

@@ -67,18 +67,22 @@ def head(title, whole=True):
 
 def reference(t_first, fref, periods):
     """The 50 ohm reference source: rests 10 mV a side off its mean (low)
-    until its first rising edge, which starts at t_first - 33 ps and crosses
-    zero near t_first (the runs measure the crossing); from there a square
-    wave with 40 ps edges (20-80%)."""
+    until its first rising edge, which leaves the rest 1.7 ps before t_first
+    at the slope of every later edge (40 ps, 20-80%), so that it crosses zero
+    at t_first, on the grid of the edges that follow; from there a square
+    wave. (A first edge from the rest over a whole edge time crossed zero 30
+    ps early, and the run's first pulse came 25 ps before the train's grid:
+    doc/failures.md, 44.)"""
     period, r = 1 / fref, T_REF_EDGE
     lo, hi = 1.05, 1.45
-    pts_p = ["0 {:.4f}".format(1.25 - REST), f"{t_first - r / 2:.12e} {1.25 - REST:.4f}", f"{t_first + r / 2:.12e} {hi}"]
-    pts_n = ["0 {:.4f}".format(1.25 + REST), f"{t_first - r / 2:.12e} {1.25 + REST:.4f}", f"{t_first + r / 2:.12e} {lo}"]
+    lead = REST * r / (hi - lo)        # from the rest to the mean at the edges' slope
+    pts_p = ["0 {:.4f}".format(1.25 - REST), f"{t_first - lead:.12e} {1.25 - REST:.4f}", f"{t_first + r / 2:.12e} {hi}"]
+    pts_n = ["0 {:.4f}".format(1.25 + REST), f"{t_first - lead:.12e} {1.25 + REST:.4f}", f"{t_first + r / 2:.12e} {lo}"]
     for k in range(periods):
         fall, rise = t_first + (k + 0.5) * period, t_first + (k + 1) * period
         pts_p += [f"{fall - r / 2:.12e} {hi}", f"{fall + r / 2:.12e} {lo}", f"{rise - r / 2:.12e} {lo}", f"{rise + r / 2:.12e} {hi}"]
         pts_n += [f"{fall - r / 2:.12e} {lo}", f"{fall + r / 2:.12e} {hi}", f"{rise - r / 2:.12e} {hi}", f"{rise + r / 2:.12e} {lo}"]
-    return (f"* reference: 1.25 V +- 0.2 V a side through 50 ohm, resting 20 mV low, first rising crossing near "
+    return (f"* reference: 1.25 V +- 0.2 V a side through 50 ohm, resting 20 mV low, first rising crossing at "
             f"{t_first:.12e}\nVrp srp 0 pwl({' '.join(pts_p)})\nVrn srn 0 pwl({' '.join(pts_n)})\nRrp srp inp 50\nRrn srn inn 50\n")
 
 
@@ -105,13 +109,21 @@ def forced_logic(band, code, osc_en=1, inj_en=0):
 
 def cosim_logic(band, word, so_path, vdd):
     """kabel_ctrl in d_cosim, warm-started at (band, word), with the deck's
-    operating-point preset for its first nanosecond."""
+    operating-point preset for its first nanosecond: while apre is high each
+    output is the stored code's bit, whatever the logic gives (before its
+    first evaluation d_cosim's outputs are unknown, which the bridge would
+    put at vdd/2: an OR with the stored bit left every 0 bit there, and the
+    operating point then had to travel from that state to the running one
+    after the logic's first evaluation; doc/failures.md, 45); from 1 ns the
+    logic's own outputs."""
     wb, ww = bits(band, 5), bits(word, 14)
     lines = ["* ---- the logic: kabel_ctrl in d_cosim, warm start (DR-9) ----",
              f".model adcb adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)",
-             f".model dacb dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} input_load=1e-15 t_rise=20p t_fall=20p)",
+             f".model dacb0 dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=1e-15 t_rise=20p t_fall=20p)",
+             f".model dacb1 dac_bridge(out_low=0 out_high={vdd} out_undef={vdd} input_load=1e-15 t_rise=20p t_fall=20p)",
              ".model and2 d_and(rise_delay=1p fall_delay=1p input_load=1e-15)",
              ".model or2 d_or(rise_delay=1p fall_delay=1p input_load=1e-15)",
+             ".model inv1 d_inverter(rise_delay=1p fall_delay=1p input_load=1e-15)",
              f'.model ctrl d_cosim(simulation="{so_path}" delay=100p)',
              "Vwarm awarm 0 {vdd}"]
     lines += [f"Vwb{4 - i} awb{4 - i} 0 {{vdd*{v}}}" for i, v in enumerate(wb)]
@@ -128,10 +140,19 @@ def cosim_logic(band, word, so_path, vdd):
     stored = {f"band{b}": f"d_wb{b}" for b in range(5)}
     stored |= {f"dac{b}": f"d_ww{b + 6}" for b in range(8)}
     stored |= {"osc_en": "d_warm", "inj_en": "d_warm"}
+    lines.append("apn d_pre d_npre inv1")
     for o in outs:
         lines.append(f"apa_{o} [d_pre {stored[o]}] d_p_{o} and2")
-        lines.append(f"apo_{o} [d_{o} d_p_{o}] d_g_{o} or2")
-    lines.append("aout [" + " ".join(f"d_g_{o}" for o in outs) + "] [" + " ".join(outs) + "] dacb")
+        lines.append(f"apl_{o} [d_npre d_{o}] d_l_{o} and2")
+        lines.append(f"apo_{o} [d_l_{o} d_p_{o}] d_g_{o} or2")
+    # the bridges' level for an unknown input is the stored bit's, so the
+    # analog solution before the logic's first evaluation sees the preset too
+    value = {f"band{b}": (band >> b) & 1 for b in range(5)} | {f"dac{b}": (word >> (b + 6)) & 1 for b in range(8)}
+    value |= {"osc_en": 1, "inj_en": 1}
+    for v in (0, 1):
+        group = [o for o in outs if value[o] == v]
+        if group:
+            lines.append(f"aout{v} [" + " ".join(f"d_g_{o}" for o in group) + "] [" + " ".join(group) + f"] dacb{v}")
     return "\n".join(lines) + "\n"
 
 

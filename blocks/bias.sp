@@ -193,6 +193,13 @@ XQ3 k3 x vcs gnd npn13G2 Nx=4            ; drives vcs: R3 current plus the tail 
 XRk3 vcc k3 gnd rppd w=1u l=1.68u        ; 500 ohm: Q3's Vcb under 0.5 V (F9)
 XCc x gnd cap_cmim w=26u l=26u           ; 1 pF: dominant pole of the loop
 XCdec vcs gnd cap_cmim w=45u l=45u       ; 3 pF: decoupling of the 40 tail bases
+XRsu vcc vcs gnd rppd w=0.5u l=9.6u      ; 5 kohm start-up feed: 0.27 mA into vcs at tt, under a third of
+*                                          its load (R3 and the tail bases), so Q3 still carries the rest
+*                                          and the loop sets vcs. In the whole multiplier's operating point
+*                                          the solver's gmin steps met a branch with vcs near 0.82 V, vtn
+*                                          near 0.08 V and Q6 still on (x pulled to 1.6 V), which ended
+*                                          in a fold; with this feed that branch did not appear: 9 of 10
+*                                          code and trim points at tt against 5 of 10 (doc/failures.md, 45)
 
 * ---- vtn: tail copy and pMOS mirror (all fingers 5u x 0.5u) ----
 XQi pg vcs ei gnd npn13G2 Nx=1           ; a tail on vcs: 0.5 mA at a tail's density

@@ -41,15 +41,24 @@
 * at its midpoint and leave out, and the CMOS prescaler or deserialiser
 * behind it, at mid-rail: the whole multiplier then found no DC operating
 * point at slow_cold (doc/failures.md), and noise would toggle the logic.
-* So the in_p side's lower resistor is 22.2 k, not 22.5 k: gp rests about
-* 8 mV under gn (0.34 % of vcc - 0.15 V), and out rests low. Running, the
-* 8 mV is about a sixteenth of the 0.135 V that a 0.3 V CML swing leaves at the
-* gates: a constant shift of each edge (a few ps, duty within 1%), no jitter.
+* So the in_p side's lower resistor is 22.04 k, not 22.5 k: gp rests about
+* 12 mV under gn (0.5 % of vcc - 0.15 V), and out rests low. 8 mV (22.2 k)
+* left some of the whole multiplier's operating points with the divider's
+* converter near its threshold: at DC the dividers, their clock balanced (the
+* oscillator's taps carry no DC difference), rest near balance with some mV
+* of their own, and presc4 and deser4 behind the converter then sat at
+* mid-rail, where the solver failed (doc/failures.md, 45). 25 mV (21.55 k)
+* took two such points to convergence but lost the least CML swing of the
+* block conventions (200 mVppd: 90 mVppd at the gates) at tt, and 18 mV
+* (21.81 k) lost it at slow_cold; 12 mV keeps it at the four corners
+* (blk_cml2cmos, 2026-12-21). Running, the 12 mV is about a tenth of the
+* 0.135 V that a 0.3 V CML swing leaves at the gates: a constant shift of
+* each edge (rising later, falling earlier, a few ps), no jitter.
 .subckt cml2cmos in_p in_n out vcs vcc vdd gnd
 * ---- level-shifting dividers, 27.5 k over 22.5 k (k = 0.45); 50 k in all
 * halves the drivers' DC load of the first cut (30 k)
 XR1p in_p gp gnd rppd w=0.5u l=53.88u
-XR2p gp gnd gnd rppd w=0.5u l=43.41u       $ 22.2 k: the resting offset (above)
+XR2p gp gnd gnd rppd w=0.5u l=43.08u       $ 22.04 k: the resting offset (above)
 XR1n in_n gn gnd rppd w=0.5u l=53.88u
 XR2n gn gnd gnd rppd w=0.5u l=44.03u
 * 12 fF across the upper resistor: against about 15 fF at the gate node

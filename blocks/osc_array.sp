@@ -71,7 +71,7 @@ Xib0n bb0 band0 gnd gnd sg13_lv_nmos w=0.5u l=0.13u
 * (static inverters: they drive only the 20 kohm bias resistors)
 
 * ---- the four cores (identical) ----
-Xk0 c0p c0n b0p b0n bt0 band4 band3 band2 band1 band0 bb4 bb3 bb2 bb1 bb0 vtune vtni vbb vdd_osc gnd osc_core
+Xk0 c0p c0n b0p b0n bt0 band4 band3 band2 band1 band0 bb4 bb3 bb2 bb1 bb0 vtune vtni vbb vdd_osc gnd osc_core rbw=58u
 Xk1 c1p c1n b1p b1n bt1 band4 band3 band2 band1 band0 bb4 bb3 bb2 bb1 bb0 vtune vtni vbb vdd_osc gnd osc_core
 Xk2 c2p c2n b2p b2n bt2 band4 band3 band2 band1 band0 bb4 bb3 bb2 bb1 bb0 vtune vtni vbb vdd_osc gnd osc_core
 Xk3 c3p c3n b3p b3n bt3 band4 band3 band2 band1 band0 bb4 bb3 bb2 bb1 bb0 vtune vtni vbb vdd_osc gnd osc_core
@@ -83,61 +83,81 @@ Xk3 c3p c3n b3p b3n bt3 band4 band3 band2 band1 band0 bb4 bb3 bb2 bb1 bb0 vtune 
 * step of twice the tail, where the first loop's balanced rest gave one tail.
 * The on side's base sits at vbi at rest and in the pulse, so the emitters
 * stay near vbi - Vbe (0.14-0.16 V), the tail's headroom.
-Xqi0p b0p pls_p ei0 gnd npn13G2 Nx=4
-* Nx=4: 0.8 mA a unit at the tail's 3.2 mA, half the input capacitance of
-* Nx=8 for the pulse generator's followers to move
-Xqi0n b0n pls_n ei0 gnd npn13G2 Nx=4
-Xmi0 ei0 vtni gnd gnd sg13_lv_nmos w=56u l=0.26u ng=14
-* injection tail: 14 units of the vtn reference (0.25 mA each with the drain
-* at 0.175 V); the pair's emitters sit 20-40 mV below that, so about 3.2 mA
-* (beta 0.2-0.3 from core 0 alone, F15)
+Xqi0p b0p pls_p ei0 gnd npn13G2 Nx=5
+* Nx=5: 1.6 mA a unit at the tail's 8 mA. Swept with the tail at the
+* oscillator level (loop bench's phase response, tt, band 14; scratch runs of
+* 2026-12-21): 14 units Nx=4 beta 0.116; 22 units Nx=4 0.153, Nx=6 0.176;
+* 30 units Nx=5 0.200, Nx=6 0.206, Nx=8 0.220; 34 units Nx=5 0.214; 40
+* units Nx=5 0.231. Past about 1.4 mA a unit the pair slows (22 units: Nx=4
+* gives less than Nx=6), while each unit of Nx adds about 2 fF to the core's
+* bases (band 14 moved -43 MHz at Nx=5, -81 MHz at Nx=6, -155 MHz at Nx=8)
+* and loads the pulse generator's followers (pulse 39.5 ps at Nx=5, 41 at
+* Nx=6, 44 at Nx=8, 37.8 at the former Nx=4)
+Xqi0n b0n pls_n ei0 gnd npn13G2 Nx=5
+Xmi0 ei0 vtni gnd gnd sg13_lv_nmos w=136u l=0.26u ng=34
+* injection tail: 34 units of the vtn reference (0.25 mA each with the drain
+* at 0.175 V); the pair's emitters sit lower (vbi - Vbe, 0.13-0.15 V), so
+* about 8 mA: beta 0.214 at tt from core 0 alone (F15: 0.2-0.3). The
+* row settle asks beta above 0.17 (a 2 ps start within 0.3 ps in 10
+* cycles). The replica's tail is the same 34 units (its current comes from
+* vdd_osc through its loads); the idle pairs' tails stay at 14 units (3.5
+* mA), below
 * neutralisation: each device's Cbc carries core 0's base swing onto its own
 * base, which the generator's follower holds through its 1/gm; a cross
 * capacitor of about one Cbc from each collector to the other base cancels
-* the differential part (the pull on the ring, doc/failures.md)
-Xni0p b0p pls_n cap_cmim w=2.25u l=2.25u
-Xni0n b0n pls_p cap_cmim w=2.25u l=2.25u
-* ---- identical idle pairs on cores 1-3, resting as core 0's pair rests:
-* the n sides' bases on vbi (pls_n's rest level, to which pulsegen holds it
-* through 3 kohm), the p sides' on vpl, pls_p's mean through 20 kohm and 0.2 pF
-* (the pulse leaves under 4 mV on it, and the p devices are off by 0.4 V).
-* So each core's base coil carries the same DC current (the whole tail in
-* its n half) and each base the same capacitance; no pulse reaches cores
-* 1-3 (F15).
+* the differential part (the pull on the ring, doc/failures.md); 2.52 um a
+* side for the Nx=5 pair (was 2.25 um at Nx=4: Cbc grows with the emitter)
+Xni0p b0p pls_n cap_cmim w=2.52u l=2.52u
+Xni0n b0n pls_p cap_cmim w=2.52u l=2.52u
+* ---- idle pairs on cores 1-3, the same devices as core 0's pair (Nx=5,
+* the same neutralisation), resting as core 0's pair rests: the n sides'
+* bases on vbi (pls_n's rest level, to which pulsegen holds it through 3
+* kohm), the p sides' on vpl, pls_p's mean through 20 kohm and 0.2 pF (the
+* pulse leaves under 4 mV on it, and the p devices are off by 0.4 V). So
+* each core's base sees the same capacitance (the collectors' Cbc and Ccs
+* follow their voltages, which are the same: collector at vbb, base at vbi,
+* whatever the tail) and no pulse reaches cores 1-3 (F15). Their tails stay
+* at 14 units (3.5 mA): four 8 mA tails would load vbb with about 36 mA,
+* where the bias block's vbb finds no operating point at slow_hot and
+* slow_cold (its share loop's sense falls off when vbb drops under a Vbe,
+* and the follower then holds the whole load with vbb low: scratch DC runs
+* of the bias block at 25-45 mA, 2026-12-21). The tail current flows in the
+* n half of each base coil: core 0's centre-tap feed is sized for its 8 mA
+* (osc_core's rbw) so that its tap sits at the same DC level as the others.
 Xrpl pls_p vpl gnd rppd w=0.5u l=38u
 Xcpl vpl gnd cap_cmim w=12u l=12u
-Xqd1p b1p vpl ed1 gnd npn13G2 Nx=4
-Xqd1n b1n vbi ed1 gnd npn13G2 Nx=4
+Xqd1p b1p vpl ed1 gnd npn13G2 Nx=5
+Xqd1n b1n vbi ed1 gnd npn13G2 Nx=5
 Xmd1 ed1 vtni gnd gnd sg13_lv_nmos w=56u l=0.26u ng=14
-Xnd1p b1p vbi cap_cmim w=2.25u l=2.25u
-Xnd1n b1n vpl cap_cmim w=2.25u l=2.25u
-Xqd2p b2p vpl ed2 gnd npn13G2 Nx=4
-Xqd2n b2n vbi ed2 gnd npn13G2 Nx=4
+Xnd1p b1p vbi cap_cmim w=2.52u l=2.52u
+Xnd1n b1n vpl cap_cmim w=2.52u l=2.52u
+Xqd2p b2p vpl ed2 gnd npn13G2 Nx=5
+Xqd2n b2n vbi ed2 gnd npn13G2 Nx=5
 Xmd2 ed2 vtni gnd gnd sg13_lv_nmos w=56u l=0.26u ng=14
-Xnd2p b2p vbi cap_cmim w=2.25u l=2.25u
-Xnd2n b2n vpl cap_cmim w=2.25u l=2.25u
-Xqd3p b3p vpl ed3 gnd npn13G2 Nx=4
-Xqd3n b3n vbi ed3 gnd npn13G2 Nx=4
+Xnd2p b2p vbi cap_cmim w=2.52u l=2.52u
+Xnd2n b2n vpl cap_cmim w=2.52u l=2.52u
+Xqd3p b3p vpl ed3 gnd npn13G2 Nx=5
+Xqd3n b3n vbi ed3 gnd npn13G2 Nx=5
 Xmd3 ed3 vtni gnd gnd sg13_lv_nmos w=56u l=0.26u ng=14
-Xnd3p b3p vbi cap_cmim w=2.25u l=2.25u
-Xnd3n b3n vpl cap_cmim w=2.25u l=2.25u
+Xnd3p b3p vbi cap_cmim w=2.52u l=2.52u
+Xnd3n b3n vpl cap_cmim w=2.52u l=2.52u
 * ---- replica injection stage for the sampler clock (DR-3, F2): the same
 * pair and tail on mid, on the same levels, into resistor loads
-Xqrp rk_n mid_p er gnd npn13G2 Nx=4
-Xqrn rk_p mid_n er gnd npn13G2 Nx=4
-Xmr er vtni gnd gnd sg13_lv_nmos w=56u l=0.26u ng=14
-Xnrp rk_n mid_n cap_cmim w=2.25u l=2.25u
-Xnrn rk_p mid_p cap_cmim w=2.25u l=2.25u
-Xrrp vdd_osc rk_p gnd rppd w=10u l=4.3u
-* 120 ohm loads: 0.39 V at 3.2 mA, the collectors 0.2 V under vdd_osc on
+Xqrp rk_n mid_p er gnd npn13G2 Nx=5
+Xqrn rk_p mid_n er gnd npn13G2 Nx=5
+Xmr er vtni gnd gnd sg13_lv_nmos w=136u l=0.26u ng=34
+Xnrp rk_n mid_n cap_cmim w=2.52u l=2.52u
+Xnrn rk_p mid_p cap_cmim w=2.52u l=2.52u
+Xrrp vdd_osc rk_p gnd rppd w=10u l=1.62u
+* 49 ohm loads: about 0.39 V at 8 mA, the collectors 0.2 V under vdd_osc on
 * average; with the high base at vbi the base-collector bias stays under
 * 0.3 V
-Xrrn vdd_osc rk_n gnd rppd w=10u l=4.3u
+Xrrn vdd_osc rk_n gnd rppd w=10u l=1.62u
 .ends osc_array
 
 * One core: the npn pair, its sinks and degeneration, bank, varactors and
 * base-bias feed. Ports follow the instance lines above.
-.subckt osc_core cp cn bp bn bt b4 b3 b2 b1 b0 bb4 bb3 bb2 bb1 bb0 vtune vtni vbb vdd_osc gnd
+.subckt osc_core cp cn bp bn bt b4 b3 b2 b1 b0 bb4 bb3 bb2 bb1 bb0 vtune vtni vbb vdd_osc gnd rbw=24u
 * Bias (design review, F4): vbb = Vbe of an npn13G2 at 0.5 mA a unit of Nx
 * + 0.15 V. The core devices run at 0.16 mA a unit, about one Vt of Vbe
 * below vbb's replica, and the feed below drops 10-20 mV, so the emitters
@@ -192,9 +212,10 @@ Xce ep en cap_cmim w=16.2u l=16.2u
 Xrsn cp csn gnd rppd w=1u l=0.89u
 Xcsn csn cn cap_cmim w=3.12u l=3.12u
 * base bias: centre tap fed from vbb through a resistor, bypassed
-Xrbt vbb bt gnd rppd w=24u l=0.3u
-* 6 ohm: drops 10-20 mV with the 1.6-3.2 mA of its injection or idle pair
-* and the base currents (an 18 ohm feed dropped 37 mV, and 60 mV with
+Xrbt vbb bt gnd rppd w={rbw} l=0.3u
+* 6 ohm (w=24u): drops 20-25 mV with the 3.5 mA of an idle pair's tail and
+* the base currents; core 0's is 2.5 ohm (w=58u) for its 8 mA injection
+* tail, the same drop (an 18 ohm feed dropped 37 mV, and 60 mV with
 * 3.2 mA tails: 4% of sink current a 10 mV), so the emitters keep their
 * headroom (DR-5). The four taps' 2f currents are 90 degrees apart and
 * cancel on vbb; each tap keeps its own 2 pF
@@ -243,10 +264,13 @@ Xsw0 s0p b0 s0n gnd sg13_lv_nmos w=6.25u l=0.13u ng=2
 Xr0p s0p bb0 gnd rhigh w=0.5u l=7u
 Xr0n s0n bb0 gnd rhigh w=0.5u l=7u
 * fixed capacitance that sets the band's centre
-Xcfp bp gnd cap_cmim w=13.30u l=13.30u
-Xcfn bn gnd cap_cmim w=13.30u l=13.30u
-* 267 fF a side (269 fF put slow_hot's fmax at 14.412 GHz, 11 MHz short of
-* the 1% spare; tune, four corners, 2026-12-21). Tuning: the range must hold 13.72-14.28 GHz with 1% to
+Xcfp bp gnd cap_cmim w=13.11u l=13.11u
+Xcfn bn gnd cap_cmim w=13.11u l=13.11u
+* 259.5 fF a side (269 fF put slow_hot's fmax at 14.412 GHz, 11 MHz short
+* of the 1% spare; 267 fF 14.444 GHz, then 14.410 GHz after the tapbufs'
+* longer bias resistors; with the Nx=5 injection and idle pairs 261 fF gave
+* 14.426 GHz at slow_hot and 13.436 GHz at fast_cold (tune, 2026-12-21),
+* 3 MHz inside the spare at the top: 1.5 fF less for about 25 MHz more). Tuning: the range must hold 13.72-14.28 GHz with 1% to
 * spare at every corner: fmin at fast_cold at most 13.583 GHz and fmax at
 * slow_hot at least 14.423 GHz, the two ends that bind (the corners move the
 * band by about +-5.5%). Cf and the bank set against those two, from the

@@ -58,10 +58,11 @@
 //   warm is read only in RST; changing it later has no effect until the next
 //   reset.
 //
-// Parameters GAIN and POL: see kabel_track.
+// Parameters GAIN, POL and FRAC: see kabel_track.
 module kabel_ctrl #(
     parameter int GAIN = 1,
-    parameter int POL  = -1
+    parameter int POL  = -1,
+    parameter int FRAC = 5
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -139,7 +140,8 @@ module kabel_ctrl #(
   logic [13:0] word, word_d;
   kabel_track #(
       .GAIN(GAIN),
-      .POL (POL)
+      .POL (POL),
+      .FRAC(FRAC)
   ) u_track (
       .clk      (clk),
       .rst_n    (rst_sync_n),

@@ -36,7 +36,8 @@
 // d_cosim drives no output at the DC operating point: see kabel_ctrl.
 module kabel_ctrl_cosim #(
     parameter int GAIN = 1,
-    parameter int POL  = -1
+    parameter int POL  = -1,
+    parameter int FRAC = 5
 ) (
     input  logic [28:0] din,
     output logic [14:0] dout
@@ -48,7 +49,8 @@ module kabel_ctrl_cosim #(
 
   kabel_ctrl #(
       .GAIN(GAIN),
-      .POL (POL)
+      .POL (POL),
+      .FRAC(FRAC)
   ) u_ctrl (
       .clk      (din[27]),
       .rst_n    (din[28]),

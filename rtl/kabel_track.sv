@@ -4,17 +4,23 @@
 // section Logic, step 4; design review, DR-2). Each CLK125 cycle it takes the
 // four sampler decisions bb[3:0] (1 = the sampled core-2 waveform was
 // positive; bb[3] is the oldest, which the sum does not need), forms the sign
-// sum s = sum(2*bb[i]-1), one of -4, -2, 0, 2, 4, and updates
+// sum s = sum(2*bb[i]-1), one of -4, -2, 0, 2, 4, and updates an accumulator
+// of 14 + FRAC bits, the word with FRAC fractional bits below it (design
+// review F12):
 //
-//   word <= saturate_14bit(word + POL*GAIN*s)
+//   acc  <= saturate(acc + POL*GAIN*s),   word = acc / 2^FRAC
 //
-// saturating at 0 and 16383 (no wrap). load (priority over en) sets the word
-// to load_word; with neither, the word holds. word_d is the value the
-// register takes at the next clk edge; kabel_ctrl feeds it to the
-// sigma-delta so that the DAC code follows the word without a cycle's lag.
+// saturating at 0 and 2^(14+FRAC) - 1 (no wrap). load (priority over en)
+// sets the word to load_word and its fraction to 0; with neither, the word
+// holds. word_d is the word the register takes at the next clk edge;
+// kabel_ctrl feeds it to the sigma-delta (whose input is the 14-bit word)
+// so that the DAC code follows the word without a cycle's lag.
 //
 // Parameters
-//   GAIN  word LSBs a decision, 1..255.
+//   GAIN  accumulator LSBs a decision, 1..255.
+//   FRAC  fractional bits below the word, 0..8; 5 in kabel-octa: a decision
+//         then moves the word by 1/32 of its LSB (bandwidth, below). FRAC = 0
+//         is the first cut's filter, where a decision moved the word itself.
 //   POL   +1 or -1: the sign between a positive sample and a word step.
 //         In kabel-octa POL = -1: the sampler takes core 3 inverted (the
 //         whole multiplier, top/kabel_octa.sp), whose rising crossing meets
@@ -46,38 +52,45 @@
 //   sampler  P(bb=1) = Phi(t/sigma), slope 1/(sqrt(2*pi)*sigma); the filter
 //          uses the sign 2*bb-1, whose mean has the slope
 //          Ks = 2/(sqrt(2*pi)*sigma).
-//   filter f_dec = 500 MHz decisions a second, each POL*GAIN LSBs: word rate
-//          GAIN*f_dec*Ks*t, then the word's integrator 1/s.
+//   filter f_dec = 500 MHz decisions a second, each POL*GAIN*2^-FRAC word
+//          LSBs: word rate GAIN*2^-FRAC*f_dec*Ks*t, then the word's
+//          integrator 1/s.
 //   DAC    sigma-delta transparent at low frequency; RC pole f_p = 2 MHz.
 //   injection  t = (df/f0)/(s + w_L), w_L = beta/T_ref, static offset
 //          (df/f0)*T_ref/beta as in the plan's oscillator section.
 //   latency  24 ns (three clk cycles: deserialiser, sign sum, sigma-delta).
-//   L(s) = Ks*f_dec*GAIN*(K_DAC/64)/f0 / s / (1+s/w_p) / (s+w_L) * exp(-s*24ns)
+//   L(s) = Ks*f_dec*GAIN*2^-FRAC*(K_DAC/64)/f0 / s / (1+s/w_p) / (s+w_L) * exp(-s*24ns)
 //   Low-frequency crossover:
-//     f_c ~= Ks*f_dec*GAIN*(K_DAC/64)*T_ref/(beta*f0)/(2*pi)
+//     f_c ~= Ks*f_dec*GAIN*2^-FRAC*(K_DAC/64)*T_ref/(beta*f0)/(2*pi)
 //   sigma: the reference's -150 dBc/Hz floor between the injection bandwidth
 //   and 250 MHz, which the replica edge carries and the oscillator does not,
 //   gives about 0.22 ps; with the sampler's own noise, about 0.25 ps. An
 //   estimate; the model fits sigma.
-//   Numbers (f0 = 14 GHz, K_DAC = 1.345 MHz; `make -C tb bw`):
-//     GAIN beta   sigma   step      f_c approx  f_c       phase margin  f_3dB
-//     1    0.037  0.25ps  21.0 kHz  20.6 MHz    4.53 MHz  -72 deg       unstable
-//     1    0.20   0.25ps  21.0 kHz  3.81 MHz    2.41 MHz   10 deg       3.90 MHz
-//     1    0.25   1.00ps  21.0 kHz  0.76 MHz    0.72 MHz   62 deg       1.27 MHz
-//   So at the measured K_DAC the estimate does NOT stay under 1 MHz at any
-//   GAIN this word allows: at sigma = 0.25 ps and beta = 0.037 it needs a
-//   step 37 times finer (sigma >= 9.1 ps at GAIN = 1), i.e. about five
-//   fractional bits below the 14-bit word, or a larger beta; the linear
-//   loop is unstable there, which in the bang-bang loop is a limit cycle
-//   whose wander the model's row tracking_wander judges. Open, and listed
-//   in signoff/pending (tracking_bandwidth, with the model); the filter
-//   here is built as the issue specifies.
+//   K_DAC  oscillator frequency a code of the 8-bit DAC: 1.345 MHz on
+//          average over a band (tune bench, tt, 2026-12-20: band 16 spans
+//          342.9 MHz over codes 0..255), 3.45 MHz where the varactor is
+//          steepest (0.735 GHz/V near vtune 0.59 V, band 14, tt: the loop
+//          bench's secant in the sign-off run of 2239ce4).
+//   beta   0.205 at tt (the loop bench's phase response, 2026-12-21, with
+//          the 8 mA injection tail); 0.116 before it.
+//   Numbers (f0 = 14 GHz, GAIN = 1; `make -C tb bw`):
+//     FRAC K_DAC     beta  sigma   step       f_c       phase margin  f_3dB
+//     5    1.345 MHz 0.20  0.25ps  0.66 kHz   0.12 MHz  85 deg        0.13 MHz
+//     5    3.45 MHz  0.20  0.25ps  1.69 kHz   0.30 MHz  78 deg        0.39 MHz
+//     5    3.45 MHz  0.15  0.10ps  1.69 kHz   0.92 MHz  53 deg        1.71 MHz
+//     0    1.345 MHz 0.20  0.25ps  21.0 kHz   2.41 MHz  10 deg        3.90 MHz
+//   So with FRAC = 5 the estimate stays under 1 MHz at sigma = 0.25 ps at
+//   both gains of the oscillator and beta 0.15-0.25; it would not at sigma
+//   0.1 ps where the varactor is steepest. FRAC = 0 (the first cut) did not
+//   at any GAIN. The estimate is redone at every corner with the model
+//   (signoff/pending, tracking_bandwidth).
 //
 // Reset: asynchronous, active low, from kabel_ctrl's synchronised reset; the
 // word resets to mid-range, 8192.
 module kabel_track #(
     parameter int GAIN = 1,
-    parameter int POL  = 1
+    parameter int POL  = 1,
+    parameter int FRAC = 5
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -95,38 +108,49 @@ module kabel_track #(
   if (POL != 1 && POL != -1) begin : g_pol_check
     $error("kabel_track: POL must be +1 or -1");
   end
+  if (FRAC < 0 || FRAC > 8) begin : g_frac_check
+    $error("kabel_track: FRAC must be 0..8");
+  end
+
+  localparam int W = 14 + FRAC;  // the accumulator: the word and its fraction
 
   // Number of ones in bb, 0..4; s = 2*ones - 4.
   logic [2:0] ones;
   assign ones = 3'(bb[0]) + 3'(bb[1]) + 3'(bb[2]) + 3'(bb[3]);
 
-  // POL*GAIN*s, at most 4*255 = 1020 in magnitude: 12 bits signed.
+  // POL*GAIN*s, at most 4*255 = 1020 in magnitude: 12 bits signed, in
+  // accumulator LSBs (2^-FRAC of a word LSB).
   localparam logic signed [11:0] STEP = 12'(POL * GAIN);
   logic signed [11:0] s;
   logic signed [11:0] delta;
   assign s     = $signed({8'd0, ones, 1'b0}) - 12'sd4;
   assign delta = s * STEP;
 
-  // Sum in 16 bits signed: -1020 .. 16383+1020.
-  logic signed [15:0] sum;
-  assign sum = $signed({2'b00, word}) + 16'(delta);
+  // Sum in W+2 bits signed: -1020 .. 2^W-1+1020.
+  localparam logic signed [W+1:0] TOP = (W + 2)'((1 << W) - 1);
+  logic [W-1:0] acc, acc_d;
+  logic signed [W+1:0] sum;
+  assign sum = $signed({2'b00, acc}) + (W + 2)'(delta);
 
-  logic [13:0] sat;
+  logic [W-1:0] sat;
   always_comb begin
-    if (sum < 16'sd0) sat = 14'd0;
-    else if (sum > 16'sd16383) sat = 14'd16383;
-    else sat = sum[13:0];
+    if (sum < 0) sat = '0;
+    else if (sum > TOP) sat = '1;
+    else sat = sum[W-1:0];
   end
 
   always_comb begin
-    if (load) word_d = load_word;
-    else if (en) word_d = sat;
-    else word_d = word;
+    if (load) acc_d = {load_word, {FRAC{1'b0}}};
+    else if (en) acc_d = sat;
+    else acc_d = acc;
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) word <= 14'd8192;
-    else word <= word_d;
+    if (!rst_n) acc <= {14'd8192, {FRAC{1'b0}}};
+    else acc <= acc_d;
   end
+
+  assign word   = acc[W-1:FRAC];
+  assign word_d = acc_d[W-1:FRAC];
 
 endmodule

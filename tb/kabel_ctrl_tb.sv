@@ -1,8 +1,10 @@
 `timescale 1ns/1ps
 // kabel_ctrl_tb: Verilator bench of kabel-octa's first logic issue.
 //
-// Drives three kabel_ctrl instances from the same inputs (GAIN = 1, POL = +1;
-// GAIN = 1, POL = -1; GAIN = 8, POL = +1) and one kabel_sdm on its own, and
+// Drives four kabel_ctrl instances from the same inputs (GAIN = 1, POL = +1;
+// GAIN = 1, POL = -1; GAIN = 8, POL = +1, each with FRAC = 0, so that a
+// decision moves the 14-bit word itself; and the product's GAIN = 1, POL =
+// -1, FRAC = 5) and one kabel_sdm on its own, and
 // prints one line per case, "case NAME: pass" or "case NAME: FAIL ...", then
 // "kabel_ctrl_tb: P passed, N failed" and "failures = N", N the number of
 // failed cases. Build and run:
@@ -48,6 +50,11 @@
 //                    band 16, dac 128, osc_en 1, inj_en 0 for 2000 cycles
 //                    under random bb.
 //   reset_reassert   rst_n falls in TRACK: outputs show the preset at once.
+//   track_frac       the product's configuration (FRAC = 5): each sign sum
+//                    moves the accumulator by exactly POL*GAIN*s a cycle,
+//                    the word is its top 14 bits (so 32 cycles of s move the
+//                    word by POL*s), and it saturates at 16383.96875 and at
+//                    0 without wrapping.
 module kabel_ctrl_tb;
 
   // ---------------------------------------------------------------- inputs
@@ -65,15 +72,22 @@ module kabel_ctrl_tb;
   logic [7:0] dac_p, dac_n, dac_g;
   logic osc_en_p, osc_en_n, osc_en_g, inj_en_p, inj_en_n, inj_en_g;
 
-  kabel_ctrl #(.GAIN(1), .POL(1)) dut_p (
+  kabel_ctrl #(.GAIN(1), .POL(1), .FRAC(0)) dut_p (
       .clk, .rst_n, .div_clk, .div_state, .bb, .warm, .warm_band, .warm_word,
       .band(band_p), .dac(dac_p), .osc_en(osc_en_p), .inj_en(inj_en_p));
-  kabel_ctrl #(.GAIN(1), .POL(-1)) dut_n (
+  kabel_ctrl #(.GAIN(1), .POL(-1), .FRAC(0)) dut_n (
       .clk, .rst_n, .div_clk, .div_state, .bb, .warm, .warm_band, .warm_word,
       .band(band_n), .dac(dac_n), .osc_en(osc_en_n), .inj_en(inj_en_n));
-  kabel_ctrl #(.GAIN(8), .POL(1)) dut_g (
+  kabel_ctrl #(.GAIN(8), .POL(1), .FRAC(0)) dut_g (
       .clk, .rst_n, .div_clk, .div_state, .bb, .warm, .warm_band, .warm_word,
       .band(band_g), .dac(dac_g), .osc_en(osc_en_g), .inj_en(inj_en_g));
+  // The product's configuration: kabel_ctrl's defaults.
+  logic [4:0] band_f;
+  logic [7:0] dac_f;
+  logic osc_en_f, inj_en_f;
+  kabel_ctrl dut_f (
+      .clk, .rst_n, .div_clk, .div_state, .bb, .warm, .warm_band, .warm_word,
+      .band(band_f), .dac(dac_f), .osc_en(osc_en_f), .inj_en(inj_en_f));
 
   // Lone sigma-delta with its own input.
   logic        sdm_en = 1'b0;
@@ -599,6 +613,75 @@ module kabel_ctrl_tb;
   endtask
 
   // ------------------------------------------------------------ reset_reassert
+  // ------------------------------------------------------------ track_frac
+  task automatic frac_sat(input logic [13:0] w0, input logic [3:0] pat, input int target,
+                          input string tag);
+    longint prev, cur;
+    warm = 1'b1;
+    warm_word = w0;
+    warm_band = 5'd9;
+    bb = 4'b0011;
+    do_reset(4);
+    release_rst();
+    repeat (3) tick();
+    @(posedge clk);
+    #2 bb = pat;
+    prev = longint'(dut_f.u_track.acc);
+    for (int k = 0; k < 60; k++) begin
+      tick();
+      cur = longint'(dut_f.u_track.acc);
+      if ((target > 0 && cur < prev) || (target == 0 && cur > prev))
+        note_err($sformatf("%s: accumulator went %0d -> %0d (wrap or wrong way)", tag, prev, cur));
+      prev = cur;
+    end
+    if (target > 0 && (dut_f.u_track.acc !== '1 || dut_f.u_track.word !== 14'd16383))
+      note_err($sformatf("%s: accumulator %0d, word %0d at the end", tag, dut_f.u_track.acc,
+                         dut_f.u_track.word));
+    if (target == 0 && (dut_f.u_track.acc !== '0 || dut_f.u_track.word !== 14'd0))
+      note_err($sformatf("%s: accumulator %0d, word %0d at the end", tag, dut_f.u_track.acc,
+                         dut_f.u_track.word));
+  endtask
+
+  task automatic case_track_frac();
+    logic [3:0] pats[5] = '{4'b1111, 4'b0111, 4'b0011, 4'b0001, 4'b0000};
+    case_begin();
+    warm = 1'b1;
+    warm_word = 14'd8192;
+    warm_band = 5'd12;
+    bb = 4'b0011;
+    do_reset(4);
+    release_rst();
+    repeat (4) tick();
+    if (dut_f.state !== 2'(ST_TRACK)) note_err("not in TRACK");
+    for (int i = 0; i < 5; i++) begin
+      int s = sign_sum(pats[i]);
+      longint a0, a;
+      int w0, w;
+      @(posedge clk);
+      #2 bb = pats[i];
+      a0 = longint'(dut_f.u_track.acc);
+      w0 = int'(dut_f.u_track.word);
+      for (int k = 1; k <= 64; k++) begin
+        int want;
+        want = 0 - k * s;
+        tick();
+        a = longint'(dut_f.u_track.acc);
+        w = int'(dut_f.u_track.word);
+        if (a - a0 != longint'(want))
+          note_err($sformatf("bb %4b (s %0d), cycle %0d: accumulator step %0d, not %0d", pats[i], s, k,
+                             a - a0, want));
+        if (longint'(w) != a / 32)
+          note_err($sformatf("bb %4b, cycle %0d: word %0d, accumulator %0d", pats[i], k, w, a));
+      end
+      if (w - w0 != 0 - 2 * s)
+        note_err($sformatf("bb %4b: 64 cycles moved the word by %0d, not %0d", pats[i], w - w0, 0 - 2 * s));
+      #1 bb = 4'b0011;
+    end
+    frac_sat(14'd16381, 4'b0000, 16383, "s -4 up to the top");
+    frac_sat(14'd2, 4'b1111, 0, "s +4 down to 0");
+    case_end("track_frac");
+  endtask
+
   task automatic case_reset_reassert();
     case_begin();
     warm = 1'b1;
@@ -645,6 +728,7 @@ module kabel_ctrl_tb;
     case_sdm_shaping();
     case_idle_path();
     case_reset_reassert();
+    case_track_frac();
     $display("kabel_ctrl_tb: %0d passed, %0d failed", n_cases - failures, failures);
     $display("failures = %0d", failures);
     $finish;

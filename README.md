@@ -7,8 +7,9 @@ apart, at 13.72-14.28 GHz. Its oscillator is a series-resonance ring of four
 HBT cores with dual magnetic coupling (after "A 0.1 mm2 35 GHz octa-phase
 series-resonance VCO with dual magnetic coupling", sections II and III),
 locked by a pulse injected once a reference period, and kept on frequency by
-a tracking loop: a bang-bang sampler, a 14-bit tracking word and a
-second-order sigma-delta into an 8-bit resistor-string DAC on MOS varactors.
+a tracking loop: a bang-bang sampler, a 14-bit tracking word (with five
+fractional bits below it) and a second-order sigma-delta into an 8-bit
+resistor-string DAC on MOS varactors.
 
 This is the first closed loop with the first loop's review repaired in part
 (design review F1-F19): every block is a transistor netlist on the kit, and
@@ -31,9 +32,9 @@ built yet.
                          |     pulse on rest levels -> injection pair on core 0 --+--+  osc_array: four npn13G2
                          |     mid-pulse edge (runs with injection off)             |  cores, emitter sinks,
                          |        -> replica injection stage -> tapbuf -> sampler clock  5-bit MIM banks, MOS
-                         |                      sampler data <- tapbuf <- core 3 (inv.)  varactors; identical idle
-                         +-> cml2cmos -> presc4 -> CLK125 -> logic (and skip retiming)   pairs on cores 1-3; coils:
- core 0 -> tapbuf -> div4 -> div7 -> cml2cmos -> presc4 -> DIV125, Gray state -> logic   coupled pi models, Q 10-12
+                         |                      sampler data <- tapbuf <- core 3 (inv.)  varactors; idle pairs (the
+                         +-> cml2cmos -> presc4 -> CLK125 -> logic (and skip retiming)   same devices) on cores 1-3;
+ core 0 -> tapbuf -> div4 -> div7 -> cml2cmos -> presc4 -> DIV125, Gray state -> logic   coils: coupled pi, Q 10-12
  sampler -> cml2cmos -> deser4 -> bb[3:0] at CLK125 -> logic
  logic -> band[4:0]; word -> sigma-delta -> dac[7:0] -> rppd string -> vtune
  four cores' bases -> 8 x outbuf (AC-coupled) -> eight phases, 15 fF a side

@@ -409,7 +409,145 @@ doc/notes/NAME.md; here is the short form.
     that run's frequency (14.0026 GHz over 2-3.2 ns) belongs to 0.5937 V,
     not to the preset. That alone moves the corrected word by about 3 MHz,
     not 10-20; why the run sits about 10 MHz under 28 x fref is the next
-    thing to find. Open (signoff/pending: locked, settle).
+    thing to find.
+    Cause (found 2026-12-21, 13:20, from the same wave file): the bench's
+    reference, not the deck. The reference source rested 20 mV under its
+    mean and its first edge ran from there to the high level over a whole
+    edge time, so it crossed zero 30 ps before the grid of the edges that
+    followed (edges at 3.2242, 5.2545, 7.2545 ns); the first pulse came 25
+    ps before the train's grid, and the bench had timed that first pulse,
+    not the train, onto the locked phase. So every pulse after the first
+    met output 0 about 22 ps off, and output 0's edges against the train's
+    grid show no jump at all (+20.5 ps before the first pulse, +21.4 after
+    it, then +0.9 ps a cycle as the injection pulled it in: the 10 MHz
+    "under" was that pull, not a frequency error). The phase error the
+    measure printed for cycle 0 (+8.4 ps) was anchored at the early first
+    edge. Fix: the first edge leaves the rest 1.7 ps before its crossing
+    at the slope of every later edge, so it crosses on the grid
+    (loop_deck.reference), and the bench aims the train's grid (the pulses
+    after the first) 2 ps late; the first pulse's own offset from it, read
+    in the phase-response run, is printed (+4.3 ps at tt: the pulse
+    generator's first pulse from rest comes later than the train's).
+    Checked by the phase-response run at tt (edge0 0.24 ps, first pulse
+    144.9 ps against the train's 140.8 ps; loop bench at tt, 13:20-13:45);
+    that bench run's 40-cycle run then found no operating point (45).
+
+45. **The tt run found no operating point after the start-error fix.**
+    Symptom: the loop bench at tt (signoff sim, 2026-12-21, 13:20-13:45;
+    the blocks of 2239ce4 with the reference fix of 44) ran its presets and
+    the free-running whole deck and stopped at the 40-cycle run's operating
+    point; the one change against the CI run that passed was the trim code
+    (80 against 81). The same deck with the logic's outputs held by sources
+    failed as well. Diagnosis (scratch, forced codes and trims at tt, the
+    fold finder of op3): two kinds of fold. (a) The bias block's vcs branch:
+    under the solver's gmin steps (near 1e-6) a state with vcs 0.82 V, vtn
+    0.08 V and the vtn reference's ec at 1.17 V, where the error amplifier's
+    tail Q6 is still on and holds x near 1.6 V, so the follower cannot lift
+    vcs; the steps then cannot reach the running state (vcs 1.15 V) and
+    fail, whatever the codes (two decks of different codes stopped at the
+    same gmin, 8.46e-7, with the same node values). (b) div7's output,
+    resting near balance at DC (its clock from the oscillator's tap carries
+    no DC difference), put its converter (cml2cmos, 8 mV resting offset)
+    at its threshold, and presc4, deser4 and the pulse generator's
+    retiming behind it at mid-rail. Fixes: (a) a 5 kohm feed from vcc
+    into vcs (0.27 mA at tt, under a third of vcs's load, so the loop still
+    sets vcs); (b) the converter's resting offset at its gates from 8 to 12
+    mV (22.04 kohm). Sweeps of the whole deck's operating point (logic held
+    by sources, the blocks with the injection change of 46; bands 13-15,
+    DAC codes 116-130, trims 60-100): at tt, 5 of 10 points converged with
+    neither fix, 7 of 10 with a 25 mV offset, 9 of 10 with the 25 mV offset
+    and (a); at the other corners with the 25 mV offset, without and with
+    (a): slow_hot 2 and 3 of 3, fast_cold 0 and 1 of 2, slow_cold 0 and 0 of
+    3. The 25 mV offset lost the least CML swing of the block conventions
+    (200 mVppd) at tt in blk_cml2cmos, 18 mV at slow_cold; 12 mV keeps it
+    at the four corners. With (a), the two type-(b) points converged 2 of 2
+    at 25 mV, 1 of 2 at 12 mV and 1 of 2 at 8 mV: the 12 mV is kept for its
+    margin on a resting input, not for a shown gain in convergence. A 3 kohm feed, tried
+    on the blocks of the morning (doc/notes/op.md, op3), had taken the tt
+    whole deck from 10 of 11 to 7 of 11 points; 5 kohm was not swept on
+    those points. Also in the bench: before the logic's first evaluation
+    d_cosim's outputs are unknown, and the bridge put them at vdd/2 where
+    the preset's OR left a 0 bit; the preset now gives each output the
+    stored bit (an AND with the preset's complement, and the bridge's level
+    for an unknown input at the stored bit). That alone did not bring the
+    failing deck's operating point. Open (signoff/pending, whole_deck_op):
+    the cold corners; with (a) one tt point in ten still fails.
+
+46. **Beta 0.116 at tt from a 3.2 mA injection tail** (36, the design
+    review's F3). Sweep at the oscillator level (the loop bench's
+    phase-response run at tt, band 14, vtune 0.589 V, scratch copies of
+    osc_array, 2026-12-21): tail 14 units Nx=4 0.116; 22 units Nx=4 0.153,
+    Nx=6 0.176; 26 units Nx=6 0.192; 30 units Nx=5 0.200, Nx=6 0.206, Nx=8
+    0.220; 34 units Nx=5 0.214; 36 units Nx=6 0.224; 40 units Nx=5 0.231.
+    Above about 1.4 mA a unit the pair slows (22 units: Nx=4 below Nx=6),
+    and each unit of Nx adds about 2 fF to the core's bases (band 14 -43
+    MHz at Nx=5, -155 MHz at Nx=8) and loads the pulse generator (pulse
+    39.5 ps at Nx=5, 44 ps at Nx=8). Kept: 34 units (about 8 mA) on an Nx=5
+    pair, the replica the same; the idle pairs on cores 1-3 the same
+    devices with their 14-unit tails, since four 8 mA tails would load vbb
+    with about 36 mA, where the bias block's DC solution at slow_hot and
+    slow_cold fell to a state with vbb low and the follower carrying the
+    whole load (scratch DC runs of the bias block alone at 25-45 mA); core
+    0's centre-tap feed 2.5 ohm for its 8 mA, so its tap sits where the
+    others do; the bank's fixed capacitor from 267 to 259.5 fF (with 261
+    fF: 14.426 GHz at slow_hot's top, 13.436 GHz at fast_cold's bottom;
+    tune, 2026-12-21, scratch run folders). With the idle tails
+    at 14 units: beta 0.200 at tt (scratch), 0.205 in the loop bench's
+    presets (tt, 14:16-14:34).
+
+47. **The locked run drifted with the tracking loop.** Symptom: the loop
+    bench at tt with the fixes of 44-46 (signoff sim, 2026-12-21,
+    14:16-14:58; band 14, word 7562, trim 87, beta 0.205) started 0.84 ps
+    off and was within 0.3 ps from the second cycle, but its phase then
+    wandered from -0.22 ps (cycle 17) to +0.11 ps (cycle 30) and on, so
+    settle read 40; locked 10.7 ppm, preset_err 1.70 MHz, spur -38.9 dBc,
+    dj 2.06 ps, the sampler's mean sign -1 and its null +5.43 ps. Cause:
+    the sampler saw one sign all through the run, so the tracking word ran
+    at its full rate (4 word LSBs a CLK125 cycle: vtune -2.4 mV in 75 ns,
+    about 1.8 MHz), and the injection's static phase error followed the
+    frequency. The one sign comes from the sampler's null, 5.4 ps off at
+    the locked phase: the bench's trim stand-in (the code from the pulse
+    generator's mid edge against the code, with 15 fF for the replica's
+    input) predicted 6.74 ps for code 87 where the oscillator level gives
+    3.98 ps (its null +2.23 ps at code 87; scratch phase-response run), and
+    the whole deck's clock path is 2.4 ps earlier again than the oscillator
+    level's (its sampler clock 142.94 ps after the reference edge against
+    145.36 ps; the pulse centre 141.08 against 142.27 ps). Fix: the design
+    review's F12 repair, the tracking word with five fractional bits
+    (kabel_track FRAC = 5): a decision moves the word by 1/32 LSB, the
+    linear estimate of the tracking bandwidth is 0.13-0.39 MHz at beta 0.2
+    and sigma 0.25 ps (rtl/kabel_track.sv header), and a sampler held on one
+    sign moves the oscillator by about 70 kHz in a 40-cycle run. The null
+    itself stays the trim calibration's (the next logic issue; signoff/
+    pending, replica_trim_calibration and sampler_null_corners).
+
+48. **The locked run at tt met locked and settle, settle at its limit.**
+    The loop bench at tt with the fixes of 44-47 (signoff sim, 2026-12-21,
+    15:15-16:17, the converter offset at 25 mV then): band 15, word 8401,
+    trim 87, beta 0.200; locked 1.12 ppm, settle 10, spur -39.3 dBc, dj
+    2.17 ps, preset_err 0.53 MHz, the sampler's mean sign -1 (null +4.94
+    ps), vdd_osc ripple 24.8 mV, power 198.7 mW. Output 0's phase against
+    the last 30 cycles' mean: -0.33 ps at the first cycle, up to +0.65 ps
+    at the fourth, then back at about 12% a cycle; in the last 30 cycles
+    it moved by about 0.2 ps. Two things read from the run and tried in
+    scratch:
+    - The oscillator rail rings (44 pF on 1 nH: 760 MHz) and its ripple is
+      mostly at 1 GHz (7.4 mV), twice what it was with the 3.2 mA tails.
+      The same run with a 160 pF MOS decoupling capacitor added on vdd_osc
+      (scratch copy of the top, 16:00-16:35) read ripple 8.8 mV but spur
+      -39.35 dBc, dj 2.18 ps, settle 10 and the same trajectory: the rail
+      is not what sets spur, dj or the slow settling, so the decoupling was
+      not added.
+    - vtune leaves the preset at the start of the run (0.6176 V to 0.6210 V
+      within 3 ns) and then drifts back (0.6188 V at 80 ns): the varactors'
+      channel nodes (5 kohm and 50 fF a core) take charge from vtune's 0.3
+      pF when the oscillation grows, and the DAC's pole (about 80 ns) drains
+      it again. The free-running whole deck measures its frequency in that
+      state, so the corrected word carries the pumped vtune, and the locked
+      run's free frequency falls by about 1 MHz over the last 30 cycles.
+      Next: hold the preset switch through the oscillator's start (to about
+      2 ns, before the fit window and the first pulse) in both runs; not run
+      yet.
 
 ## Blocks built by helpers (full records in doc/notes/)
 

@@ -42,7 +42,7 @@ passive bench"). Figures name their run; runs of 2026-12-21 unless dated.
 | F9 | a bias device at Vce 1.64 V, avalanche base current | blk_bias vce_max_v and ib_min_ua at every corner | met in blk_bias at four corners: vce_max_v 1.09/1.07/1.29/1.19 V against the model's 1.6 V, every base current positive (ib_min_ua 0.007-0.054) (blk_bias, 2026-12-21) |
 | F10 | dividers shown only at 13-15 GHz | blk_div: /28 exact at 12.2, 13.72, 14.28 and 16.3 GHz at every corner | met: /28 exact at 12.2, 13.72, 14.28 and 16.3 GHz at four corners (blk_div, 2026-12-20; doc/notes/div2.md) |
 | F11 | the whole deck's cost | xtrtol=7, KLU, .save; presets at the oscillator level; loop s_per_cycle and mem_peak_mb; CI wall time in the README | built: xtrtol=7 in the init lines, KLU and a .save list in every transient deck, presets at the oscillator level and one 3.2 ns whole-deck run; s_per_cycle and mem_peak_mb wait for a locked run; the 50-against-100-step check too (signoff/pending: step_check) |
-| F12 | tracking bandwidth 4.5 MHz by the linear estimate | model ftl_bw_mhz; the filter's header | pending: the model issue (signoff/pending: tracking_bandwidth_estimate) |
+| F12 | tracking bandwidth 4.5 MHz by the linear estimate | model ftl_bw_mhz; the filter's header | filter repaired: the tracking word has five fractional bits (kabel_track FRAC = 5; logic bench case track_frac); the header's linear estimate (make -C tb bw) is 0.13-0.39 MHz at beta 0.2 and sigma 0.25 ps over the two oscillator gains measured at tt, and 1.7 MHz at sigma 0.1 ps where the varactor is steepest. The model's figure at every corner stays pending (signoff/pending: tracking_bandwidth) |
 | F13 | stale records | `make run` prints its table or says that the run failed and where its log is; this file; the datasheet's device counts; headers | repaired: `make run` prints its table or says that the run failed and where its log is; the stale headers named in the review (pulse generator, kabel_track, kabel_ctrl) corrected; this file gives the run behind each state |
 | F14 | presets 6.8-9.7 MHz off the whole deck | presets at the run's own step; one short whole-deck run corrects the word; loop preset_err_mhz (project row, 0.3 MHz) | built, not yet measured: presets at the run's step (trap at 50 steps a cycle, xtrtol=7, KLU) and one word correction from the short whole-deck run; project row preset_err (signoff/pending) |
 | F15 | pulses into several cores kick the spacing | beta from core 0 alone; loop beta and dj at every corner | built: only core 0 is pulsed; cores 1-3 carry identical idle pairs resting as core 0's does (blocks/osc_array.sp); the loop's beta and dj wait for a locked run |

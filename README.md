@@ -15,12 +15,11 @@ This is the first closed loop with the first loop's review repaired in part
 (design review F1-F19): every block is a transistor netlist on the kit, and
 the logic holds the tracking filter, the sigma-delta and the warm start. The
 loop locks on the blocks' behavioural views (behav/, from the first loop).
-The whole transistor deck, wired as the product and with no aid, has run its
-40-cycle run at tt to the end, injection-pulled but not yet locked within the
-10 ppm row (it starts 20 ps off the locked phase and with beta 0.12 is still
-settling: see Results); its DC operating point is found at tt and slow_hot
-for nearly every code and at the cold corners for few (design review F1,
-open). The band search, acquisition, lock detection, the register block, the
+The whole transistor deck, wired as the product and with no aid, locks at
+tt in the sign-off run (rows locked and settle met there: 1.10 ppm, 10
+cycles, settle at its limit; spur, dj and preset error not met); at slow_hot
+its 40-cycle run reaches its end unlocked (beta 0.053 with a 57 ps pulse),
+and the cold corners stop at an operating point (design review F1, open). The band search, acquisition, lock detection, the register block, the
 event-driven model, the drawn oscillator cell and the logic's flow are the
 next issues; signoff/pending lists every row, cell and case not met or not
 built yet.
@@ -51,7 +50,7 @@ design_review.rst, failures.md, notes/, plots).
 ## Results
 
 Figures of the whole sign-off run of 2026-12-21 (.ci/run on a clean clone
-of commit 2239ce4 with an empty HOME: `signoff run signoff/kabel_octa.toml`,
+of commit 6a3a20e with an empty HOME: `signoff run signoff/kabel_octa.toml`,
 every bench at every corner; its report is build/signoff/kabel_octa/report.json).
 Its last line: SIGNOFF OPEN (not signed off): every check that failed stands
 in signoff/pending, which CI prints. "pending" rows stand there with their
@@ -59,28 +58,28 @@ reason and best figure; "-" is a corner the row does not judge.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | run | state |
 |---|---|---|---|---|---|---|---|
-| range_low (row 1) | at most 13.72 GHz | 12.732 | 12.067 | 12.208 | 13.425 | tune | met |
-| range_high (row 1) | at least 14.28 GHz | 15.234 | 14.410 | 14.615 | 16.071 | tune | met |
-| band_overlap (row 1) | at least 0 MHz | 190.4 | 138.5 | 151.9 | 256.3 | tune | met |
+| range_low (row 1) | at most 13.72 GHz | 12.757 | 12.099 | 12.233 | 13.452 | tune | met |
+| range_high (row 1) | at least 14.28 GHz | 15.281 | 14.452 | 14.662 | 16.121 | tune | met |
+| band_overlap (row 1) | at least 0 MHz | 192.2 | 137.2 | 153.3 | 258.8 | tune | met |
 | coil_q_low, coil_q_high | 10-12 | 10.82, 10.90 | 10.82, 10.90 | 10.82, 10.90 | 10.82, 10.90 | passive | met |
 | mode (row 2) | 1 | 1 | 1 | 1 | 1 | start | met |
-| locked | at most 10 ppm | 138.2: the 40-cycle run ran to its end, still settling (below) | no value: no DC operating point for the 40-cycle run | no value: none for the free-running whole deck | no value: none at the first band code | loop | pending |
-| settle | at most 10 cycles | 40 (the run's end) | as locked | as locked | as locked | loop | pending |
-| spur (row 3), spur_stretch | at most -40 (-45) dBc | -42.3 | as locked | as locked | as locked | loop | pending |
-| dj (row 4), dj_fold4 | at most 0.6 ps | 1.83 (output 4, core 0's), 2.05 over four periods | as locked | as locked | as locked | loop | pending |
+| locked | at most 10 ppm | 1.10 (met at tt) | 22.4 (beta 0.053) | no value: no operating point at the oscillator level (band code 3) | no value: none for the trim run | loop | pending |
+| settle | at most 10 cycles | 10 (met at tt, at the limit) | 40 | as locked | as locked | loop | pending |
+| spur (row 3), spur_stretch | at most -40 (-45) dBc | -39.3 | -43.4 | as locked | as locked | loop | pending |
+| dj (row 4), dj_fold4 | at most 0.6 ps | 2.17, 2.19 over four periods | 2.39, 2.40 | as locked | as locked | loop | pending |
 | spacing (row 5) | at most 3 deg, 3 sigma | not built (extracted oscillator, mismatch) | | | | - | pending |
 | rj (row 6) | at most 1.0 ps | not built (model) | | | | - | pending |
 | lock_time (row 7) | at most 25 us | not built (model, band search) | | | | - | pending |
-| power (row 8) | at most 250 mW | 191.7 | - | - | - | loop | met |
+| power (row 8) | at most 250 mW | 198.7 | - | - | - | loop | met |
 | model_agreement, tracking_bandwidth, tracking_wander, range_fault | | not built (model) | | | | - | pending |
 | logic_bench | 0 failures | 0 | - | - | - | logic | met |
 | logic_setup_slack, logic_hold_slack, logic_drc | at least 0 ns, 0 | not built (flow) | | | | - | pending |
 | mode_gain_ratio (stretch) | at least 1.74 | 1.109 | 1.122 | 1.115 | 1.100 | passive | missed (stretch, gates nothing) |
 | powerup_clk125 (project, DR-6) | at most 1000 ns | 375.6 | - | - | - | powerup | met |
-| mode_loop_gain (project) | at least 0.5 | 1.86 | 0.64 | 2.10 | 2.90 | passive | met |
-| core_headroom (project, F4) | at most 0.5 V | 0.268 | 0.099 | 0.316 | 0.411 | start | met |
-| preset_err (project, F14) | at most 0.3 MHz | 0.159 | as locked | as locked | as locked | loop | pending |
-| injection_beta (project, F3) | 0.2-0.3 | 0.115 | 0.042 (the phase-response run; the bench stopped later) | 0.116 (as slow_hot) | no value | loop | pending |
+| mode_loop_gain (project) | at least 0.5 | 1.86 | 0.64 | 2.09 | 2.88 | passive | met |
+| core_headroom (project, F4) | at most 0.5 V | 0.302 | 0.146 | 0.318 | 0.423 | start | met |
+| preset_err (project, F14) | at most 0.3 MHz | 0.53 | 1.63 | as locked | as locked | loop | pending |
+| injection_beta (project, F3) | 0.2-0.3 | 0.200 | 0.053 (pulse 57 ps) | no value | 0.254 (the phase-response run; the bench stopped later) | loop | pending |
 | pulse_width (project, F7) | 30-40 ps | 37.3 | 53.9 | 41.3 | no value: the bench's operating point failed (26.9 printed after it) | blk_pulsegen | pending |
 | mid_edge (project, F7) | within 1 ps | -2.28 | -3.21 | -1.11 | as above (-2.80 printed) | blk_pulsegen | pending |
 | trim_step (project, F17) | at most 0.2 ps | 0.43 | 4.76 | 0.60 | as above (0.41 printed) | blk_pulsegen | pending |
@@ -90,44 +89,44 @@ reason and best figure; "-" is a corner the row does not judge.
 The planted fault coil_q_slip (tests/faults/) fails coil_q_high, as it
 must (faults: 1 of 1 passed).
 
-The loop at tt (the run above): presets at the oscillator level band 14,
-vtune 0.58931 V; the whole deck free-running +2.598 MHz off at that word,
-corrected once to word 7966 (code 124); trim 81 (the sampler's data 4.80 ps
-after its clock at code 64); beta 0.115 in the phase-response run. The
-40-cycle run of the whole deck, wired as the product with no aid, ran to its
-end: its phase error read +8.4 ps at the first pulse and -20.8 ps at the
-second, where the bench aims at +2 ps (doc/failures.md, 44), then decayed by
-about 0.9 a cycle, crossed zero near cycle 20 and reached +1.8 ps at cycle
-30 while the tracking loop was still moving the word (mean sign -0.27). So
-the last 30 cycles are not yet locked: 13.99807-13.99812 GHz, 138 ppm; spur
--42.3 dBc, dj 0.56-1.83 ps (the injected core's outputs 0 and 4 the worst),
-preset error 0.16 MHz, null offset +1.13 ps, vdd_osc ripple 10.3 mV; power
-191.7 mW from the pads (oscillator and buffers on vcc 79.1, vdd_osc 29.8,
-pulse generator 20.6, bias 20.7, div4 14.2, div7 9.6, reference buffer 8.0,
-sampler 5.1, replica tapbuf 3.9; the CMOS blocks under 1 mW). The same
-deck run by hand before the CI (10:29-10:58) gave the same figures within
-0.01 ps of dj and 2.2 ppm.
+The loop at tt (the run above): presets at the oscillator level band 15,
+vtune 0.61990 V; beta 0.200 in the phase-response run (the 8 mA injection
+tail, doc/failures.md, 46); the whole deck free-running +1.414 MHz off at
+that word, corrected once to word 8401 (code 131); trim 87. The reference's
+first edge now crosses on the grid of the edges after it and the bench aims
+the pulse train 2 ps late (doc/failures.md, 44). The 40-cycle run of the
+whole deck, wired as the product with no aid: output 0's phase against its
+final mean -0.33 ps at the first cycle, up to +0.65 ps at the fourth, within
+0.3 ps from the tenth (settle 10); the last 30 cycles 1.10 ppm (locked,
+met), spur -39.3 dBc, dj 2.17 ps (2.19 over four periods), preset error
+0.53 MHz, the sampler's mean sign -1 with its null +4.94 ps (the bench's
+trim stand-in; doc/failures.md, 47: with the word's five fractional bits a
+held sign barely moves the word in a run), vdd_osc ripple 24.8 mV; power
+198.7 mW from the pads. At slow_hot the run reached its end unlocked (22.4
+ppm, settle 40, spur -43.4 dBc, dj 2.39 ps) with beta 0.053 from a 57 ps
+pulse (F7). The same tt deck run by hand before the CI (15:15-16:17, the
+converter offset at 25 mV then) gave the same figures within 0.02 ppm and
+0.001 ps of dj.
 
-The state (doc/notes/op.md, section op3; signoff/pending, whole_deck_op):
-every block is a transistor netlist and each block's bench runs at the four
-corners. The DC operating point was traced to folds of ngspice's gmin
-stepping at latches that hold a state at DC, at the pulse generator's output
-level loop and at bias loops; the level loop is gone, presc4 and deser4 are
-static flip-flops with por_n's reset, and the oscillator level leaves out
-div7's held count. The operating point is now found at tt and slow_hot for
-nearly every code; in this run the loop stopped at slow_hot at the 40-cycle
-run's operating point, at slow_cold at the free-running whole deck's, and at
-fast_cold at the first band code's. Beta from core 0 alone is 0.115 at tt
-against 0.2-0.3 (the row settle needs about 0.17 from a 2 ps start).
+The state (doc/notes/op.md, section op3; doc/failures.md, 45; signoff/
+pending, whole_deck_op): every block is a transistor netlist and each
+block's bench runs at the four corners. The whole deck's DC operating point
+meets folds of ngspice's gmin stepping at the bias block's vcs branch and at
+dividers resting near balance; a start-up feed into vcs and a 12 mV resting
+offset in cml2cmos brought scratch sweeps at tt to 9 of 10 points. In this
+run the loop stopped at slow_cold at an oscillator-level operating point
+(band code 3) and at fast_cold at the trim run's (the pulse generator's
+fast_cold operating point, pending).
 
 Cost (DR-10, design review F11): every transient deck runs with xtrtol=7,
-KLU and a .save list. The 40-cycle run of the whole deck at tt (83.55 ns)
-took 1238 s of ngspice, 29.6 s a reference cycle, with 291 MB peak resident
-for the bench's ngspice runs; its presets took 1305 s, the loop bench 2552 s
-in all. The whole .ci/run took 47.2 minutes of wall time (2831 s, clean
-clone of 2239ce4, empty HOME, 2026-12-21; exit 0, SIGNOFF OPEN). The commits
-after it change comments, a docstring and records only (no device, no
-deck, no limit). The
+KLU and a .save list. The 40-cycle run of the whole deck at tt took 53.2 s
+of ngspice a reference cycle in the CI run (29.6 s alone on the machine:
+the by-hand run of 2239ce4; this CI shared the cores with a scratch run),
+291 MB peak resident. The whole .ci/run took 73.9 minutes of wall time
+(4433 s, clean clone of 6a3a20e, empty HOME, 2026-12-21; exit 0, SIGNOFF
+OPEN), with one scratch loop run (ngspice, one thread) beside it from
+minute 20 to minute 64. The
+commits after it change records only (no device, no deck, no limit). The
 loop bench's limit is 80 minutes.
 
 ## The two commands

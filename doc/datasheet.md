@@ -182,15 +182,15 @@ sg13_lv_pmos instances, sub-circuits expanded), 2026-12-21.
 |---|---|---|---|
 | refbuf | 6 | vcc | 20-80% edge 9.7 ps, 7.7 mW (blk_refbuf) |
 | pulsegen (x1) | 193 (99 npn, 94 MOS: the 7-bit trim's current units and the skip flops) | vcc, vdd | outputs coupled onto rest levels (no level loop, doc/failures.md, 41): pulse 37.3 ps at 50% at the pair's bases, 0.76 V differential swing, pls_n's rest 7 mV under vbi, mid edge -2.28 ps from the pulse centre, trim -12.8/+10.3 ps, one pulse dropped a skip, 20.6 mW (blk_pulsegen, 2026-12-21) |
-| osc_array | 80 (4 cores of two Nx=8 a side, injection pair Nx=4 on core 0, identical idle pairs on cores 1-3, replica stage, banks, varactors) | vdd_osc | see start and tune; beta 0.115 at tt from core 0 alone (loop bench's phase response, sign-off run of 2239ce4) |
+| osc_array | 80 (4 cores of two Nx=8 a side, injection pair Nx=5 with an 8 mA tail on core 0, idle pairs of the same devices with 3.5 mA tails on cores 1-3, replica stage as core 0's pair, banks, varactors) | vdd_osc | see start and tune; beta 0.200-0.205 at tt from core 0 alone (the loop bench's phase response, runs by hand of 2026-12-21; doc/failures.md, 46) |
 | outbuf (x8) | 5 | vcc | >= 818 mVppd at 0.3 Vppd in, duty 49.96%, 7.9 mW each (blk_outbuf) |
 | tapbuf (x5) | 5 | vcc | couplings of 2.5 and 5.4 ns (doc/failures.md, 42); 0.275 V a side (blk_tapbuf, 2026-12-21); 3.9 mW each (the replica's in the loop bench) |
 | div4, div7 | 25, 48 | vcc | /28 exact at 12.2, 13.72, 14.28 and 16.3 GHz at four corners (blk_div) |
-| cml2cmos (x3) | 8 | vcc, vdd | 0.48 mW (blk_div) |
+| cml2cmos (x3) | 8 | vcc, vdd | 0.48 mW (blk_div); resting offset 12 mV at the gates (blk_cml2cmos at four corners, 2026-12-21: the 200 mVppd input still passes) |
 | sampler | 15 | vcc | matched data and clock inputs, decision within -1.08..+0.54 ps of the clock over four corners, 4.8 mW (blk_sampler) |
 | presc4 (x2), deser4 | 52, 178 | vdd | static master-slave flip-flops (doc/failures.md, 41), deser4 reset by por_n; errors 0 at four corners; clock to out 332 ps (239-477 ps over the corners), 26.1 and 51.7 uW (blk_presc4, blk_deser4, 2026-12-21) |
 | dac | 168 | vdd | 8-bit rppd string, Gray-keyed tree; DNL 0.03 LSB, pole 2.1-2.4 MHz (blk_dac) |
-| bias | 28 | vdd, vcc | vbb 3.8 mV under Vbe + 0.15 V, vtn reference drain 175 mV, 6.5 mW of its own (blk_bias) |
+| bias | 28 | vdd, vcc | vbb 3.8 mV under Vbe + 0.15 V, vtn reference drain 175 mV, 6.5 mW of its own (blk_bias); a 5 kohm start-up feed from vcc into vcs (blk_bias at tt with it, 2026-12-21: vcs 1.148 V, vbb error -3.3 mV, vtn reference drain 175.9 mV) |
 | por | 16 | vdd, vcc | release 194 ns after both rails pass their thresholds, 37 uW (blk_por) |
 
 Figures of the block benches are from the block records in doc/notes/

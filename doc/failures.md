@@ -545,9 +545,19 @@ doc/notes/NAME.md; here is the short form.
       it again. The free-running whole deck measures its frequency in that
       state, so the corrected word carries the pumped vtune, and the locked
       run's free frequency falls by about 1 MHz over the last 30 cycles.
-      Next: hold the preset switch through the oscillator's start (to about
-      2 ns, before the fit window and the first pulse) in both runs; not run
-      yet.
+      Tried (scratch, 16:57-17:41, the committed blocks at tt, the presets
+      of the run above): the preset switch held through the oscillator's
+      start (opened at 2.0 ns, before the fit window and the first pulse)
+      in both whole-deck runs. The free-running whole deck then read -0.199
+      MHz at the preset word (+1.414 MHz without the hold), the word became
+      8436, and the locked run read preset_err 0.13 MHz but locked 7.76
+      ppm and settle 13, with the same trajectory (+0.04 ps at the first
+      cycle, +1.03 ps at the fourth, back at about 12% a cycle): the rise
+      over the first cycles and the slow return are not vtune's. Not kept.
+      The return at about 12% a cycle against the phase response's beta of
+      0.20 is the next thing to find (the first pulse, 4.3 ps off the
+      train's grid, and how the injection's kick relaxes over the following
+      cycles).
 
 ## Blocks built by helpers (full records in doc/notes/)
 

@@ -102,6 +102,12 @@ the two modes apart (design review F19; signoff/pending, passive_method).
 
 ## The locked run (rows locked, settle, 3, 4, 8: loop bench, whole transistor deck)
 
+In the sign-off run of 6a3a20e (2026-12-21) the whole deck locked at tt
+(locked 1.10 ppm and settle 10 met; spur -39.3 dBc, dj 2.17 ps, preset error
+0.53 MHz not met; beta 0.200; power 198.7 mW) and ran to its end unlocked at
+slow_hot (beta 0.053); its figures are in the README, Results. The table
+below is of the run before it, kept as that run's record.
+
 The whole transistor deck's 40-cycle run reached its end at tt in the
 sign-off run of 2239ce4 (2026-12-21), injection-pulled but not yet locked
 within the 10 ppm row (signoff/pending: locked, settle, spur, dj, dj_fold4,

@@ -150,6 +150,17 @@ module kabel_ctrl_tb;
     #2 rst_n = 1'b1;
   endtask
 
+  // Warm start at (w0, b0) with s = 0, then n edges after the release.
+  task automatic warm_track(input logic [13:0] w0, input logic [4:0] b0, input int n);
+    warm = 1'b1;
+    warm_word = w0;
+    warm_band = b0;
+    bb = 4'b0011;
+    do_reset(4);
+    release_rst();
+    repeat (n) tick();
+  endtask
+
   // Deterministic pseudo-random numbers (xorshift32).
   logic [31:0] rng = 32'h1234_5678;
   function automatic logic [31:0] next_rand(inout logic [31:0] r);
@@ -258,13 +269,7 @@ module kabel_ctrl_tb;
     logic [3:0] pats[9] = '{4'b1111, 4'b0111, 4'b1011, 4'b1110, 4'b0011, 4'b0101,
                              4'b0001, 4'b1000, 4'b0000};
     case_begin();
-    warm = 1'b1;
-    warm_word = 14'd8192;
-    warm_band = 5'd12;
-    bb = 4'b0011;
-    do_reset(4);
-    release_rst();
-    repeat (4) tick();
+    warm_track(14'd8192, 5'd12, 4);
     if (dut_p.state !== 2'(ST_TRACK)) note_err("not in TRACK");
     for (int i = 0; i < 9; i++) begin
       int s = sign_sum(pats[i]);
@@ -321,13 +326,7 @@ module kabel_ctrl_tb;
                          input int target, input string tag);
     int prev, cur;
     int dac_end;
-    warm = 1'b1;
-    warm_word = w0;
-    warm_band = 5'd7;
-    bb = 4'b0011;
-    do_reset(4);
-    release_rst();
-    repeat (3) tick();
+    warm_track(w0, 5'd7, 3);
     @(posedge clk);
     #2 bb = pat;
     prev = int'(w0);
@@ -617,13 +616,7 @@ module kabel_ctrl_tb;
   task automatic frac_sat(input logic [13:0] w0, input logic [3:0] pat, input int target,
                           input string tag);
     longint prev, cur;
-    warm = 1'b1;
-    warm_word = w0;
-    warm_band = 5'd9;
-    bb = 4'b0011;
-    do_reset(4);
-    release_rst();
-    repeat (3) tick();
+    warm_track(w0, 5'd9, 3);
     @(posedge clk);
     #2 bb = pat;
     prev = longint'(dut_f.u_track.acc);
@@ -645,13 +638,7 @@ module kabel_ctrl_tb;
   task automatic case_track_frac();
     logic [3:0] pats[5] = '{4'b1111, 4'b0111, 4'b0011, 4'b0001, 4'b0000};
     case_begin();
-    warm = 1'b1;
-    warm_word = 14'd8192;
-    warm_band = 5'd12;
-    bb = 4'b0011;
-    do_reset(4);
-    release_rst();
-    repeat (4) tick();
+    warm_track(14'd8192, 5'd12, 4);
     if (dut_f.state !== 2'(ST_TRACK)) note_err("not in TRACK");
     for (int i = 0; i < 5; i++) begin
       int s = sign_sum(pats[i]);

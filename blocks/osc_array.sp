@@ -97,7 +97,9 @@ Xqi0n b0n pls_n ei0 gnd npn13G2 Nx=5
 Xmi0 ei0 vtni gnd gnd sg13_lv_nmos w=136u l=0.26u ng=34
 * injection tail: 34 units of the vtn reference (0.25 mA each with the drain
 * at 0.175 V); the pair's emitters sit lower (vbi - Vbe), so somewhat less
-* than 8.5 mA (the drain voltage was not read in this sizing): beta 0.214 at tt from core 0 alone (F15: 0.2-0.3). The
+* than 8.5 mA (the drain voltage was not read in this sizing). Beta at tt
+* from core 0 alone: 0.214 with every tail at 34 units (scratch), 0.200 as
+* built (sign-off run of 6a3a20e) (F15: 0.2-0.3). The
 * row settle asks beta above 0.17 (a 2 ps start within 0.3 ps in 10
 * cycles). The replica's tail is the same 34 units (its current comes from
 * vdd_osc through its loads); the idle pairs' tails stay at 14 units (3.5

@@ -126,9 +126,9 @@ the by-hand run of 2239ce4; this CI shared the cores with a scratch run),
 (4433 s, clean clone of 6a3a20e, empty HOME, 2026-12-21; exit 0, SIGNOFF
 OPEN), with one scratch loop run (ngspice, one thread) beside it from
 minute 20 to minute 64. The
-commits after it change records, and the logic bench's warm start taken
-into one task (no assertion changed; make -C tb run: 12 passed, 0 failed),
-no device, no deck, no limit. The
+commits after it change records and comments in osc_array, and take the
+logic bench's warm start into one task (no assertion changed; make -C tb
+run: 12 passed, 0 failed); no device, no deck, no limit. The
 loop bench's limit is 80 minutes.
 
 ## The two commands

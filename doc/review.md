@@ -31,7 +31,7 @@ passive bench"). Figures name their run; runs of 2026-12-21 unless dated.
 
 | id | finding (short) | test or run that covers it | state |
 |---|---|---|---|
-| F1 | no DC operating point with the bias block's reset wired in | the loop bench runs top/kabel_octa.sp as wired (no tie-off of por_n, no rshunt, no .nodeset); the whole deck's operating point at every corner | open: the bias block has no reset input and starts by its own start-up; por_n resets presc4, deser4 (now with its reset port) and the logic only; the loop bench runs top/kabel_octa.sp as wired with no aid. The causes found: folds of ngspice's gmin stepping at latches that flip and at a level loop (doc/failures.md, 41; doc/notes/op.md, op3); repaired: the pulse generator's level loop out, presc4 and deser4 static. The whole deck's operating point (forced codes, scratch sweeps of 2026-12-21): 14/15 at tt, 15/15 at slow_hot, 3/15 at slow_cold, 5/15 at fast_cold; the cold corners stay open (signoff/pending: whole_deck_op) |
+| F1 | no DC operating point with the bias block's reset wired in | the loop bench runs top/kabel_octa.sp as wired (no tie-off of por_n, no rshunt, no .nodeset); the whole deck's operating point at every corner | open: the bias block has no reset input and starts by its own start-up; por_n resets presc4, deser4 (now with its reset port) and the logic only; the loop bench runs top/kabel_octa.sp as wired with no aid. The causes found: folds of ngspice's gmin stepping at latches that flip and at a level loop (doc/failures.md, 41; doc/notes/op.md, op3); repaired: the pulse generator's level loop out, presc4 and deser4 static. The whole deck's operating point (forced codes, scratch sweeps of 2026-12-21): 14/15 at tt, 15/15 at slow_hot, 3/15 at slow_cold, 5/15 at fast_cold; later the same day two more folds (the bias block's vcs branch, dividers resting near balance) met by a 5 kohm start-up feed into vcs and a 12 mV converter offset (doc/failures.md, 45: tt 9 of 10 points); in the sign-off run of 6a3a20e tt and slow_hot ran their 40-cycle runs, slow_cold stopped at an oscillator-level operating point and fast_cold at the trim run's; the cold corners stay open (signoff/pending: whole_deck_op) |
 | F2 | the sampler null moves with the corner; two pulse generators | one pulse generator whose mid edge runs with injection off; matched sampler inputs (blk_sampler); trim[6:0]; loop null_offset_ps at every corner | built, not yet measured in the loop: one pulse generator (blocks/pulsegen.sp) whose mid edge runs with injection off; blk_sampler's matched inputs (offset -1.08..+0.54 ps over four corners, doc/notes/buf2.md); null_offset_ps waits for a locked run |
 | F3 | beta 0.04-0.06: the pair rested balanced | pulse on a DC level, pair fully steered at rest, larger tail; loop beta at every corner; row settle | open: the pair rests fully steered and a pulse steers it fully the other way (0.76 V differential swing at tt, blk_pulsegen). The architecture asks for a DC level with no AC coupling; the outputs are now coupled through 1 pF onto rest levels held through 3 kohm (pls_n at vbi, pls_p at vbi - 0.4 V), which keeps the full steering and twice the swing, because the DC-coupled form's level loop took the whole deck out of the solver's reach (doc/failures.md, 41). With the injection tail at 8 mA on an Nx=5 pair (doc/failures.md, 46): beta 0.200 at tt, 0.053 at slow_hot (57 ps pulse), 0.254 at fast_cold in the loop bench's phase-response runs of the sign-off run of 6a3a20e, against 0.2-0.3; the row settle met at tt (10 cycles) (signoff/pending: injection_beta) |
 | F4 | vbb above vdd_osc at -40 C, 1.14 V; the cores saturate | corner slow_cold; vbb = Vbe + 0.15 V (blk_bias vbb_err); start vbc_fwd_max_v at most 0.5 V at every corner | met in the start bench at four corners: vbc_fwd_max_v 0.26 (tt), 0.09 (slow_hot), 0.31 (slow_cold), 0.40 V (fast_cold) against the project row core_headroom's 0.5 V; blk_bias vbb_err -3.8/-12.1/+13.6/-0.6 mV (start and blk_bias, 2026-12-21) |

@@ -25,6 +25,19 @@ subcommands (each prints lines "name = number"):
           folded over fold reference periods (fold*n positions, aligned to
           the reference edge at --t0), averaged over whole groups:
           dj_pp_ps, repeats, periods_used, positions
+  djparts --sig P0,N0 ... --sig P7,N7 --from T --to T --fref F --t0 T [--n 28]
+          [--table PATH]     (8 phases in order, output k k/8 period after 0)
+          the dj of the eight phases split into the ring's common part and
+          each output's spacing part: edge-time errors against one common
+          line (one period, an offset per output), folded on their place
+          after the reference edge (--t0), averaged over the whole
+          reference periods (at least 2); the eight patterns put on the union
+          of their places by periodic linear interpolation; their mean is
+          the common part, each output less the mean its spacing part:
+          dj_out<k>_ps (pp of output k's own points), dj_common_ps,
+          dj_spacing_ps (largest of dj_spacing_out<k>_ps), periods_used,
+          positions (points per output); --table writes the patterns on the
+          grid as CSV: tau_ps, common_ps, out<k>_ps, spacing<k>_ps
   spacing --sig P0,N0 ... --sig P7,N7 --from T --to T   (8 phases, in order)
           spacing_<k>_deg (phase k -> k+1, 7 -> 0), err_deg, freq_ghz
   mode    --sig P0,N0 ... --sig P3,N3 --from T --to T --fmax_ghz F
@@ -85,6 +98,31 @@ bool to_number(const std::string& s, double& v) {
     return *e == '\0' && std::isfinite(v);
 }
 
+// The CSV of djparts --table: a header, then one row per grid point, in ps.
+bool write_table(const std::string& path, const DjTable& t, std::string& err) {
+    std::FILE* f = std::fopen(path.c_str(), "w");
+    if (!f) {
+        err = "cannot write";
+        return false;
+    }
+    std::fprintf(f, "tau_ps,common_ps");
+    for (std::size_t k = 0; k < t.out.size(); ++k) std::fprintf(f, ",out%zu_ps", k);
+    for (std::size_t k = 0; k < t.spacing.size(); ++k) std::fprintf(f, ",spacing%zu_ps", k);
+    std::fprintf(f, "\n");
+    for (std::size_t g = 0; g < t.tau.size(); ++g) {
+        std::fprintf(f, "%.9g,%.9g", t.tau[g] * 1e12, t.common[g] * 1e12);
+        for (const auto& c : t.out) std::fprintf(f, ",%.9g", c[g] * 1e12);
+        for (const auto& c : t.spacing) std::fprintf(f, ",%.9g", c[g] * 1e12);
+        std::fprintf(f, "\n");
+    }
+    const bool bad = std::ferror(f) != 0;
+    if (std::fclose(f) != 0 || bad) {
+        err = "write error";
+        return false;
+    }
+    return true;
+}
+
 struct Options {
     std::vector<std::string> sigs;
     std::map<std::string, std::string> val;   // option -> value
@@ -103,7 +141,7 @@ int main(int argc, char** argv) {
         std::fputs(kUsage, stdout);
         return 0;
     }
-    const std::set<std::string> subs = {"edges", "freq", "spur", "dj", "spacing", "mode"};
+    const std::set<std::string> subs = {"edges", "freq", "spur", "dj", "djparts", "spacing", "mode"};
     if (!subs.count(sub)) {
         std::fprintf(stderr, "kabel_meas: unknown subcommand '%s'\n\n%s", sub.c_str(), kUsage);
         return 2;
@@ -115,6 +153,7 @@ int main(int argc, char** argv) {
         {"freq", {"from", "to", "fref", "n"}},
         {"spur", {"from", "to", "fref", "n"}},
         {"dj", {"from", "to", "fref", "n", "t0", "fold"}},
+        {"djparts", {"from", "to", "fref", "n", "t0", "table"}},
         {"spacing", {"from", "to"}},
         {"mode", {"from", "to", "fmax_ghz"}},
     };
@@ -123,11 +162,12 @@ int main(int argc, char** argv) {
         {"freq", {"from", "to"}},
         {"spur", {"from", "to", "fref"}},
         {"dj", {"from", "to", "fref", "t0"}},
+        {"djparts", {"from", "to", "fref", "t0"}},
         {"spacing", {"from", "to"}},
         {"mode", {"from", "to", "fmax_ghz"}},
     };
     const std::map<std::string, std::size_t> nsig = {
-        {"edges", 1}, {"freq", 1}, {"spur", 1}, {"dj", 1}, {"spacing", 8}, {"mode", 4}};
+        {"edges", 1}, {"freq", 1}, {"spur", 1}, {"dj", 1}, {"djparts", 8}, {"spacing", 8}, {"mode", 4}};
 
     // freq prints freq_err_ppm only with --fref; find that out first so that
     // a usage failure prints the same figure names as a run would.
@@ -179,7 +219,7 @@ int main(int argc, char** argv) {
 
     std::map<std::string, double> num;
     for (const auto& kv : opt.val) {
-        if (kv.first == "layout") continue;
+        if (kv.first == "layout" || kv.first == "table") continue;
         double v;
         if (!to_number(kv.second, v)) return give_up(sub, with_ppm, "--" + kv.first + ": not a number: " + kv.second, 2);
         num[kv.first] = v;
@@ -238,6 +278,13 @@ int main(int argc, char** argv) {
         r = measure_spur(sigs[0], from, to, get("fref", 0), n, opt.flags.count("locked") > 0, eo);
     } else if (sub == "dj") {
         r = measure_dj(sigs[0], from, to, get("fref", 0), n, get("t0", 0), static_cast<int>(fold_d), eo);
+    } else if (sub == "djparts") {
+        DjTable tab;
+        const bool want = opt.val.count("table") > 0;
+        r = measure_djparts(sigs, from, to, get("fref", 0), n, get("t0", 0), eo, want ? &tab : nullptr);
+        if (r.ok && want && !write_table(opt.val["table"], tab, err))
+            r.fail("--table " + opt.val["table"] + ": " + err);
+        if (!r.ok && want) std::remove(opt.val["table"].c_str());  // no stale table beside nan figures
     } else if (sub == "spacing") {
         r = measure_spacing(sigs, from, to, eo);
     } else {

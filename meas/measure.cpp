@@ -136,6 +136,16 @@ std::vector<std::string> figure_names(const std::string& sub, bool with_ppm) {
         return v;
     }
     if (sub == "dj") return {"dj_pp_ps", "repeats", "periods_used", "positions"};
+    if (sub == "djparts") {
+        std::vector<std::string> v;
+        for (int k = 0; k < 8; ++k) v.push_back("dj_out" + std::to_string(k) + "_ps");
+        v.push_back("dj_common_ps");
+        v.push_back("dj_spacing_ps");
+        for (int k = 0; k < 8; ++k) v.push_back("dj_spacing_out" + std::to_string(k) + "_ps");
+        v.push_back("periods_used");
+        v.push_back("positions");
+        return v;
+    }
     if (sub == "spacing") {
         std::vector<std::string> v;
         for (int k = 0; k < 8; ++k) v.push_back("spacing_" + std::to_string(k) + "_deg");
@@ -302,6 +312,37 @@ bool check_window(const Signal& s, double from, double to, std::string& err) {
         return false;
     }
     return true;
+}
+
+double interp_periodic(const std::vector<double>& x, const std::vector<double>& y,
+                       double period, double at) {
+    double a = std::fmod(at, period);
+    if (a < 0) a += period;
+    const std::size_t m = x.size();
+    if (m == 1) return y[0];
+    // i: the last point at or before a; before the first point the left
+    // neighbour is the last point one period earlier.
+    auto it = std::upper_bound(x.begin(), x.end(), a);
+    double xl, yl, xr, yr;
+    if (it == x.begin()) {
+        xl = x.back() - period;
+        yl = y.back();
+        xr = x.front();
+        yr = y.front();
+    } else {
+        const std::size_t i = static_cast<std::size_t>(it - x.begin()) - 1;
+        xl = x[i];
+        yl = y[i];
+        if (i + 1 < m) {
+            xr = x[i + 1];
+            yr = y[i + 1];
+        } else {
+            xr = x.front() + period;
+            yr = y.front();
+        }
+    }
+    if (!(xr > xl)) return yl;
+    return yl + (yr - yl) * (a - xl) / (xr - xl);
 }
 
 // ---------------------------------------------------------------------------
@@ -471,6 +512,186 @@ Result measure_dj(const Signal& s, double from, double to, double fref, int n,
     set(r, "repeats", static_cast<double>(groups));
     set(r, "periods_used", static_cast<double>(groups * fold));
     set(r, "positions", static_cast<double>(npos));
+    return r;
+}
+
+// djparts: the periodic deterministic jitter of the eight phases, split into
+// the ring's common part and each output's spacing part (design review F20).
+// Outputs 0..7; output k is nominally k/8 of an oscillator period later than
+// output 0. With Te = 1/(n fref), Tr = 1/fref:
+// 1. Each output's rising edges in the window (at least 3, regular, and
+//    following n edges per reference period: slip against Te under half an
+//    edge over the window, as dj) get slot indices i = i0, i0+1, ... with
+//    i0 = floor((t_first - t0)/Te); slot i is in reference period
+//    r = floor(i/n) at position j = i - r n. Only reference periods whose n
+//    edges are in the window for all eight outputs count: P of them (at
+//    least 2), all used.
+// 2. One common time base: a least-squares fit t_kq = a_k + b q over all
+//    eight outputs' used edges (q = slot index from the first used period),
+//    each output with its own offset a_k (its static spacing error goes into
+//    a_k) and one shared period b. Each output's own line must run with the
+//    common one: its slope b_k drifts against b by at most Te/32 (a quarter
+//    of the 45-degree spacing) over the used edges, or the output is not one
+//    of the ring's phases and the measure fails. (A genuine periodic pattern
+//    of peak-to-peak pp tilts an own line by less than 1.5 pp/P over the
+//    window, so this bound holds for any pattern under Te P/48.)
+// 3. The error of each edge is its time less the common line; output k's
+//    pattern at position j is the mean of its errors over the P periods, at
+//    its place tau_kj = the mean over the periods of the line's time of slot
+//    (r, j) less the reference edge t0 + r Tr, wrapped into [0, Tr).
+//      dj_out<k>_ps = max_j - min_j of output k's own n pattern points
+//    (no interpolation; the dj of one output with fold 1, up to the line).
+// 4. The grid is the union of the eight outputs' places (8n points, sorted).
+//    Each output's pattern is put on the grid by periodic LINEAR
+//    interpolation between its own neighbouring places (wrapping at Tr).
+//    Linear because the injection moves the ring within a fraction of Te:
+//    the pattern may step between two of an output's points, and a cubic
+//    would overshoot there and give a peak-to-peak that no edge shows;
+//    linear never leaves the range of the two points it joins. The cost: a
+//    smooth pattern of frequency h fref is read low by up to
+//    (2 pi h/n)^2/8 of its amplitude between an output's points (0.63% for
+//    h = 1, n = 28).
+//      common(tau)     = the mean of the eight interpolated patterns,
+//      spacing_k(tau)  = output k's interpolated pattern - common(tau),
+//      dj_common_ps    = max - min of common over the grid,
+//      dj_spacing_out<k>_ps = max - min of spacing_k over the grid,
+//      dj_spacing_ps   = the largest of these,
+//      periods_used = P, positions = n (pattern points per output).
+Result measure_djparts(const std::vector<Signal>& phases, double from, double to,
+                       double fref, int n, double t0, const EdgeOpts& o, DjTable* table) {
+    Result r = blank("djparts", false);
+    const int K = 8;
+    if (phases.size() != static_cast<std::size_t>(K)) return r.fail("djparts needs 8 signals");
+    if (!(fref > 0) || n < 1) return r.fail("djparts needs --fref and --n >= 1");
+    const double Te = 1.0 / (n * fref);
+    const double Tr = 1.0 / fref;
+    std::string err;
+    std::vector<std::vector<double>> e(K);
+    std::vector<long> i0(K);
+    long r_lo = std::numeric_limits<long>::min(), r_hi = std::numeric_limits<long>::max();
+    for (int k = 0; k < K; ++k) {
+        const std::string who = "output " + std::to_string(k) + ": ";
+        if (!check_window(phases[k], from, to, err)) return r.fail(who + err);
+        e[k] = rising_edges(phases[k], from, to, o);
+        if (!check_train(e[k], kMinEdges, err)) return r.fail(who + err);
+        const double bk = fit_edges(e[k]).b;
+        const double slip = std::fabs(bk - Te) * static_cast<double>(e[k].size()) / Te;
+        if (slip >= 0.5)
+            return r.fail(who + "edges do not follow n per reference period: slip of " +
+                          num(slip) + " edges over the window");
+        i0[k] = static_cast<long>(std::floor((e[k].front() - t0) / Te));
+        const long i_last = i0[k] + static_cast<long>(e[k].size()) - 1;
+        r_lo = std::max(r_lo, floor_div(i0[k] + n - 1, n));
+        r_hi = std::min(r_hi, floor_div(i_last + 1, n));
+    }
+    const long P = r_hi - r_lo;
+    if (P < 2)
+        return r.fail("only " + std::to_string(std::max(P, 0L)) +
+                      " whole reference periods common to the eight outputs in the window, need 2");
+
+    // Used edges, relative to the reference edge of the first used period.
+    const long N = P * n;
+    const double t_ref = t0 + static_cast<double>(r_lo) * Tr;
+    std::vector<std::vector<double>> y(K, std::vector<double>(N));
+    for (int k = 0; k < K; ++k)
+        for (long q = 0; q < N; ++q) y[k][q] = e[k][r_lo * n - i0[k] + q] - t_ref;
+
+    // Common line: shared slope, own offsets.
+    const double qbar = 0.5 * static_cast<double>(N - 1);
+    std::vector<double> ybar(K, 0.0);
+    double sxy = 0, sxx = 0;
+    for (int k = 0; k < K; ++k) {
+        for (long q = 0; q < N; ++q) ybar[k] += y[k][q];
+        ybar[k] /= static_cast<double>(N);
+        double own_xy = 0, own_xx = 0;
+        for (long q = 0; q < N; ++q) {
+            const double dq = static_cast<double>(q) - qbar;
+            own_xy += dq * (y[k][q] - ybar[k]);
+            own_xx += dq * dq;
+        }
+        sxy += own_xy;
+        sxx += own_xx;
+    }
+    const double b = sxy / sxx;
+    std::vector<double> a(K);
+    for (int k = 0; k < K; ++k) {
+        a[k] = ybar[k] - b * qbar;
+        std::vector<double> qs(N);
+        for (long q = 0; q < N; ++q) qs[q] = static_cast<double>(q);
+        const double drift = std::fabs(fit_line(qs, y[k]).b - b) * static_cast<double>(N - 1);
+        if (drift > Te / 32)
+            return r.fail("output " + std::to_string(k) + " does not run with the others: its own line drifts " +
+                          num(drift * 1e12) + " ps against the common one over the window (limit Te/32 = " +
+                          num(Te / 32 * 1e12) + " ps)");
+    }
+
+    // Folded patterns at their places.
+    const double rbar = 0.5 * static_cast<double>(P - 1);
+    std::vector<std::vector<double>> place(K, std::vector<double>(n)), pat(K, std::vector<double>(n));
+    for (int k = 0; k < K; ++k) {
+        double lo = std::numeric_limits<double>::infinity(), hi = -lo;
+        for (int j = 0; j < n; ++j) {
+            double sum = 0;
+            for (long rr = 0; rr < P; ++rr) {
+                const long q = rr * n + j;
+                sum += y[k][q] - (a[k] + b * static_cast<double>(q));
+            }
+            pat[k][j] = sum / static_cast<double>(P);
+            lo = std::min(lo, pat[k][j]);
+            hi = std::max(hi, pat[k][j]);
+            double pl = std::fmod(a[k] + b * (j + rbar * n) - rbar * Tr, Tr);
+            if (pl < 0) pl += Tr;
+            place[k][j] = pl;
+        }
+        set(r, "dj_out" + std::to_string(k) + "_ps", (hi - lo) * 1e12);
+        // Sort the output's points by place for the interpolation.
+        std::vector<int> idx(n);
+        for (int j = 0; j < n; ++j) idx[j] = j;
+        std::sort(idx.begin(), idx.end(), [&](int u, int v) { return place[k][u] < place[k][v]; });
+        std::vector<double> ps(n), vs(n);
+        for (int j = 0; j < n; ++j) {
+            ps[j] = place[k][idx[j]];
+            vs[j] = pat[k][idx[j]];
+        }
+        place[k] = ps;
+        pat[k] = vs;
+    }
+
+    // Grid, common and spacing parts.
+    std::vector<double> grid;
+    for (int k = 0; k < K; ++k) grid.insert(grid.end(), place[k].begin(), place[k].end());
+    std::sort(grid.begin(), grid.end());
+    const std::size_t G = grid.size();
+    std::vector<std::vector<double>> on(K, std::vector<double>(G));
+    std::vector<double> common(G, 0.0);
+    for (std::size_t g = 0; g < G; ++g) {
+        for (int k = 0; k < K; ++k) {
+            on[k][g] = interp_periodic(place[k], pat[k], Tr, grid[g]);
+            common[g] += on[k][g];
+        }
+        common[g] /= K;
+    }
+    auto pp = [](const std::vector<double>& v) {
+        return *std::max_element(v.begin(), v.end()) - *std::min_element(v.begin(), v.end());
+    };
+    std::vector<std::vector<double>> spacing(K, std::vector<double>(G));
+    double worst = 0;
+    for (int k = 0; k < K; ++k) {
+        for (std::size_t g = 0; g < G; ++g) spacing[k][g] = on[k][g] - common[g];
+        const double sp = pp(spacing[k]);
+        worst = std::max(worst, sp);
+        set(r, "dj_spacing_out" + std::to_string(k) + "_ps", sp * 1e12);
+    }
+    set(r, "dj_common_ps", pp(common) * 1e12);
+    set(r, "dj_spacing_ps", worst * 1e12);
+    set(r, "periods_used", static_cast<double>(P));
+    set(r, "positions", static_cast<double>(n));
+    if (table) {
+        table->tau = grid;
+        table->common = common;
+        table->out = on;
+        table->spacing = spacing;
+    }
     return r;
 }
 

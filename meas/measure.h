@@ -71,6 +71,14 @@ bool check_train(const std::vector<double>& edges, std::size_t min_count,
 // Window checks shared by all measures: from < to, both inside the data.
 bool check_window(const Signal& s, double from, double to, std::string& err);
 
+// Periodic linear interpolation: the value at `at` of the piecewise-linear
+// curve through the points (x[i], y[i]) repeated with period `period`.
+// x must be sorted, non-empty, within [0, period); `at` is wrapped into
+// [0, period) first. Between the last point and the first one the curve runs
+// across the wrap (from x.back() to x.front() + period).
+double interp_periodic(const std::vector<double>& x, const std::vector<double>& y,
+                       double period, double at);
+
 // ---- the measures (one per subcommand) ----
 
 Result measure_edges(const Signal& s, double from, double to, const EdgeOpts& o,
@@ -88,6 +96,18 @@ Result measure_dj(const Signal& s, double from, double to, double fref, int n,
 
 Result measure_spacing(const std::vector<Signal>& phases, double from, double to,
                        const EdgeOpts& o);
+
+// The folded patterns of djparts, for its --table: one row per grid point.
+struct DjTable {
+    std::vector<double> tau;                   // time after the reference edge (s)
+    std::vector<double> common;                // mean of the eight outputs (s)
+    std::vector<std::vector<double>> out;      // out[k][row]: output k on the grid (s)
+    std::vector<std::vector<double>> spacing;  // spacing[k][row] = out - common (s)
+};
+
+// table may be null.
+Result measure_djparts(const std::vector<Signal>& phases, double from, double to,
+                       double fref, int n, double t0, const EdgeOpts& o, DjTable* table);
 
 Result measure_mode(const std::vector<Signal>& cores, double from, double to,
                     double fmax_ghz, const EdgeOpts& o);

@@ -16,7 +16,7 @@
 // removed unless --keep; a failing case's files stay for inspection.
 //
 // Case keys
-//   wave     sine | pm | am | pattern | phases | flat
+//   wave     sine | pm | am | pattern | phases | octa | flat
 //   f0 fref n amp vcm phi_deg    carrier (Hz), reference (Hz), ratio (28),
 //            differential peak amplitude (V), common mode (V), phase (deg);
 //            f0 defaults to n*fref
@@ -35,6 +35,22 @@
 //            signal s = amp sin(2 pi f0 t - theta_s),
 //            theta_s = s lag_deg + err_deg[s] (degrees); signals listed in
 //            flat_signals are 0
+//   octa:    t0 phase common_sine_ps common_deg common_decay_ps common_tau0
+//            spacing_out spacing_edge_ps miss_out miss_from miss_to
+//            eight signals s = 0..7; signal s has its rising edge e at
+//            t0 + (e + phase + s/8) Te + shift_s(e), Te = 1/(n fref), built
+//            as in pattern. The nominal place of edge e after the reference
+//            edge is p = ((e + phase + s/8) Te) mod (1/fref), and
+//            shift_s(e) = c(p) + [s = spacing_out] spacing_edge_ps[j mod L],
+//            j = e mod n (the edge's position in its reference period when
+//            phase < 1/8), L the list's length; the common part is
+//            c(p) = common_sine_ps cos(2 pi fref p - common_deg)
+//                 + common_decay_ps (exp(-p/common_tau0) - its mean over
+//                   the reference period, common_tau0 fref (1 - exp(-1/(common_tau0 fref))))
+//            (each term only when given). Signal drift_out's edges move by
+//            a further drift_ps_per_ns * (e + phase + s/8) Te (in ns): a
+//            phase at another frequency. Signal miss_out is held at
+//            -amp |sin| during [miss_from, miss_to]: no rising crossing there.
 //   flat:    level noise nsig   y = level + noise*u, u uniform in [-1, 1]
 //   corrupt  none | garbage_line | nan_value | truncate_mid_line, at the
 //            first row with t >= corrupt_t
@@ -177,6 +193,11 @@ struct Model {
     std::vector<double> err;
     std::vector<int> flat;
     double level = 0, noise = 0;
+    double c_sine = 0, c_deg = 0, c_decay = 0, c_tau0 = 0;
+    int sp_out = -1, miss_out = -1, drift_out = -1;
+    double drift = 0;
+    std::vector<double> sp_pat;
+    double miss_from = 0, miss_to = 0;
 
     explicit Model(const Case& c) {
         wave = c.str("wave");
@@ -211,6 +232,25 @@ struct Model {
             if (err.empty()) err.assign(count, 0.0);
             if (static_cast<int>(err.size()) != count) throw std::runtime_error("err_deg needs count values");
             for (double v : c.list("flat_signals")) flat.push_back(static_cast<int>(v));
+        } else if (wave == "octa") {
+            count = 8;
+            t0 = c.num("t0", 0);
+            phase = c.num("phase", 0);
+            c_sine = c.num("common_sine_ps", 0) * 1e-12;
+            c_deg = c.num("common_deg", 0);
+            c_decay = c.num("common_decay_ps", 0) * 1e-12;
+            c_tau0 = c.num("common_tau0", 0);
+            if (c_decay != 0 && !(c_tau0 > 0)) throw std::runtime_error("common_decay_ps needs common_tau0 > 0");
+            sp_out = static_cast<int>(c.num("spacing_out", -1));
+            sp_pat = c.list("spacing_edge_ps");
+            for (double& p : sp_pat) p *= 1e-12;
+            if (sp_out >= 8 || (sp_out >= 0 && sp_pat.empty()))
+                throw std::runtime_error("spacing_out needs an output 0..7 and spacing_edge_ps");
+            drift_out = static_cast<int>(c.num("drift_out", -1));
+            drift = c.num("drift_ps_per_ns", 0) * 1e-12 / 1e-9;
+            miss_out = static_cast<int>(c.num("miss_out", -1));
+            miss_from = c.num("miss_from", 0);
+            miss_to = c.num("miss_to", 0);
         } else if (wave == "flat") {
             level = c.num("level", 0);
             noise = c.num("noise", 0);
@@ -220,7 +260,7 @@ struct Model {
         }
     }
 
-    int signals() const { return (wave == "phases" || wave == "flat") ? count : 1; }
+    int signals() const { return (wave == "phases" || wave == "octa" || wave == "flat") ? count : 1; }
 
     // Phase angle of signal s in degrees (phases).
     double theta(int s) const { return s * lag + err[s]; }
@@ -230,6 +270,24 @@ struct Model {
         long idx = per_period ? static_cast<long>(std::floor(static_cast<double>(e) / n)) : e;
         long r = ((idx % L) + L) % L;
         return pat[r];
+    }
+
+    // octa: the shift of signal s's edge e (s).
+    double octa_shift(int s, long e) const {
+        const double Te = 1.0 / (n * fref), Tr = 1.0 / fref;
+        double p = std::fmod((static_cast<double>(e) + phase + s / 8.0) * Te, Tr);
+        if (p < 0) p += Tr;
+        double d = 0;
+        if (c_sine != 0) d += c_sine * std::cos(2 * kPi * fref * p - c_deg * kPi / 180);
+        if (c_decay != 0)
+            d += c_decay * (std::exp(-p / c_tau0) - c_tau0 * fref * (1 - std::exp(-1 / (c_tau0 * fref))));
+        if (s == drift_out) d += drift * (static_cast<double>(e) + phase + s / 8.0) * Te;
+        if (s == sp_out) {
+            const long L = static_cast<long>(sp_pat.size());
+            const long j = ((e % n) + n) % n;
+            d += sp_pat[j % L];
+        }
+        return d;
     }
 
     // Differential value of signal s at time t; lcg feeds the noise.
@@ -250,6 +308,20 @@ struct Model {
             else if (u > 0.25) sm = 0.5 - 0.5 * std::cos(kPi * (u - 0.25) / 0.5);
             const double d = pattern_at(e) + (pattern_at(e + 1) - pattern_at(e)) * sm;
             return amp * std::sin(2 * kPi * (tau - d) / Te);
+        }
+        if (wave == "octa") {
+            const double Te = 1.0 / (n * fref);
+            const double tau = t - t0 - (phase + s / 8.0) * Te;
+            const double x = tau / Te;
+            const long e = static_cast<long>(std::floor(x));
+            const double u = x - static_cast<double>(e);
+            double sm = 0;  // raised-cosine step from u = 0.25 to 0.75, as pattern
+            if (u >= 0.75) sm = 1;
+            else if (u > 0.25) sm = 0.5 - 0.5 * std::cos(kPi * (u - 0.25) / 0.5);
+            const double d = octa_shift(s, e) + (octa_shift(s, e + 1) - octa_shift(s, e)) * sm;
+            const double y = amp * std::sin(2 * kPi * (tau - d) / Te);
+            if (s == miss_out && t >= miss_from && t <= miss_to) return -std::fabs(y);
+            return y;
         }
         if (wave == "phases") {
             if (std::find(flat.begin(), flat.end(), s) != flat.end()) return 0;

@@ -189,6 +189,19 @@ int main() {
         check("CRLF line ends parse", parse(cr, Layout::Auto, w, err) && w.nvec() == 1 && w.vec[0][3] == 4);
     }
 
+    // --- periodic linear interpolation: exact at the points, linear between,
+    //     across the wrap from the last point to the first one a period later
+    {
+        const std::vector<double> x = {1.0, 4.0, 7.0}, y = {2.0, -1.0, 5.0};
+        const double P = 10.0;
+        check("interp_periodic at a point", near(interp_periodic(x, y, P, 4.0), -1.0, 1e-15));
+        check("interp_periodic between points", near(interp_periodic(x, y, P, 5.5), 2.0, 1e-15));
+        // 7 -> 11 runs 5 -> 2: at 9 (2 of 4 along) 3.5; at 0 (= 10) 2.75.
+        check("interp_periodic after the last point", near(interp_periodic(x, y, P, 9.0), 3.5, 1e-15));
+        check("interp_periodic before the first point", near(interp_periodic(x, y, P, 0.0), 2.75, 1e-15));
+        check("interp_periodic wraps its argument", near(interp_periodic(x, y, P, -14.5), 2.0, 1e-15));
+    }
+
     std::printf("unit_tests: %d passed, %d failed\n", passed, failed);
     return failed == 0 ? 0 : 1;
 }

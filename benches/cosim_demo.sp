@@ -3,6 +3,8 @@
 * A plain ngspice deck, no kit models, run by hand. It checks that
 *  (a) at the DC operating point and at t = 0 the dac and band outputs hold
 *      the warm codes (warm_word = 10000, so dac = 156; warm_band = 21),
+*      osc_en is high and inj_en low (injection starts with tracking, at the
+*      first TRACK cycle: design review F23),
 *      and until tracking the sigma-delta dithers the warm word, 156.25
 *      codes, between 156 and 157 (it runs from the first clk edge);
 *  (b) after the release of rst_n the word tracks the bb pattern: bb = 0000
@@ -137,8 +139,9 @@ apa_dac0 [d_pre d_ww6] d_p_dac0 and2
 apo_dac0 [d_dac0 d_p_dac0] d_g_dac0 or2
 apa_osc_en [d_pre d_warm] d_p_osc_en and2
 apo_osc_en [d_osc_en d_p_osc_en] d_g_osc_en or2
-apa_inj_en [d_pre d_warm] d_p_inj_en and2
-apo_inj_en [d_inj_en d_p_inj_en] d_g_inj_en or2
+* inj_en has no preset: the logic holds injection off in reset (warm start,
+* design review F23) and raises it at its first TRACK cycle
+apo_inj_en [d_inj_en d_inj_en] d_g_inj_en or2
 aoutg [d_g_band4 d_g_band3 d_g_band2 d_g_band1 d_g_band0 d_g_dac7 d_g_dac6 d_g_dac5
 + d_g_dac4 d_g_dac3 d_g_dac2 d_g_dac1 d_g_dac0 d_g_osc_en d_g_inj_en]
 + [band4 band3 band2 band1 band0 dac7 dac6 dac5
@@ -178,7 +181,7 @@ if abs(op_dac_raw - 156) > 0.01 | abs(op_band_raw - 21) > 0.01
   let fails = fails + 1
   let misses = misses + 1
 end
-if abs(op_dac - 156) > 0.01 | abs(op_band - 21) > 0.01 | op_osc_en < 1.19 | op_inj_en < 1.19
+if abs(op_dac - 156) > 0.01 | abs(op_band - 21) > 0.01 | op_osc_en < 1.19 | op_inj_en > 0.01
   echo "FAIL: with the deck's preset, dac and band at the operating point are $&op_dac and $&op_band"
   let fails = fails + 1
 end
@@ -240,7 +243,8 @@ echo "diff_samples = $&nsamp"
 meas tran band_min min v(band_raw) from=0.5n to=3u
 meas tran band_max max v(band_raw) from=0.5n to=3u
 meas tran osc_min min v(raw_osc_en) from=0.5n to=3u
-meas tran inj_min min v(raw_inj_en) from=0.5n to=3u
+meas tran inj_min min v(raw_inj_en) from=61n to=3u
+meas tran inj_pre max v(raw_inj_en) from=0.5n to=59n
 * (b) tracking: the logic's dac mean in two windows
 meas tran dac_mean_up avg v(dac_raw) from=0.9u to=1.0u
 meas tran dac_mean_down avg v(dac_raw) from=2.9u to=3.0u
@@ -280,6 +284,9 @@ end
 if length(inj_min) = 1
   let nmeas = nmeas + 1
 end
+if length(inj_pre) = 1
+  let nmeas = nmeas + 1
+end
 if length(dac_mean_up) = 1
   let nmeas = nmeas + 1
 end
@@ -287,8 +294,8 @@ if length(dac_mean_down) = 1
   let nmeas = nmeas + 1
 end
 echo "measures_found = $&nmeas"
-if nmeas < 14
-  echo "FAIL: only $&nmeas of 14 measures found"
+if nmeas < 15
+  echo "FAIL: only $&nmeas of 15 measures found"
   let fails = fails + 1
 else
   let t_raw_dac_ps = t_raw_dac * 1e12
@@ -305,6 +312,7 @@ else
   echo "band_max = $&band_max"
   echo "osc_en_min = $&osc_min"
   echo "inj_en_min = $&inj_min"
+  echo "inj_en_pre_max = $&inj_pre"
   echo "dac_mean_up = $&dac_mean_up"
   echo "dac_mean_down = $&dac_mean_down"
   if t_raw_dac > 0.5n | t_raw_band > 0.5n
@@ -328,15 +336,19 @@ else
     let fails = fails + 1
   end
   if osc_min < 1.19 | inj_min < 1.19
-    echo "FAIL: osc_en or inj_en fell"
+    echo "FAIL: osc_en fell, or inj_en fell after the first TRACK cycle"
     let fails = fails + 1
   end
-  if abs(dac_mean_up - 163.2) > 0.5
-    echo "FAIL: dac mean 0.9-1.0 us is $&dac_mean_up, expected near 163.2"
+  if inj_pre > 0.01
+    echo "FAIL: inj_en rose before the first TRACK cycle (the edge at 60 ns)"
     let fails = fails + 1
   end
-  if abs(dac_mean_down - 148.4) > 0.5
-    echo "FAIL: dac mean 2.9-3.0 us is $&dac_mean_down, expected near 148.4"
+  if abs(dac_mean_up - 156.47) > 0.1
+    echo "FAIL: dac mean 0.9-1.0 us is $&dac_mean_up, expected near 156.47"
+    let fails = fails + 1
+  end
+  if abs(dac_mean_down - 156.01) > 0.1
+    echo "FAIL: dac mean 2.9-3.0 us is $&dac_mean_down, expected near 156.01"
     let fails = fails + 1
   end
 end

@@ -200,3 +200,31 @@ def bias_block():
     for benches of the oscillator alone: vcs for the buffers; vbb, vbi and
     vtn for osc_array."""
     return "Xbias vcs vbb vbi vtn vdd vcc 0 bias\n"
+
+
+# The injection pairs' bases as pulsegen holds them between pulses (design
+# review F3, F20, F25): each core's pair fully steered into its n base, the
+# n side at vbi and the p side PLS_SWING under it; mid, which swings between
+# the same levels half the time each, at its mean.
+PLS_SWING = 0.38          # pulsegen's coupled swing at tt (blk_pulsegen)
+PLS_NODES = "pp0 pn0 pp1 pn1 pp2 pn2 pp3 pn3"
+
+
+def injection_rest(kick=None):
+    """Sources for the oscillator's pulse ports PLS_NODES and mid (mp, mn)
+    at their rest levels. kick '+': core 0's pair steered into its p base
+    for 20 ps from 10 ps, as a pulse does; '-': steered so until 10 ps, then
+    back to rest (an edge of the other sign)."""
+    if kick == "+":
+        k = "Vkick kk 0 pulse(0 1 10p 5p 5p 20p 10)\n"
+    elif kick == "-":
+        k = "Vkick kk 0 pwl(0 1 10p 1 15p 0)\n"
+    else:
+        k = "Vkick kk 0 0\n"
+    lines = [k.rstrip("\n"),
+             f"Bpp0 pp0 0 v=v(vbi)-{PLS_SWING}+{PLS_SWING}*v(kk)",
+             f"Bpn0 pn0 0 v=v(vbi)-{PLS_SWING}*v(kk)"]
+    for c in (1, 2, 3):
+        lines += [f"Bpp{c} pp{c} 0 v=v(vbi)-{PLS_SWING}", f"Bpn{c} pn{c} 0 v=v(vbi)"]
+    lines += [f"Bmp mp 0 v=v(vbi)-{PLS_SWING / 2}", f"Bmn mn 0 v=v(vbi)-{PLS_SWING / 2}"]
+    return "* the injection pairs at rest (pulsegen's levels between pulses)\n" + "\n".join(lines) + "\n"

@@ -2,7 +2,7 @@
 """kabel-octa bench loop: the whole transistor multiplier, locked, at one corner.
 
 The procedure (architecture, section Verification; design review DR-9,
-DR-10, F11, F14):
+DR-10, F11, F14, F23):
 1. Presets at the oscillator level (benches/loop_deck.py, osc_level: the
    oscillator with every load the whole multiplier puts on the cores, the
    reference buffer, the pulse generator, the bias block, vtune held at the
@@ -23,40 +23,79 @@ DR-10, F11, F14):
      mid edge against the code; the code that puts the sampler's clock on
      its data's crossing at the locked phase stands in for the calibration
      of the next logic issue.
-2. One short free-running run of the whole multiplier (3.2 ns, the reference
-   at rest, so no pulse) measures the frequency and corrects the word once
-   (the first loop found the oscillator level 6.8-9.7 MHz off the whole
-   deck: F14), and gives the oscillator's phase for the run.
+2. One short run of the whole multiplier: the locked run's own deck (the
+   logic in d_cosim at the preset word, the reference from 1.2 ns) through
+   its first pulse, which comes when the logic raises inj_en, and nine
+   pulses after it (F14: the oscillator level was 6.8-9.7 MHz off the whole
+   deck; F23: its pulse centre and sampler clock 1.2 and 2.4 ps off, and its
+   locked phase 0.2-0.8 ps off the whole deck's in the runs of this issue).
+   Before the first pulse the oscillator runs free in the state the locked
+   run's first pulse meets: its frequency there corrects the word once, and
+   output 0's crossing at that pulse is read against the reference edges;
+   the nine pulses' approach to lock, fitted as e_inf + A r^c, give the
+   whole deck's own locked phase and beta (1 - r). Both, carried to the
+   corrected frequency, place the locked run's reference.
 3. The run: the whole multiplier as the product wires it (top/kabel_octa.sp:
    no tie-off, no shunt, no .nodeset), the logic in d_cosim, warm-started at
    the preset codes, started from its operating point and a 20 ps current
-   kick into core 0's base coil; the reference rests until its first rising
-   edge, timed so that the pulses land 2 ps late against the locked phase
-   predicted at the oscillator level (the grid of the pulses after the
-   first; the first pulse's own offset from it, measured in the
-   phase-response run, is printed). 40 reference cycles from that
-   edge: cycles 0-10 give settle_cycles, cycles 0-30 the phase-error
-   trajectory (printed, for the model's comparison), the last 30 the rows.
+   kick into core 0's base coil. The reference rests until its first rising
+   edge, within half an oscillator period of 1.2 ns (where the short run's
+   starts), and then runs; the logic holds injection off in
+   reset and raises inj_en at its first TRACK cycle (the reset
+   synchroniser's third CLK125 edge), and the pulse generator retimes it, so
+   the first pulse comes at a reference edge about 12 periods later, with
+   the reference path settled (design review F23; doc/failures.md, 55).
+   The edge is timed from the short run's phase and the whole deck's delay
+   so that at the first pulse output 0 sits 2 ps late against the locked
+   phase (the error there is measured and printed as start_err_ps). 40
+   reference cycles from the first pulse: cycles 0-10 give settle_cycles
+   and beta, cycles 0-30 the phase-error trajectory (printed, for the
+   model's comparison), the last 30 the rows.
    The DAC's output pole starts at the word's average (the state a warm
    start reaches after the pole has settled): a switch of 10 ohm holds vtune
-   at that level for the operating point and opens at 1-2 ps (ld.vtune_preset;
-   an .ic of vtune in its place left the whole deck with no operating point
-   at tt, doc/failures.md, 43).
+   at that level for the operating point and through the oscillator's start
+   and opens at 10 ns (ld.vtune_preset; an .ic of vtune in its place left
+   the whole deck with no operating point at tt, doc/failures.md, 43; an
+   earlier opening let the varactors pump vtune, 48 and 58).
 
 Time steps (DR-10, F11): trap at 50 steps an oscillator cycle (1.43 ps) in
 every transient here, xtrtol=7 (the configuration's [spice] init), KLU, and
-a .save list of the measured vectors.
+a .save list of the measured vectors. Step check (design review F26; tool
+notes, "Checking the step on a locked deck"): the locked run of this bench
+at tt (signoff sim, 2026-12-22 00:48-01:16, the blocks of this issue with
+8-unit injection tails) rerun at 100 steps a cycle with its codes and
+operating point kept and its reference's edges after the first scaled by
+500/(500 + 13.34/28), the oscillator's frequency at 100 steps less that at
+50 (14.015066 against 14.001725 GHz, the short run's deck before its first
+pulse at each step), 26 cycles: over cycles 9-15 after the first pulse each
+output's dj read 0.011-0.039 ps less at 100 steps than at 50 (output 0:
+0.464 and 0.431 ps), the common part 0.311 and 0.286 ps, the largest
+spacing part 0.267 and 0.266 ps. 50 steps stay (the two readings differ by
+under a tenth of the row's 0.6 ps, the coarser step reading higher).
 
 Figures (last 30 reference cycles, the eight outputs at 15 fF a side):
   freq_err_ppm      |f - 28 fref| / (28 fref), straight-line fit of edge
                     times, the worst of the eight phases
+  start_err_ps      output 0's phase error at the first pulse against its
+                    final phase (the mean over the last 30 cycles; positive
+                    = late, the aim is +2 ps): its edges over the last 1 ns
+                    before the first pulse centre, stopping 50 ps before it,
+                    fitted and carried to the pulse
   settle_cycles     reference cycles from the first injection until output
                     0's phase error stays within 0.3 ps of its mean over the
-                    last 30 cycles
+                    last 30 cycles; nan (the bench fails) unless
+                    start_err_ps lies within 2 +- 0.3 ps: a run that did not
+                    make its step has not measured one
   spur_dbc          largest sideband at +-k fref, k = 1..4, worst phase
   dj_pp_ps          periodic jitter folded over one reference period, worst
   dj4_pp_ps         the same folded over four reference periods (second
                     review of the plan, case 3)
+  dj_out<k>_ps      dj of output k (k = 0..7) against one common line for the
+                    eight, folded on the place after the reference edge
+                    (kabel_meas djparts; F20)
+  dj_common_ps      pp of the eight patterns' mean: the ring's common part
+  dj_spacing_ps     the largest pp of an output's pattern less the mean:
+                    the spacing part (the patterns in djparts.csv)
   power_mw          mean power from the three rails at the pads
   p_<block>_mw      power by block, from the probes in each block's supply
   preset_err_mhz    the frequency error that the sawtooth of output 0's
@@ -66,12 +105,19 @@ Figures (last 30 reference cycles, the eight outputs at 15 fF a side):
   bb_mean           mean of the sampler's sign
   null_offset_ps    mean time of the sampler data's crossing after its clock
                     edge: the sampler null against the injection null (DR-3)
-  beta              slope of the oscillator level's phase response at its
-                    stable zero; beta_run from the run's decay over cycles
-                    0-10
+  beta              the run's own: from the decay of output 0's phase error
+                    against its final phase over cycles 0-10, e(c+1) =
+                    (1 - beta) e(c) fitted through zero over the steps whose
+                    two errors lie within +-2.5 ps; nan with fewer than 3
+  beta_pre          slope of the oscillator level's phase response at its
+                    stable zero (printed, no row)
   lock_phase_ps     output 0's crossing against the pulse centre at lock
+                    (the oscillator level's phase response)
   s_per_cycle       ngspice seconds per reference cycle of the run
   mem_peak_mb       peak resident memory of an ngspice run of this bench
+  op_tries          decks run for the whole deck's two runs until ngspice
+                    found their DC operating point (op_retry: 2 when both
+                    found it at once)
 """
 
 import math
@@ -98,14 +144,26 @@ STEPS_PER_CYCLE = int(os.environ.get("KABEL_STEPS_PER_CYCLE", "50"))
 STEP = 1 / (F_TARGET * STEPS_PER_CYCLE)
 START_LATE = 2e-12          # the run's reference against the predicted locked phase
 SETTLE_BAND = 0.3e-12       # row settle: within 0.3 ps of the last 30 cycles' mean
-T_FREE = 3.2e-9             # the free-running runs: length, and the fit's window from 2.0 ns
+T_FREE = 3.2e-9             # the oscillator level's free-running runs: length, and the fit's window from 2.0 ns
 T_FIT = 2.0e-9
+# the whole multiplier's reference: its first edge at T_WREF in the short run
+# (whole_free), within half an oscillator period of it in the locked run
+T_WREF = 1.2e-9
+START_FIT = 1.0e-9          # start error: output 0's edges over the last 1 ns before the first pulse centre,
+START_GAP = 50e-12          # ... stopping 50 ps before it
+START_BAND = 0.3e-12        # settle is void unless the start error lies within START_LATE +- 0.3 ps
+OP_TRIES = 8                # the whole deck's operating point: orders of a deck tried (op_retry)
+LOCK_CYCLES = 9             # the short run's cycles from its first pulse: the whole deck's locked phase
+N_PRE = 12                  # reference edges before the first pulse, at most (the logic's reset
+                            # synchroniser, three CLK125 edges, and the pulse generator's retiming: 7-10 at tt)
+BETA_BAND = 2.5e-12         # beta from the decay: the steps whose errors lie within +-2.5 ps
 T_PRE = 3.2e-9              # the phase-response run: the reference's first edge
 SLIP = 70e6                 # ... and its offset above the oscillator
 PRE_CYCLES = 12
-FIGURES = ["freq_err_ppm", "settle_cycles", "spur_dbc", "dj_pp_ps", "dj4_pp_ps", "power_mw", "preset_err_mhz",
-           "ripple_osc_mv", "bb_mean", "null_offset_ps", "beta", "beta_run", "lock_phase_ps", "s_per_cycle",
-           "mem_peak_mb"]
+FIGURES = (["freq_err_ppm", "start_err_ps", "settle_cycles", "spur_dbc", "dj_pp_ps", "dj4_pp_ps"]
+           + [f"dj_out{k}_ps" for k in range(8)] + ["dj_common_ps", "dj_spacing_ps", "power_mw", "preset_err_mhz",
+           "ripple_osc_mv", "bb_mean", "null_offset_ps", "beta", "beta_pre", "lock_phase_ps", "s_per_cycle",
+           "mem_peak_mb"])
 
 
 # ---------------------------------------------------------------- helpers
@@ -146,21 +204,22 @@ def wrdata(path, pairs):
 # ---------------------------------------------------------------- 1. presets
 def osc_run(vdd, vcc, band, vt, tag, trim=ld.TRIM_MID, inj_en=0, ref=None, t_stop=T_FREE):
     """One oscillator-level transient; returns the wave file's columns."""
-    pairs = [("o0p", "o0n"), ("pls_p", "pls_n"), ("inp", "inn"), ("ck_p", "ck_n"), ("tsn", "tsp")]
+    pairs = [("o0p", "o0n"), ("pls0p", "pls0n"), ("inp", "inn"), ("ck_p", "ck_n"), ("tsn", "tsp")]
     names = ["o0", "pls", "ref", "ck", "data"]
     saves = [f"v({n})" for p in pairs for n in p]
     ref_lines = ref if ref else ld.reference(1.0, FREF, 0)      # at rest throughout
-    deck = (ld.head(f"kabel-octa loop bench: oscillator level, {tag}", whole=False) + ld.osc_level(vdd, vcc, band, vt, trim, inj_en) + ref_lines + ld.kick("xosc.")
+    deck = (ld.head(f"kabel-octa loop bench: oscillator level, {tag}", whole=False)
+            + ld.osc_level(vdd, vcc, band, vt, trim, inj_en) + ref_lines + ld.kick("xosc.")
             + ld.tran(STEP, t_stop, saves) + ".control\nrun\n" + wrdata("osc_wave.txt", pairs) + ".endc\n.end\n")
-    kb.ngspice(deck, f"osc_{tag}")
+    op_retry(deck, f"osc_{tag}", 60)
     return read_wave(kb.run_dir() / "osc_wave.txt", names)
 
 
-def free_frequency(t, o0, t_stop=T_FREE):
+def free_frequency(t, o0, t_from=T_FIT, t_to=T_FREE - 20e-12):
     x = crossings(t, o0)
-    x = x[(x > T_FIT) & (x < t_stop - 20e-12)]
+    x = x[(x > t_from) & (x < t_to)]
     if len(x) < 10:
-        raise kb.BenchError(f"the oscillator did not start ({len(x)} crossings from {T_FIT * 1e9} ns)")
+        raise kb.BenchError(f"the oscillator did not start ({len(x)} crossings from {t_from * 1e9} to {t_to * 1e9} ns)")
     t0, T = line_fit(x, 1 / F_TARGET)
     return 1 / T, t0, T
 
@@ -231,8 +290,8 @@ def phase_response(vdd, vcc, band, vt, f_est):
     the oscillator's whole period in about 12 cycles and samples its phase
     response with the reference path in its steady state."""
     fref = (f_est + SLIP) / NMUL
-    t_stop = T_PRE + PRE_CYCLES / fref + 0.3e-9
-    t, w = osc_run(vdd, vcc, band, vt, "phase", inj_en=1, ref=ld.reference(T_PRE, fref, PRE_CYCLES + 1), t_stop=t_stop)
+    t_stop = T_PRE + (PRE_CYCLES + 1) / fref + 0.3e-9
+    t, w = osc_run(vdd, vcc, band, vt, "phase", inj_en=1, ref=ld.reference(T_PRE, fref, PRE_CYCLES + 2), t_stop=t_stop)
     o0 = crossings(t, w["o0"])
     free = o0[(o0 > T_FIT) & (o0 < T_PRE - 0.05e-9)]
     if len(free) < 10:
@@ -246,6 +305,16 @@ def phase_response(vdd, vcc, band, vt, f_est):
     after = t > T_PRE
     half = (float(np.max(pls[after])) + float(np.min(pls[after]))) / 2
     up, dn = crossings(t, pls - half, True), crossings(t, pls - half, False)
+    # the pulse generator turns the pulses on at its CMOS reference's first
+    # falling edge (inj_en's retiming), so the reference's first edge from
+    # rest carries none: the train starts at the first edge that has one
+    has = [bool(len(up[(up > rx) & (up < rx + 0.5e-9)])) for rx in ref_x]
+    if True not in has[:2]:
+        raise kb.BenchError("no injection pulse after the reference's first two edges")
+    k_first = has.index(True)
+    ref_x = ref_x[k_first:]
+    if len(ref_x) < PRE_CYCLES:
+        raise kb.BenchError(f"the phase-response run shows {len(ref_x)} edges with pulses, not {PRE_CYCLES}")
     centres, delays, widths = [], [], []
     for rx in ref_x[:PRE_CYCLES]:
         u, d = up[(up > rx) & (up < rx + 0.5e-9)], dn[(dn > rx) & (dn < rx + 0.6e-9)]
@@ -299,7 +368,7 @@ def phase_response(vdd, vcc, band, vt, f_est):
           f"{d_data * 1e12:+.2f} ps after output 0: at lock the data crosses {offset * 1e12:+.2f} ps after the clock "
           f"(trim code {ld.TRIM_MID})")
     return dict(e_lock=e_lock, beta=beta, delay0=delays[0], delay=float(np.mean(delays[1:])), offset=offset,
-                edge0=ref_x[0] - T_PRE)
+                edge0=ref_x[0] - T_PRE - k_first / fref, ck=d_ck)
 
 
 def trim_delays(vdd, vcc, codes):
@@ -327,8 +396,7 @@ def trim_delays(vdd, vcc, codes):
 {ld.reference_path()}* the replica stage's input (an npn13G2 pair of the injection pair's size) as a capacitive load
 Cmp mid_p 0 15f
 Cmn mid_n 0 15f
-Cpp pls_p 0 15f
-Cpn pls_n 0 15f
+{chr(10).join(f"Cp{k}{s} pls{k}{s} 0 15f" for k in range(4) for s in "pn")}
 Vdd vdd 0 {vdd}
 Vcc vcc 0 {vcc}
 Vinj inj_en 0 {vdd}
@@ -377,7 +445,7 @@ def choose_trim(vdd, vcc, offset):
 # two vectors, --sig P,N (vectors 2k+1 and 2k+2 for output k); the rest as
 # differences.
 WAVES = [(f"o{k}{side}", None) for k in range(8) for side in "pn"] + [
-    ("xtop.pls_p", "xtop.pls_n"), ("xtop.tsn", "xtop.tsp"), ("xtop.ck_p", "xtop.ck_n"), ("xtop.q_p", "xtop.q_n"),
+    ("xtop.pls0p", "xtop.pls0n"), ("xtop.tsn", "xtop.tsp"), ("xtop.ck_p", "xtop.ck_n"), ("xtop.q_p", "xtop.q_n"),
     ("inp", "inn"), ("vdd_osc", None), ("vtune", None)]
 WAVE_NAMES = [f"o{k}{side}" for k in range(8) for side in "pn"] + ["pls", "data", "ck", "q", "ref", "vdd_osc", "vtune"]
 
@@ -404,16 +472,105 @@ def whole_deck(vdd, vcc, title, logic, ref, vt, t_stop, trim, measures=""):
             + ".control\nrun\nrusage time accept\n" + wrdata("run_wave.txt", WAVES) + measures + ".endc\n.end\n")
 
 
-def whole_free(vdd, vcc, band, code, vt, trim):
-    """The short free-running run of the whole multiplier: the logic held at
-    the preset by sources, the reference at rest (no pulse)."""
-    deck = whole_deck(vdd, vcc, "kabel-octa loop bench: whole multiplier, free-running", ld.forced_logic(band, code, 1, 1),
-                      ld.reference(1.0, FREF, 0), vt, T_FREE, trim)
-    text, seconds = kb.ngspice(deck, "whole_free", minutes=30)
+def ref_edges(t, ref, t_from):
+    """The reference's rising edges after t_from: each rise through +0.1 V,
+    back to its zero crossing."""
+    zero = crossings(t, ref, rising=True)
+    return np.array([zero[zero < u].max() for u in crossings(t, ref - 0.1, rising=True)
+                     if u > t_from and len(zero[zero < u])])
+
+
+def whole_free(vdd, vcc, band, word, vt, trim, osc, so):
+    """The short run of the whole multiplier (design review F14, F23): the
+    locked run's own deck, the logic in d_cosim warm-started at the preset
+    word, the reference from T_WREF, run until just after the first pulse,
+    which comes when the logic raises inj_en (its first TRACK cycle) and the
+    pulse generator retimes it. Until then the oscillator runs free in the
+    very state the locked run's first pulse meets: the reference path
+    running and settled, vtune as the DAC and the varactors have moved it
+    since the preset (doc/failures.md, 48 and 57). From it: output 0's
+    frequency over the reference period before the first pulse (each of its
+    crossings against the one 28 cycles later: the reference's edges move
+    the phase by a few tenths of a ps within the period, which a line fit
+    over part of a period reads as up to 1 MHz of error), output 0's crossing
+    against the first pulse's centre (its crossings over the 1 ns before the
+    pulse, fitted and carried to the centre), the pulse's delay from its
+    reference edge and the sampler clock's. The locked phase (output 0's
+    crossing against the pulse centre at lock) comes from the oscillator
+    level's phase response: a relation between the pulse and the
+    oscillator, not an absolute delay."""
+    t_stop = T_WREF + (N_PRE + LOCK_CYCLES) * T_REF + 0.3e-9
+
+    deck = whole_deck(vdd, vcc, "kabel-octa loop bench: whole multiplier to its first pulses",
+                      ld.cosim_logic(band, word, so, vdd), ld.reference(T_WREF, FREF, N_PRE + LOCK_CYCLES + 1), vt,
+                      t_stop, trim)
+    text, seconds, tries = op_retry(deck, "whole_free", 30)
     t, w = read_run_wave()
-    f, t0, T = free_frequency(t, w["o0"])
-    print(f"# whole multiplier, free-running: {f / 1e9:.6f} GHz ({(f - F_TARGET) / 1e6:+.3f} MHz), {seconds:.0f} s")
-    return f, t0, T
+    ref_x = ref_edges(t, w["ref"], T_WREF - 0.1e-9)
+    pls = w["pls"]
+    base = float(np.median(pls[(t > T_WREF) & (t < T_WREF + T_REF)]))
+    peak = float(np.max(pls[t > T_WREF]))
+    half = (base + peak) / 2
+    up, dn = crossings(t, pls - half, True), crossings(t, pls - half, False)
+    has = [bool(len(up[(up > rx) & (up < rx + 0.5e-9)])) for rx in ref_x]
+    if peak - base < 0.3 or True not in has:
+        raise kb.BenchError(f"the short run shows no pulse within {N_PRE} reference edges (pulse line moved "
+                            f"{peak - base:.3f} V)")
+    i1 = has.index(True)
+    rx = ref_x[i1]
+    u, d = up[(up > rx) & (up < rx + 0.5e-9)], dn[(dn > rx) & (dn < rx + 0.6e-9)]
+    if len(u) != 1 or len(d) != 1 or d[0] < u[0]:
+        raise kb.BenchError(f"the short run's first pulse: {len(u)} rising and {len(d)} falling crossings of {half:.3f} V")
+    centre = (u[0] + d[0]) / 2
+    x0 = crossings(t, w["o0"])
+    # frequency: each crossing of the period before the pulse against the one 28 later
+    first = x0[(x0 > centre - 2 * T_REF - 0.05e-9) & (x0 < centre - T_REF - 0.05e-9)]
+    spans = [x0[np.argmin(abs(x0 - (x + T_REF)))] - x for x in first]
+    if len(first) < 10 or any(abs(sp - T_REF) > 0.25 / F_TARGET for sp in spans):
+        raise kb.BenchError(f"the short run: output 0 shows {len(first)} crossings in the period before the one before "
+                            "the first pulse, or no regular one a reference period later")
+    T = float(np.mean(spans)) / NMUL
+    # output 0's crossing against the pulse centre, from the last ns before it
+    xs = x0[(x0 > centre - START_FIT) & (x0 < centre - START_GAP)]
+    ts, Ts = line_fit(xs, T)
+    e0 = float(wrap(ts + round((centre - ts) / Ts) * Ts - centre, T))
+    ckx = crossings(t, w["ck"], rising=True)
+    c = ckx[(ckx > rx) & (ckx < rx + T_REF / 2)]
+    if len(c) == 0:
+        raise kb.BenchError("the short run's sampler clock does not rise after the first pulse's edge")
+    # the whole deck's own locked phase at this word: output 0's phase in
+    # each cycle from the first pulse (as measure() reads it: the circular
+    # mean of its edges against the cycle's reference edge), fitted with
+    # e(c) = e_inf + A r^c over LOCK_CYCLES cycles; beta = 1 - r
+    if len(ref_x) < i1 + LOCK_CYCLES:
+        raise kb.BenchError(f"the short run shows {len(ref_x) - i1} reference edges from its first pulse, not {LOCK_CYCLES}")
+    errs = []
+    for k in range(LOCK_CYCLES):
+        a = ref_x[i1 + k]
+        e = x0[(x0 >= a) & (x0 < a + T_REF)]
+        errs.append(float(np.angle(np.mean(np.exp(2j * math.pi * F_TARGET * (e - a)))) / (2 * math.pi * F_TARGET)))
+    errs = np.array(errs)
+    errs = errs[0] + wrap(errs - errs[0], 1 / F_TARGET)
+    best = None
+    for r in np.linspace(0.5, 0.97, 471):
+        A = np.column_stack([np.ones(LOCK_CYCLES), r ** np.arange(LOCK_CYCLES)])
+        coef, res, *_ = np.linalg.lstsq(A, errs, rcond=None)
+        sse = float(np.sum((A @ coef - errs) ** 2))
+        if best is None or sse < best[0]:
+            best = (sse, r, coef[0], coef[1])
+    _, r, e_inf, amp = best
+    rms = math.sqrt(best[0] / LOCK_CYCLES)
+    print(f"# whole multiplier to its first pulse ({t_stop * 1e9:.2f} ns, {seconds:.0f} s): the first pulse after "
+          f"reference edge {i1}, its centre {(centre - rx) * 1e12:.2f} ps after the edge (oscillator level "
+          f"{osc['delay'] * 1e12:.2f} ps), {(d[0] - u[0]) * 1e12:.1f} ps wide; output 0 free-running before it at "
+          f"{1 / T / 1e9:.6f} GHz ({(1 / T - F_TARGET) / 1e6:+.3f} MHz), crossing {e0 * 1e12:+.2f} ps after the pulse "
+          f"centre (locked phase {osc['e_lock'] * 1e12:+.2f} ps); sampler clock {(c[0] - rx) * 1e12:.2f} ps after the "
+          f"edge")
+    print(f"# whole multiplier, its first {LOCK_CYCLES} pulses: output 0's phase against the reference edges "
+          + ", ".join(f"{x * 1e12:+.3f}" for x in errs) + f" ps; fitted: lock at {e_inf * 1e12:+.3f} ps, ratio {r:.3f} "
+          f"a cycle (beta {1 - r:.3f}), {rms * 1e12:.3f} ps rms off the fit")
+    return dict(f=1 / T, T=T, e0=e0, centre=centre, rx=rx, i1=i1, vt=vt, word=word, tries=tries, e_inf=e_inf,
+                beta=1 - r)
 
 
 def build_cosim():
@@ -430,16 +587,80 @@ def build_cosim():
     return target
 
 
+CURRENTS = ["vsvdd", "vsvcc", "vsosc"] + [f"v.xtop.{p}" for p in PROBES]
+
+
 def main_run(vdd, vcc, band, word, vt, t_first, so, trim):
-    t_stop = t_first + CYCLES * T_REF + 0.3e-9
-    t_w0 = t_first + SETTLE * T_REF
-    window = f"from={t_w0:.6e} to={t_w0 + MEASURED * T_REF:.6e}"
-    meas = "".join(f"meas tran ib_{p} avg i(v.xtop.{p}) {window}\n" for p in PROBES)
-    meas += "".join(f"meas tran is_{s} avg i({s}) {window}\n" for s in ("vsvdd", "vsvcc", "vsosc"))
+    """The locked run: the reference from t_first, the logic's warm start
+    raising inj_en at its first TRACK cycle (the reset synchroniser's third
+    CLK125 edge), the first pulse at the reference edge after the pulse
+    generator's retiming, at most N_PRE edges after t_first; CYCLES cycles
+    from there. The supplies' and the blocks' currents go to a second file
+    (run_currents.txt), averaged over the measured cycles in measure()."""
+    t_stop = t_first + (N_PRE + CYCLES) * T_REF + 0.3e-9
+    currents = "wrdata run_currents.txt " + " ".join(f"i({c})" for c in CURRENTS) + "\n"
     deck = whole_deck(vdd, vcc, "kabel-octa loop bench: the locked run", ld.cosim_logic(band, word, so, vdd),
-                      ld.reference(t_first, FREF, CYCLES + 2), vt, t_stop, trim, meas)
-    text, seconds = kb.ngspice(deck, "run", minutes=75)
-    return text, seconds, t_stop
+                      ld.reference(t_first, FREF, N_PRE + CYCLES + 2), vt, t_stop, trim, currents)
+    text, seconds, tries = op_retry(deck, "run", 75)
+    return text, seconds, t_stop, tries
+
+
+def reorder(text, seed):
+    """The same deck with its top-level element lines (each with its '+'
+    continuations) in another order, by a fixed seed: every element, value
+    and node is kept, so the circuit is the same; only the order in which
+    ngspice builds its matrix changes. Control, option and include lines and
+    subcircuit bodies stay where they are."""
+    lines = text.split("\n")
+    head, groups, tail, depth = [], [], [], 0
+    i = 0
+    while i < len(lines):
+        line = lines[i]
+        low = line.strip().lower()
+        if low.startswith(".control") or low.startswith(".options") or low.startswith(".tran") or low.startswith(".save"):
+            tail = lines[i:]
+            break
+        if low.startswith(".subckt"):
+            depth += 1
+        if depth or not line.strip() or low.startswith(("*", ".")):
+            head.append(line)
+            if low.startswith(".ends"):
+                depth -= 1
+            i += 1
+            continue
+        group = [line]
+        while i + 1 < len(lines) and lines[i + 1].startswith("+"):
+            i += 1
+            group.append(lines[i])
+        groups.append(group)
+        i += 1
+    order = np.random.default_rng(seed).permutation(len(groups))
+    return "\n".join(head + [ln for j in order for ln in groups[j]] + tail)
+
+
+def op_retry(deck, name, minutes):
+    """Run deck, and if ngspice finds no DC operating point, the same deck
+    with its own element lines in another order (reorder, seeds 1, 2, ...),
+    at most OP_TRIES decks. The whole deck's operating point lies at the
+    edge of Newton's reach and comes and goes with the order of the netlist,
+    not with the circuit (design review F22; doc/failures.md, 35, 54 and 56:
+    the same deck converged or not with its sources renamed or reordered);
+    every deck tried is the same circuit, and the bench prints how many it
+    took. The repair is the next issue's (signoff/pending, whole_deck_op).
+    Any other failure ends the bench. Returns (log, seconds, tries)."""
+    for i in range(OP_TRIES):
+        text = deck if i == 0 else reorder(deck, i)
+        try:
+            log, seconds = kb.ngspice(text, name, minutes=minutes)
+        except kb.BenchError as error:
+            if "operating point" in str(error) or "Transient op failed" in str(error):
+                print(f"# {name}: no operating point with the deck's lines in order {i} ({error})"[:300])
+                continue
+            raise
+        if i:
+            print(f"# {name}: operating point found with the deck's lines in order {i}, the {i + 1}th deck")
+        return log, seconds, i + 1
+    raise kb.BenchError(f"{name}: no operating point in {OP_TRIES} orders of the deck")
 
 
 # ---------------------------------------------------------------- body
@@ -452,35 +673,36 @@ def body():
     word, vt_word = word_for(vt, levels)
     osc = phase_response(vdd, vcc, band, vt_word, F_TARGET)
     trim = choose_trim(vdd, vcc, osc["offset"])
-    # the short whole-multiplier run; the word corrected once by the preset's slope
-    f_whole, t0, T1 = whole_free(vdd, vcc, band, word >> 6, vt_word, trim)
-    miss = f_whole - F_TARGET
-    word, vt_new = word_for(vt_word - miss / slope, levels)
-    # the run's oscillator phase: the short run's crossings, rescaled to the
-    # corrected frequency from the start (the kick at 10 ps sets the phase)
-    T2 = 1 / (f_whole + slope * (vt_new - vt_word))
-    # the pulses land START_LATE after the locked phase: output 0 crosses at
-    # centre + e_lock when locked. The train's grid (the pulses after the
-    # first, each osc["delay"] after its reference edge) is the one aimed at;
-    # the first pulse lands delay0 + edge0 - delay off it (the phase-response
-    # run's figure, printed)
-    target = T_FREE + 0.2e-9
-    n = round((target - t0) / T1)
-    t_cross = t0 * T2 / T1 + n * T2
-    centre = t_cross - osc["e_lock"] + START_LATE
-    t_first = centre - osc["delay"]
+    # the short run of the whole multiplier; the word corrected once by the
+    # oscillator level's slope
+    free = whole_free(vdd, vcc, band, word, vt_word, trim, osc, so)
+    miss = free["f"] - F_TARGET
+    word, vt_new = word_for(free["vt"] - miss / slope, levels)
+    df = slope * (vt_new - free["vt"])
+    # the run's start error (output 0 at the first pulse, against its final
+    # phase, both read against the reference edges): the short run's, with
+    # output 0 moved by the corrected frequency from the start (an edge at
+    # time t comes t df/f later), the locked phase moved by it ((df/f) T_ref
+    # / beta earlier for a faster oscillator), and the reference moved by
+    # delta (a later reference: output 0 earlier against it)
+    x_run = free["e0"] + free["centre"] - free["rx"] - free["centre"] * df / free["f"]
+    lock_run = free["e_inf"] - df / free["f"] * T_REF / free["beta"]
+    delta = float(wrap(x_run - lock_run - START_LATE, 1 / F_TARGET))
+    t_first = T_WREF + delta
     first_off = osc["delay0"] + osc["edge0"] - osc["delay"]
     print(f"# preset: band {band}, word {word} (code {word >> 6}, vtune {vt_new:.5f} V), trim {trim}; the whole "
-          f"multiplier was {miss / 1e6:+.3f} MHz off at the oscillator level's word; first reference edge at "
-          f"{t_first * 1e9:.4f} ns (the first pulse {first_off * 1e12:+.2f} ps off the train's grid); "
-          f"{time.time() - start:.0f} s before the run")
-    text, seconds, t_stop = main_run(vdd, vcc, band, word, vt_new, t_first, so, trim)
+          f"multiplier was {miss / 1e6:+.3f} MHz off before its first pulse at word {free['word']}; first reference "
+          f"edge at {t_first * 1e9:.4f} ns, output 0 aimed {START_LATE * 1e12:.1f} ps late against the locked phase at "
+          f"the first pulse (at the oscillator level the first pulse from rest came {first_off * 1e12:+.2f} ps off "
+          f"the train's grid); {time.time() - start:.0f} s before the run")
+    text, seconds, t_stop, tries = main_run(vdd, vcc, band, word, vt_new, t_first, so, trim)
     fig = measure(text, t_first, osc, vdd, vcc)
     fig["s_per_cycle"] = seconds / (t_stop / T_REF)
     fig["mem_peak_mb"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024
     fig["trim"] = float(trim)
     fig["band"] = float(band)
     fig["word"] = float(word)
+    fig["op_tries"] = float(tries + free["tries"])
     print(f"# run: {seconds:.0f} s of ngspice for {t_stop * 1e9:.2f} ns; bench {time.time() - start:.0f} s")
     return fig
 
@@ -488,15 +710,23 @@ def body():
 def measure(text, t_first, osc, vdd, vcc):
     wave = kb.run_dir() / "run_wave.txt"
     t, w = read_run_wave()
-    # the reference's edges and the pulses of the run
-    zero = crossings(t, w["ref"], rising=True)
-    ref_x = np.array([zero[zero < u].max() for u in crossings(t, w["ref"] - 0.1, rising=True)
-                      if u > t_first - 0.1e-9 and len(zero[zero < u])])
-    if len(ref_x) < CYCLES:
-        raise kb.BenchError(f"the run shows {len(ref_x)} reference edges, not {CYCLES}")
-    after = t > ref_x[0]
+    # the reference's edges and the pulses of the run: the first pulse comes
+    # when the logic raises inj_en (its first TRACK cycle); from there a pulse
+    # after every edge. Cycle 0 is the edge of the first pulse.
+    ref_all = ref_edges(t, w["ref"], t_first - 0.1e-9)
+    after = t > ref_all[0]
     half = (float(np.max(w["pls"][after])) + float(np.min(w["pls"][after]))) / 2
     up, dn = crossings(t, w["pls"] - half, True), crossings(t, w["pls"] - half, False)
+    has = [bool(len(up[(up > rx) & (up < rx + 0.5e-9)])) for rx in ref_all]
+    if not any(has):
+        raise kb.BenchError("the run shows no injection pulse")
+    i1 = has.index(True)
+    if i1 > N_PRE or len(ref_all) - i1 < CYCLES:
+        raise kb.BenchError(f"the first pulse comes after reference edge {i1}, later than the {N_PRE} the run allows "
+                            f"({len(ref_all)} edges)")
+    ref_x = ref_all[i1:]
+    print(f"# the first pulse after reference edge {i1} ({ref_x[0] * 1e9:.3f} ns), the reference running from "
+          f"{ref_all[0] * 1e9:.3f} ns")
     centres = []
     for rx in ref_x[:CYCLES]:
         u, d = up[(up > rx) & (up < rx + 0.5e-9)], dn[(dn > rx) & (dn < rx + 0.6e-9)]
@@ -522,6 +752,16 @@ def measure(text, t_first, osc, vdd, vcc):
         print(f"# phase {k}: {fr['freq_ghz']:.6f} GHz, {fr['freq_err_ppm']:.3f} ppm, spur {sp['spur_dbc']:.2f} dBc, "
               f"dj {d1['dj_pp_ps']:.3f} ps, dj4 {d4['dj_pp_ps']:.3f} ps")
     fig.update(worst)
+    # the eight outputs' dj split into the ring's common part and each
+    # output's spacing part (design review F20), the folded patterns in djparts.csv
+    parts = kb.kabel_meas(["djparts", wave, *[a for k in range(8) for a in ("--sig", f"{2 * k + 1},{2 * k + 2}")],
+                           "--from", t_w0, "--to", t_w1, "--fref", FREF, "--n", NMUL, "--t0", ref_x[0],
+                           "--table", kb.run_dir() / "djparts.csv"])
+    for key in [f"dj_out{k}_ps" for k in range(8)] + ["dj_common_ps", "dj_spacing_ps"]:
+        fig[key] = parts[key]
+    print("# dj parts: spacing part by output (ps) "
+          + ", ".join(f"{k}: {parts[f'dj_spacing_out{k}_ps']:.3f}" for k in range(8) if f"dj_spacing_out{k}_ps" in parts)
+          + f"; {parts.get('periods_used', float('nan')):.0f} periods")
     # output 0's phase error in each reference cycle: its edges against the
     # grid of 28 x fref anchored at that cycle's reference edge
     x0 = crossings(t, w["o0"])
@@ -542,14 +782,37 @@ def measure(text, t_first, osc, vdd, vcc):
     errs = np.array(errs)
     final = float(np.angle(np.mean(np.exp(2j * math.pi * F_TARGET * errs[SETTLE:]))) / (2 * math.pi * F_TARGET))
     errs = final + wrap(errs - final, 1 / F_TARGET)
+    # the start error: output 0's edges between the kick's settling and the
+    # first pulse, fitted and carried to the first pulse, against the final
+    # phase (positive = late, as the aim)
+    xs = x0[(x0 > centres[0] - START_FIT) & (x0 < centres[0] - START_GAP)]
+    if len(xs) < 10:
+        raise kb.BenchError(f"output 0 has {len(xs)} edges in the {START_FIT * 1e9:.1f} ns before the first pulse")
+    ts, Ts = line_fit(xs, 1 / F_TARGET)
+    at_pulse = ts + round((centres[0] - ts) / Ts) * Ts
+    start_err = float(wrap(at_pulse - ref_x[0] - final, 1 / F_TARGET))
+    fig["start_err_ps"] = start_err * 1e12
     outside = [c for c in range(CYCLES) if abs(errs[c] - final) > SETTLE_BAND]
-    fig["settle_cycles"] = float(outside[-1] + 1 if outside else 0)
+    settle = float(outside[-1] + 1 if outside else 0)
+    made = abs(start_err - START_LATE) <= START_BAND
+    fig["settle_cycles"] = settle if made else float("nan")
+    print(f"# start: output 0 {start_err * 1e12:+.3f} ps against the final phase at the first pulse (aimed "
+          f"{START_LATE * 1e12:+.1f} ps; {1 / Ts / 1e9:.6f} GHz over the {len(xs)} edges before it); output 0 "
+          f"{wrap(at_pulse - centres[0], 1 / F_TARGET) * 1e12:+.2f} ps after the first pulse centre, locked phase "
+          f"{osc['e_lock'] * 1e12:+.2f} ps; the first pulse {(centres[0] - ref_x[0]) * 1e12:.2f} ps after its edge, the "
+          f"train's {np.mean(centres[1:] - ref_x[1:CYCLES]) * 1e12:.2f} ps")
+    print(f"# settle: {settle:.0f} cycles" + ("" if made else f", void: the start error is not within "
+          f"{START_LATE * 1e12:.1f} +- {START_BAND * 1e12:.1f} ps"))
     for c in range(min(31, CYCLES)):
         print(f"# phase_error cycle {c}: {(errs[c] - final) * 1e12:+.4f} ps")
-    # beta from the decay: e(c+1) = (1 - beta) e(c) against the final phase
+    # beta from the decay over cycles 0-10: e(c+1) = (1 - beta) e(c) against
+    # the final phase, a least-squares fit through zero over the steps whose
+    # two errors lie within +-BETA_BAND
     dev = errs[:SETTLE + 1] - final
-    big = np.abs(dev[:-1]) > 0.05e-12
-    fig["beta_run"] = float(1 - np.polyfit(dev[:-1][big], dev[1:][big], 1)[0]) if big.sum() >= 3 else float("nan")
+    use = (np.abs(dev[:-1]) <= BETA_BAND) & (np.abs(dev[1:]) <= BETA_BAND)
+    e0, e1 = dev[:-1][use], dev[1:][use]
+    fig["beta"] = float(1 - np.dot(e0, e1) / np.dot(e0, e0)) if use.sum() >= 3 and np.dot(e0, e0) > 0 else float("nan")
+    print(f"# beta from the decay: {use.sum()} of {SETTLE} steps used; the phase response's {osc['beta']:.3f}")
     # the sawtooth's slope: edge error against its place after the pulse
     j = np.array([p[0] for p in after_pulse], float)
     err = wrap(np.array([p[1] for p in after_pulse]) - final, 1 / F_TARGET)
@@ -565,14 +828,22 @@ def measure(text, t_first, osc, vdd, vcc):
     fig["bb_mean"] = float(np.mean([np.sign(np.interp(c + T_REF / 2, t, w["q"])) for c in ck]))
     dx = crossings(t, w["data"], rising=True)
     fig["null_offset_ps"] = float(np.mean([wrap(dx[np.argmin(abs(dx - c))] - c, 1 / F_TARGET) for c in ck])) * 1e12
-    # power from the pads, and by block
+    # power from the pads, and by block: each current's mean over the
+    # measured cycles (trapezoids over the run's own time points)
+    data = np.loadtxt(kb.run_dir() / "run_currents.txt")
+    if data.ndim != 2 or data.shape[1] != 2 * len(CURRENTS):
+        raise kb.BenchError(f"run_currents.txt: {data.shape} columns, not {2 * len(CURRENTS)}")
+    tc, m = data[:, 0], (data[:, 0] >= t_w0) & (data[:, 0] <= t_w1)
+    if m.sum() < 100:
+        raise kb.BenchError("run_currents.txt does not span the measured cycles")
+    mean = {c: float(np.trapezoid(data[m, 2 * i + 1], tc[m]) / (tc[m][-1] - tc[m][0])) for i, c in enumerate(CURRENTS)}
     rails = {"vdd": vdd, "vcc": vcc}
-    p = -(kb.measured(text, "is_vsvdd") * vdd + kb.measured(text, "is_vsvcc") * vcc + kb.measured(text, "is_vsosc") * vdd)
+    p = -(mean["vsvdd"] * vdd + mean["vsvcc"] * vcc + mean["vsosc"] * vdd)
     fig["power_mw"] = p * 1e3
     for probe in PROBES:
-        fig[f"p_{probe[2:]}_mw"] = abs(kb.measured(text, f"ib_{probe}")) * rails[probe_rail(probe)] * 1e3
-    fig["p_vdd_osc_mw"] = abs(kb.measured(text, "is_vsosc")) * vdd * 1e3
-    fig["beta"] = osc["beta"]
+        fig[f"p_{probe[2:]}_mw"] = abs(mean[f"v.xtop.{probe}"]) * rails[probe_rail(probe)] * 1e3
+    fig["p_vdd_osc_mw"] = abs(mean["vsosc"]) * vdd * 1e3
+    fig["beta_pre"] = osc["beta"]
     fig["lock_phase_ps"] = osc["e_lock"] * 1e12
     np.savetxt(kb.run_dir() / "phase_error.csv", np.column_stack([np.arange(CYCLES), (errs - final) * 1e12]),
                delimiter=",", header="cycle,phase_error_ps", comments="")

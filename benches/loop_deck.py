@@ -17,9 +17,12 @@ serializer's inputs).
 The logic runs in d_cosim (rtl/kabel_ctrl_cosim.sv built with vlnggen in the
 run folder) behind one input vector and one output vector, bit orders as in
 its header. d_cosim in ngspice 45 drives no output at the DC operating point
-(doc/failures.md), so for the first nanosecond the deck ORs the stored codes
-into the logic's outputs (out = logic | (pre & stored bit)); the logic shows
-the same codes by then, and the hand-over is without a step.
+(doc/failures.md), so for the first nanosecond the deck ORs the stored band
+and dac codes and osc_en into the logic's outputs (out = logic | (pre &
+stored bit));
+the logic shows the same codes by then, and the hand-over is without a
+step. inj_en is low at the operating point (the logic in reset) and the
+logic raises it at its first TRACK cycle (cosim_logic).
 
 The cost levers of the tool notes (section "Cost of the whole deck"): KLU in
 every transient deck here, a .save list of only the vectors the measures
@@ -110,12 +113,20 @@ def forced_logic(band, code, osc_en=1, inj_en=0):
 def cosim_logic(band, word, so_path, vdd):
     """kabel_ctrl in d_cosim, warm-started at (band, word), with the deck's
     operating-point preset for its first nanosecond: while apre is high each
-    output is the stored code's bit, whatever the logic gives (before its
-    first evaluation d_cosim's outputs are unknown, which the bridge would
-    put at vdd/2: an OR with the stored bit left every 0 bit there, and the
-    operating point then had to travel from that state to the running one
-    after the logic's first evaluation; doc/failures.md, 45); from 1 ns the
-    logic's own outputs."""
+    band and dac output and osc_en is the stored bit, whatever the logic
+    gives (before its first evaluation d_cosim's outputs are unknown;
+    doc/failures.md, 45); from 1 ns the logic's own outputs. inj_en has no
+    preset: the logic holds injection off in reset and raises it at its
+    first TRACK cycle (design review F23). ngspice's mixed operating point
+    first solves the analog part with every bridge output at 0 V (band 0,
+    DAC code 0, the oscillator off), then again from that solution with the
+    bridges' resolved outputs; with osc_en also 0 V in the first solution
+    the second had to turn the oscillator's bias on, which neither Newton
+    nor the steps managed at tt at 7 of 7 words, so osc_en's preset is held
+    in the analog domain (max of the bridge's output and apre: the
+    oscillator enabled in both solutions, 7 of 7; doc/failures.md, 56). The
+    deck's operating point is the product's at the stored codes with the
+    logic in reset and the oscillator enabled (the warm start, DR-9)."""
     wb, ww = bits(band, 5), bits(word, 14)
     lines = ["* ---- the logic: kabel_ctrl in d_cosim, warm start (DR-9) ----",
              f".model adcb adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)",
@@ -139,39 +150,57 @@ def cosim_logic(band, word, so_path, vdd):
     lines.append("+ [" + " ".join(f"d_{o}" for o in outs) + "] ctrl")
     stored = {f"band{b}": f"d_wb{b}" for b in range(5)}
     stored |= {f"dac{b}": f"d_ww{b + 6}" for b in range(8)}
-    stored |= {"osc_en": "d_warm", "inj_en": "d_warm"}
+    stored |= {"osc_en": "d_warm"}
     lines.append("apn d_pre d_npre inv1")
     for o in outs:
+        if o == "inj_en":
+            # no preset: low at the operating point, the logic's own after
+            lines.append(f"apl_{o} [d_npre d_{o}] d_l_{o} and2")
+            lines.append(f"apo_{o} [d_l_{o} d_{o}] d_g_{o} or2")
+            continue
         lines.append(f"apa_{o} [d_pre {stored[o]}] d_p_{o} and2")
         lines.append(f"apl_{o} [d_npre d_{o}] d_l_{o} and2")
         lines.append(f"apo_{o} [d_l_{o} d_p_{o}] d_g_{o} or2")
-    # the bridges' level for an unknown input is the stored bit's, so the
-    # analog solution before the logic's first evaluation sees the preset too
+    # the bridges' level for an unknown input is the stored bit's
     value = {f"band{b}": (band >> b) & 1 for b in range(5)} | {f"dac{b}": (word >> (b + 6)) & 1 for b in range(8)}
-    value |= {"osc_en": 1, "inj_en": 1}
+    value |= {"osc_en": 1, "inj_en": 0}
+    node = {o: o for o in outs} | {"osc_en": "lg_osc_en"}
     for v in (0, 1):
         group = [o for o in outs if value[o] == v]
         if group:
-            lines.append(f"aout{v} [" + " ".join(f"d_g_{o}" for o in group) + "] [" + " ".join(group) + f"] dacb{v}")
+            lines.append(f"aout{v} [" + " ".join(f"d_g_{o}" for o in group) + "] [" + " ".join(node[o] for o in group)
+                         + f"] dacb{v}")
+    # osc_en's preset also in the analog domain: the mixed operating point's
+    # first analog solution has every bridge output at 0 V, and with the
+    # oscillator off there the second solution had to turn its bias on
+    # (doc/failures.md, 56)
+    lines.append("Bosc osc_en 0 v=max(v(lg_osc_en),v(apre))")
     return "\n".join(lines) + "\n"
 
 
-def kick(prefix):
+def kick(prefix, at=10e-12):
     """The start: 1 mA for 20 ps into core 0's base-coil end b0p, out of b0n
-    (about 0.1 V on the base tank), from 10 ps. A current, not an .ic: the
+    (about 0.1 V on the base tank), from `at`. A current, not an .ic: the
     base coil is a short at DC, so a forced base voltage fights the coil's
     few ohms (doc/failures.md)."""
-    return f"Ikick {prefix}b0n {prefix}b0p pwl(0 0 10p 0 12p 1m 30p 1m 32p 0)\n"
+    t = at
+    return f"Ikick {prefix}b0n {prefix}b0p pwl(0 0 {t:.4e} 0 {t + 2e-12:.4e} 1m {t + 20e-12:.4e} 1m {t + 22e-12:.4e} 0)\n"
 
 
-def vtune_preset(vt):
-    """The DAC's output pole at the word's average when the run starts: a
-    source at that level through a 10 ohm switch that is closed for the
-    operating point and opens between 1 and 2 ps. The DAC's string can only
-    give whole codes at DC, and the pole (80 ns) would take the run's length
-    to reach the sigma-delta's average; the switch stands for the settled
-    pole of a warm start (doc/failures.md, 43)."""
-    return (f"Vvtp vtp 0 {vt:.6f}\nSvtp vtp vtune svtp 0 swvtp\nVsvtp svtp 0 pwl(0 1 1p 1 2p 0)\n"
+def vtune_preset(vt, hold=10e-9):
+    """The DAC's output pole at the word's average, as a warm start finds it
+    after the pole and the oscillator have settled: a source at that level
+    through a 10 ohm switch that is closed for the operating point and opens
+    at `hold`. The DAC's string can only give whole codes at DC, and the
+    pole (80 ns) would take the run's length to reach the sigma-delta's
+    average (doc/failures.md, 43). The switch stays closed while the
+    oscillator starts: its swing, rectified in the varactors' channels, draws
+    charge from vtune (it rose 5.3 mV within 2 ns and came back over about
+    100 ns through the DAC's pole, 1.5-1.9 MHz of drift over a locked run:
+    doc/failures.md, 48 and 58); held, vtune stays at the DAC's level, where
+    the settled warm start has it."""
+    return (f"Vvtp vtp 0 {vt:.6f}\nSvtp vtp vtune svtp 0 swvtp\n"
+            f"Vsvtp svtp 0 pwl(0 1 {hold:.4e} 1 {hold + 1e-12:.4e} 0)\n"
             ".model swvtp sw(vt=0.5 vh=0.1 ron=10 roff=1e12)\n")
 
 
@@ -189,7 +218,7 @@ def reference_path():
     trims = " ".join(f"trim{b}" for b in range(TRIM_BITS - 1, -1, -1))
     return ("Xbias vcs vbb vbi vtn vdd vcc 0 bias\nXref inp inn ref_p ref_n vcs vcc 0 refbuf\n"
             "Xccr ref_p ref_n ref500 vcs vcc vdd 0 cml2cmos\n"
-            f"Xpg ref_p ref_n ref500 inj_en inj_skip {trims} pls_p pls_n mid_p mid_n vbi vcs vdd vcc 0 pulsegen\n")
+            f"Xpg ref_p ref_n ref500 inj_en inj_skip {trims} pls0p pls0n pls1p pls1n pls2p pls2n pls3p pls3n mid_p mid_n vbi vcs vdd vcc 0 pulsegen\n")
 
 
 def inj_source(inj_en, vdd):
@@ -218,7 +247,7 @@ def osc_level(vdd, vcc, band, vt, trim, inj_en):
     return f"""* oscillator level: the blocks around the cores, wired as in top/kabel_octa.sp
 .include {kb.ROOT / 'top' / 'oscillator.sp'}
 {reference_path()}Xosc o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n t0p t0n tsp tsn
-+ band4 band3 band2 band1 band0 vtune pls_p pls_n mid_p mid_n rk_p rk_n osc_en
++ band4 band3 band2 band1 band0 vtune pls0p pls0n pls1p pls1n pls2p pls2n pls3p pls3n mid_p mid_n rk_p rk_n osc_en
 + vbb vtn vbi vcs vdd_osc vdd vcc 0 oscillator
 Xt4 rk_p rk_n ck_p ck_n vcs vcc 0 tapbuf
 Xsam tsn tsp ck_p ck_n q_p q_n vcs vcc 0 sampler

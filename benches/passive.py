@@ -54,18 +54,14 @@ Ven en 0 {vdd}
 Vtune vtune 0 {vdd / 2}
 {kb.band_sources(16)}
 {kb.bias_block()}
-Vpp pp vbi 0
-Vpn pn vbi 0
-Vmp mp vbi 0
-Vmn mn vbi 0
-Rrkp rkp vdd_osc 1meg
+{kb.injection_rest()}Rrkp rkp vdd_osc 1meg
 Rrkn rkn vdd_osc 1meg
 """
 
 
 def array(name, c, b, bt):
     nodes = " ".join(f"{c}{k}{s}" for k in range(4) for s in "pn") + " " + " ".join(f"{b}{k}{s}" for k in range(4) for s in "pn")
-    return (f"X{name} {nodes} {' '.join(f'{bt}{k}' for k in range(4))} bd4 bd3 bd2 bd1 bd0 vtune pp pn mp mn rkp rkn en "
+    return (f"X{name} {nodes} {' '.join(f'{bt}{k}' for k in range(4))} bd4 bd3 bd2 bd1 bd0 vtune {kb.PLS_NODES} mp mn rkp rkn en "
             "vbb vtn vbi vdd_osc vdd 0 osc_array")
 
 

@@ -35,7 +35,7 @@ KABEL_RING_READ periods:
   beta        the share of a phase error that one injection removes, from the
               run's own decay: e(c+1) = (1 - beta) e(c) on output 0's phase
               error per reference period against its final mean, over the
-              periods whose error lies within 1.5 ps of it
+              periods whose error lies within 2.5 ps of it
   dj_out<k>_ps, dj_common_ps, dj_spacing_ps   dj of each output, the ring's
               common part and the largest spacing part (kabel_meas djparts;
               the folded patterns are in the run folder, djparts_a<i>.csv)
@@ -51,7 +51,7 @@ Knobs (a development bench; the defaults are the review's case of F27):
   KABEL_RING_KIND current|conductance, KABEL_RING_AMPS (mA or mS, commas),
   KABEL_RING_WIDTH_PS (35), KABEL_RING_STAGGER (+1, -1, 0 = core 0 only),
   KABEL_RING_BAND (15), KABEL_RING_VTUNE (0.62 V), KABEL_RING_PERIODS (30),
-  KABEL_RING_READ (16), KABEL_RING_OFFSET_PS (2),
+  KABEL_RING_READ (16), KABEL_RING_OFFSET_PS (5),
   KABEL_RING_VTN_MV (0: an offset on the cores' sink bias, for the
   amplitude-to-frequency sweep of the free-running run).
 """
@@ -70,9 +70,9 @@ NMUL = 28
 STEPS_PER_CYCLE = 50
 F_NOM = 14e9
 STEP = 1 / (F_NOM * STEPS_PER_CYCLE)
-T_FREE = 3.2e-9
-T_FIT = 2.0e-9
-T_PULSE = 3.4e-9          # first pulse (about)
+T_FREE = 6.0e-9          # free-running: the frequency from T_FIT on, once the amplitude has settled
+T_FIT = 3.5e-9            # (the ring's frequency follows its amplitude while it settles)
+T_PULSE = 6.2e-9          # first pulse (about)
 EDGE = 5e-12
 
 KIND = os.environ.get("KABEL_RING_KIND", "current")
@@ -83,9 +83,11 @@ BAND = int(os.environ.get("KABEL_RING_BAND", "15"))
 VTUNE = float(os.environ.get("KABEL_RING_VTUNE", "0.62"))
 PERIODS = int(os.environ.get("KABEL_RING_PERIODS", "30"))
 READ = int(os.environ.get("KABEL_RING_READ", "16"))
-OFFSET = float(os.environ.get("KABEL_RING_OFFSET_PS", "2")) * 1e-12
+OFFSET = float(os.environ.get("KABEL_RING_OFFSET_PS", "5")) * 1e-12
 VTN_MV = float(os.environ.get("KABEL_RING_VTN_MV", "0"))
 CFRAC = float(os.environ.get("KABEL_RING_CFRAC", "0"))     # share of the charge into the collectors
+GMIX = float(os.environ.get("KABEL_RING_GMIX", "0"))       # mS: a conductance pulse at each core's crossing beside the current
+GWIDTH = float(os.environ.get("KABEL_RING_GWIDTH_PS", "18")) * 1e-12   # its width
 
 BASES = [(f"xosc.b{k}p", f"xosc.b{k}n") for k in range(4)] + [(f"xosc.c{k}p", f"xosc.c{k}n") for k in range(4)]
 OUTS = [(f"o{k}{s}", None) for k in range(8) for s in "pn"]
@@ -121,7 +123,13 @@ def injection(pulse_t0, t_ref, amp, dt_c=0.0):
             if CFRAC > 0:
                 lines.append(f"Icnj{k} xosc.c{k}p xosc.c{k}n pulse(0 {CFRAC * scale * amp * 1e-3:.6e} {td + dt_c:.6e} "
                              f"{EDGE:.3e} {EDGE:.3e} {flat:.6e} {t_ref:.9e})")
-        else:
+        if KIND == "conductance" or GMIX > 0:
+            gamp, gc = (scale * amp, centre) if KIND == "conductance" else (scale * GMIX, centre + t_ref / NMUL / 4)
+            gw = WIDTH if KIND == "conductance" else GWIDTH
+            lines.append(f"Vg{k} g{k} 0 pulse(0 {gamp * 1e-3:.6e} {gc - gw / 2 - EDGE / 2:.6e} {EDGE:.3e} {EDGE:.3e} "
+                         f"{max(gw - EDGE, 1e-13):.6e} {t_ref:.9e})")
+            lines.append(f"Bg{k} xosc.b{k}p xosc.b{k}n i=v(g{k})*(v(xosc.b{k}p)-v(xosc.b{k}n))")
+        if False:
             lines.append(f"Vg{k} g{k} 0 pulse(0 {scale * amp * 1e-3:.6e} {td:.6e} {EDGE:.3e} {EDGE:.3e} {flat:.6e} {t_ref:.9e})")
             lines.append(f"Bg{k} xosc.b{k}p xosc.b{k}n i=v(g{k})*(v(xosc.b{k}p)-v(xosc.b{k}n))")
     return "\n".join(lines) + "\n"
@@ -129,15 +137,13 @@ def injection(pulse_t0, t_ref, amp, dt_c=0.0):
 
 def deck(vdd, vcc, t_stop, inj_lines, title, wave):
     saves = sorted({f"v({n})" for p in BASES + OUTS for n in p if n})
-    rest = ("* the injection pairs' bases at their rest levels: the n side at vbi, the\n"
-            "* p side 0.45 V under it (the pulse generator's levels at tt), mid halfway\n"
-            "Epn pls_n 0 vol='v(vbi)'\nEpp pls_p 0 vol='v(vbi)-0.45'\nEmp mid_p 0 vol='v(vbi)-0.225'\nEmn mid_n 0 vol='v(vbi)-0.225'\n")
+    rest = kb.injection_rest()
     return f"""{kb.deck_head(title)}
 Xbias vcs vbb vbi vtn0 vdd vcc 0 bias
 * vtn to the cores' sinks, with the sweep's offset (0 for the pulsed runs)
 Vvtn vtn vtn0 {VTN_MV * 1e-3:.4f}
 {rest}Xosc o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n t0p t0n tsp tsn
-+ band4 band3 band2 band1 band0 vtune pls_p pls_n mid_p mid_n rk_p rk_n osc_en
++ band4 band3 band2 band1 band0 vtune {kb.PLS_NODES} mp mn rk_p rk_n osc_en
 + vbb vtn vbi vcs vdd_osc vdd vcc 0 oscillator
 * stand-ins for what the tap buffers drive: div4's and the sampler's inputs, about 20 fF a side
 Ct0p t0p 0 20f
@@ -198,7 +204,7 @@ def free_run(vdd, vcc):
     # core 0's negative peak and falling crossing of v(b0p)-v(b0n) near 3 ns:
     # a current pulse from p to n at the negative peak only adds amplitude;
     # a conductance centred on a crossing moves no crossing
-    m = (t > T_FIT) & (t < T_FIT + T)
+    m = (t > T_FREE - 0.5e-9) & (t < T_FREE - 0.5e-9 + T)
     t_neg = float(t[m][np.argmin(cols[0][m])])
     t_neg = t0 + ((t_neg - t0) % T)
     t_negc = float(t[m][np.argmin(cols[4][m])])
@@ -258,7 +264,7 @@ def judge(i, pulse_t0, t_ref, T):
     errs = np.array(errs)
     final = float(np.angle(np.mean(np.exp(2j * math.pi * errs[-READ:] / T)))) * T / (2 * math.pi)
     dev = (errs - final + T / 2) % T - T / 2
-    near = np.abs(dev[:-1]) < 1.5e-12
+    near = np.abs(dev[:-1]) < 2.5e-12
     near &= np.abs(dev[:-1]) > 0.03e-12
     idx = np.where(near)[0]
     idx = idx[idx < PERIODS - READ]

@@ -6,9 +6,10 @@ DR-5).
 Four runs at the corner: bank code 0 with the DAC at code 255 (the highest
 frequency) and bank code 31 with the DAC at code 0 (the lowest), the DAC's
 end voltages from the dac block's DC run at the corner, each started
-by a kick of either sign through the injection pair of core 0: '+' reverses
-the pair's current for 20 ps at 10 ps; '-' starts with the pair reversed and
-returns it to rest at 10 ps, an edge of the other sign. Each run lasts 8 ns;
+by a kick of either sign through the injection pair of core 0 (the four
+pairs otherwise at pulsegen's rest levels): '+' steers the pair into its p
+base for 20 ps at 10 ps, as a pulse does; '-' starts with the pair so
+steered and returns it to rest at 10 ps, an edge of the other sign. Each run lasts 8 ns;
 the last 2 ns are judged. One transient a ngspice session (design failures,
 14 and 20), with KLU and a .save of only what the measures read (design
 review, F11); each run's ngspice rusage (trantime) is in its log.
@@ -40,12 +41,6 @@ STEP = 0.7e-12   # 100 steps a cycle: the lags are read to a fraction of a degre
 
 
 def deck(vdd, vcc, band, vt, kick):
-    if kick == "+":
-        pls = ("Vpp pp vbi pulse(0 0.3 10p 5p 5p 20p 10)\n"
-               "Vpn pn vbi pulse(0 -0.3 10p 5p 5p 20p 10)")
-    else:
-        pls = ("Vpp pp vbi pwl(0 0.3 10p 0.3 15p 0)\n"
-               "Vpn pn vbi pwl(0 -0.3 10p -0.3 15p 0)")
     devices = [(k, s) for k in range(4) for s in "pn"]
     vbc = "\n".join(f"let dvbc{k}{s} = v(xosc.b{k}{s})-v(xosc.c{k}{s})\nmeas tran vbc{k}{s} max dvbc{k}{s} from=1n to={T_STOP}"
                     for k, s in devices)
@@ -59,7 +54,7 @@ def deck(vdd, vcc, band, vt, kick):
              + [f"v(xosc.{n}{k}{s})" for n in "bc" for k, s in devices] + [f"v(xosc.xarr.xk{k}.e{s})" for k, s in devices])
     return f"""{kb.deck_head('kabel-octa start bench')}
 Xosc o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n t0p t0n tsp tsn
-+ bd4 bd3 bd2 bd1 bd0 vtune pp pn mp mn rkp rkn en vbb vtn vbi vcs vdd_osc vdd vcc 0 oscillator
++ bd4 bd3 bd2 bd1 bd0 vtune {kb.PLS_NODES} mp mn rkp rkn en vbb vtn vbi vcs vdd_osc vdd vcc 0 oscillator
 * vtune at the DAC's end voltage (the dac block's DC output at this corner)
 Vtune vtune 0 {vt}
 {kb.band_sources(band)}
@@ -68,10 +63,7 @@ Vdo vdd_osc 0 {vdd}
 Vcc vcc 0 {vcc}
 Ven en 0 {vdd}
 {kb.bias_block()}
-{pls}
-Vmp mp vbi 0
-Vmn mn vbi 0
-{chr(10).join(f"Cl{k}{s} o{k}{s} 0 15f" for k in range(8) for s in "pn")}
+{kb.injection_rest(kick)}{chr(10).join(f"Cl{k}{s} o{k}{s} 0 15f" for k in range(8) for s in "pn")}
 Ct0p t0p 0 20f
 Ct0n t0n 0 20f
 Ctsp tsp 0 20f

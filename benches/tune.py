@@ -41,7 +41,7 @@ def deck(vdd, vcc, code, level, end):
     time step (code 30, tt), where a fresh session runs (doc/failures.md)."""
     return f"""{kb.deck_head('kabel-octa tune bench')}
 Xosc o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n t0p t0n tsp tsn
-+ bd4 bd3 bd2 bd1 bd0 vtune pp pn mp mn rkp rkn en vbb vtn vbi vcs vdd_osc vdd vcc 0 oscillator
++ bd4 bd3 bd2 bd1 bd0 vtune {kb.PLS_NODES} mp mn rkp rkn en vbb vtn vbi vcs vdd_osc vdd vcc 0 oscillator
 * vtune held at the DAC's end voltages from the dac block's DC run (its
 * output is a DC level here; its devices need not run in the transient)
 Vtune vtune 0 {level}
@@ -51,13 +51,9 @@ Vdo vdd_osc 0 {vdd}
 Vcc vcc 0 {vcc}
 Ven en 0 {vdd}
 {kb.bias_block()}
-* injection and replica at rest, as with the pulse generators idle
-* the kick: one 20 ps reversal of the injection pair's current at 10 ps
-Vpp pp vbi pulse(0 0.3 10p 5p 5p 20p 10)
-Vpn pn vbi pulse(0 -0.3 10p 5p 5p 20p 10)
-Vmp mp vbi 0
-Vmn mn vbi 0
-* serializer loads, 15 fF a side; divider and sampler loads on the taps
+* injection and replica at rest, as between pulses; the kick: one 20 ps
+* pulse of core 0's injection pair at 10 ps
+{kb.injection_rest('+')}* serializer loads, 15 fF a side; divider and sampler loads on the taps
 {chr(10).join(f"Cl{k}{s} o{k}{s} 0 15f" for k in range(8) for s in "pn")}
 Ct0p t0p 0 20f
 Ct0n t0n 0 20f

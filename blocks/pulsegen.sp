@@ -1,6 +1,6 @@
 * pulsegen: the one injection pulse generator of kabel-octa (HBT CML on vcc,
-* skip retiming in CMOS on vdd). Architecture, section Blocks, row pulsegen;
-* design review F2, F3, F7, F8, F17, F18.
+* skip retiming in CMOS on vdd). Architecture, section Blocks, row pulsegen,
+* and section Oscillator; design review F2, F3, F7, F8, F17, F18, F20, F25.
 *
 * Ports (in order):
 *   ref_p ref_n  in   CML reference from refbuf (vcc / vcc-0.3 V), vcc domain,
@@ -10,37 +10,56 @@
 *                     the inj_skip retiming on its falling edge, about 1.2 ns
 *                     after the pulse, so the gate changes between pulses.
 *   inj_en       in   1.2 V CMOS, vdd domain: low holds the pulse gate's
-*                     current in the rest side (no pulse); mid keeps running.
+*                     current in the rest side (no pulse on any output); mid
+*                     keeps running. Its rise is retimed on refc's falling
+*                     edge like inj_skip, so the first pulse after it is
+*                     whole; its fall turns the pulses off at once and
+*                     clears the retiming flops (with injection off each
+*                     latch has one DC state).
 *   inj_skip     in   1.2 V CMOS level from the 125 MHz logic, vdd domain.
 *                     Two flops on refc's falling edge: the gate is held off
 *                     for exactly one reference period after the first
 *                     falling edge of refc that sees inj_skip high, so
-*                     exactly one pulse is dropped (the first reference rising
-*                     edge after that falling edge of refc), however long the
-*                     level stays high (F18).
+*                     exactly one pulse period is dropped (the first reference
+*                     rising edge after that falling edge of refc), however
+*                     long the level stays high (F18). The four outputs come
+*                     from the one gate, so all four drop the same period.
 *   trim6..trim0 in   1.2 V CMOS, binary, vdd domain; they drive npn
 *                     current switches of the mid interpolator's 7-bit DAC
 *                     (bases at CMOS levels). A higher code gives a later mid
-*                     edge; the pulse does not move (F17).
-*   pls_p pls_n  out  the pulse, vcc -> vdd_osc crossing: each side is an npn
-*                     follower on vcc coupled through 1 pF to the port, and
-*                     the port is held at its rest level through 3 kohm (F3:
-*                     the pair rests fully steered): pls_n rests at vbi, pls_p
-*                     at vlo, about 0.45 V under vbi at tt (blk_pulsegen,
-*                     2026-12-21: 0.542 V against 0.988 V; 0.4 V was the
-*                     aim), and during a pulse (35 ps, 1.7%
-*                     duty, 3 ns coupling) each side moves by the gate's
-*                     0.4 V less the coupling's loss (about 0.36 V), so the
-*                     sides swap. The rest levels shift by the pulse's mean,
-*                     under 7 mV.
+*                     edge; the pulses do not move (F17).
+*   pls0p pls0n .. pls3p pls3n
+*                out  core k's pulse (F20: the ring is injected in its own
+*                     mode, a pair on every core): pls<k> is the pulse gate's
+*                     pulse after k+1 stagger stages, so core k's pulse centre
+*                     sits k steps after core 0's, a step of T0/8 (8.93 ps
+*                     at 14 GHz, set at tt), in the lagging mode's order.
+*                     vcc -> vdd_osc crossing: each side is an npn follower
+*                     on vcc coupled through 1 pF to the port, and the port
+*                     is held at its rest level through 3 kohm (F3: the pair
+*                     rests fully steered): pls<k>n rests at vbi, pls<k>p at
+*                     vlo, 0.35 V under vbi. During a pulse (about 35 ps,
+*                     1.7% duty, 3 ns coupling) each side moves by the
+*                     coupled swing and the sides swap; the p side's peak
+*                     reaches vbi (F25: the injection tail keeps its
+*                     headroom), because vbi - vlo is set equal to the p
+*                     side's coupled excursion at the pulse's peak (about
+*                     0.35 V of a stage's 0.42 V: a 35 ps pulse reaches
+*                     about 0.85 of the swing through a stage's time
+*                     constant, where mid's square wave passes all of it).
+*                     The rest levels shift by the pulse's mean, under 7 mV.
 *   mid_p mid_n  out  500 MHz square wave whose rising crossing (mid_p up)
-*                     marks the pulse centre at trim code 64; the same output
-*                     stage as pls, held at vmd, halfway between vbi and vlo,
-*                     so that each side swings between about vbi and vlo like pls
-*                     (the replica stage sees pls's levels).
+*                     marks core 0's pulse centre at trim code 64; the same
+*                     output stage as the pulses, after a stagger stage of
+*                     its own (so mid passes the delay pulse 0 passes in d0),
+*                     held at vmd, set so that each side's high level is at
+*                     vbi like the pulses' (the replica's tail sees the
+*                     injection tails' headroom, F25). mid swings the
+*                     stage's full 0.43 V, so its low level sits about 0.08 V
+*                     under vlo.
 *   vbi          in   DC level from the bias block (about Vbe + 0.15 V), vdd
-*                     domain level: the rest levels hang on it (pls_n's 3 kohm
-*                     and the reference string to vmd and vlo).
+*                     domain level: the rest levels hang on it (pls<k>n's 3
+*                     kohm and the reference string to vmd and vlo).
 *   vcs          in   CML tail bias (0.3 V on each tail's R_E), vcc domain.
 *   vdd          1.2 V rail: the retiming flops and gates, the trim
 *                inverters, the nMOS bias mirror (25 uA).
@@ -54,38 +73,87 @@
 *   6-9 ps each over the corners (the corner spread of an HBT CML stage is
 *   about 1.8x, slow_hot against fast_cold).
 *   Interpolators (pg_x): two pairs into one load, each pair's current set
-*   by nMOS units of the vgn mirror through npn switches. xA = (s0, s3) and
-*   xB = (s4, s7) at a fixed split of 48/80 units; xM = (s2, s5) at the trim
-*   code (code c: c units on s5's pair, 128 - c on s2's). Each tap drives
-*   the next stage and one interpolator pair but s1 and s6 (the next stage
-*   only): the loads are symmetric about s3.5, the centre of both. All three
-*   interpolate over three stages, so xM's edge carries the same kind of
-*   interpolation delay as xA's and xB's (the pulse centre against mid holds
-*   over the corners); the 48/80 split of xA and xB sets the pulse centre on
-*   mid near code 64 (set at tt; the mid gate's static half and the pulse
-*   gate differ by a few ps). 30 fF on each interpolator output slows its edge so that
-*   the two partial edges overlap: that makes the trim nearly linear.
+*   by nMOS units of the vgn mirror through npn switches. xA = (s0, s3) at
+*   69/59 units and xB = (s4, s7) at 45/83; xM = (s2, s5) at the trim
+*   code (code c: c units on s5's pair, 128 - c on s2's). The mean of the
+*   xA and xB splits sets the pulse centre on mid at code 64, their
+*   difference the pulse's width (35 ps aimed over the four outputs); both
+*   set at tt. Each tap drives the next stage and one interpolator pair but
+*   s1 and s6 (the next stage only): the loads are symmetric about s3.5, the
+*   centre of both. All three interpolate over three stages, so xM's edge
+*   carries the same kind of interpolation delay as xA's and xB's (the pulse
+*   centre against mid holds over the corners). 30 fF on each interpolator
+*   output slows its edge so that the two partial edges overlap: that makes
+*   the trim nearly linear.
 *   Pulse gate (pg_and): pulse = xA AND NOT xB as two series-gated halves
 *   into one load pair, one with xA on top and not-xB below, the other the
 *   other way round, so each edge of the pulse is the mean of an upper-input
 *   and a lower-input delay. Mid gate: the same cell with xM against static
 *   levels, so mid passes the same delays. The tails are nMOS sinks steered
-*   by nMOS switches either into the gate (gen high) or, through the npn
-*   cascode Qh, into the rest side (gen low): with inj_en low or during a
-*   skipped period the rest side carries the whole current, as at rest.
-*   Outputs (pg_out): see pls_p pls_n above. The first form set the rest
+*   by nMOS switches either into the gate (S, gate at gen) or, through the
+*   npn cascode Qh, into the rest side (H, gate at a fixed vgh = 0.9 V):
+*   with gen at vdd S takes the tail and H is off, with gen low H does. The
+*   two steer as a pair, so the tail's current always has a way into a load
+*   and a change of the steering leaves no spurious pulse (doc/failures.md,
+*   53). With inj_en low or during a skipped period the rest side carries
+*   the whole current, as at rest.
+*   Stagger (pg_stg, F20): d0 = stg(gate), d1 = stg(d0), d2 = stg(d1),
+*   d3 = stg(d2); each stage drives its core's two output stages and the
+*   next stage, and d3 drives a dummy stage (dx) so that every stage sees
+*   the same load. The gate drives d0 alone, so all four pulses pass the
+*   same kind of stage and the gate's swing is a stage's. The step is one
+*   stage's delay, 1.1 kohm at 0.38 mA (0.42 V), 8.93 ps at tt with that
+*   load. Mid: the mid gate drives its own stage dm, which drives mid's
+*   output stages and a dummy stage (dmx), as d0 drives d1. The dummies'
+*   outputs carry 6 fF each: a dummy with no load makes a lighter Miller
+*   load than a loaded stage (step 3 read 9.64 ps against 8.87 with a
+*   loaded fifth stage), 16 fF a heavier one's opposite (8.64 ps); 6 fF
+*   gives 8.88 ps at tt. A capacitor is not a stage's load over corners.
+*   Outputs (pg_out): see pls0p above. The first form set the rest
 *   levels DC-coupled, with a level loop on the output sinks (pls_n's mean
 *   against vbi); that loop took the whole multiplier's operating point out
 *   of the solver's reach (design review F1; doc/failures.md, 41), so the
 *   outputs are now coupled and their rest levels are set by resistors.
-*   Retiming: two static transmission-gate flops on refc's falling edge,
-*   q1 = inj_skip, q2 = q1 one period later; gen = inj_en AND NOT (q1 AND NOT q2).
-* Known shortfalls (blk_pulsegen, 2026-12-21, with the coupled outputs): the
-* pulse is 37.3 ps at tt, 53.9 ps at slow_hot and 41.3 ps at slow_cold (the
-* line's gate delays spread over the corners, F7); the mid edge sits 1.1-3.2
-* ps before the pulse centre at code 64 (the xA/xB split was set with the
-* first output stage); 16.7-20.6 mW against the 12 mW row; no operating
-* point at fast_cold; beta from core 0 short of 0.2 (doc/failures.md, 36).
+*   Rest levels (F25): a string vbi - Rr1 - vmd - Rr2 - vlo carries 54 uA of
+*   the vgn mirror (34 units). vbi - vlo (0.35 V) equals the pulses' coupled
+*   excursion, vbi - vmd (0.21 V) half of mid's coupled swing. Over corners:
+*   the excursion is a stage's swing, 0.3 V x R_L/R_t (vcs puts 0.3 V on
+*   R_t), times the coupling's ratio and the fraction a 35 ps pulse
+*   reaches; the gap is 0.3 V x (Rr1 + Rr2)/12 kohm times the mirror's
+*   gain (vgn carries 0.3 V over 12 kohm). Both are 0.3 V times a ratio of
+*   rppd, so the resistor corner and vcs's temperature cancel; what does not
+*   cancel: the fraction (the pulse's width against a stage's time constant,
+*   both CML delays, so it holds roughly), the followers' Vbe over their
+*   current step, and the vgn units' drain-voltage dependence (34 units
+*   carry 54 uA at tt, not 34 x 1.04 uA).
+*   Retiming: three static transmission-gate flops on refc's falling edge,
+*   cleared while inj_en is low: qen = inj_en, q1 = inj_skip, q2 = q1 one
+*   period later; gen = inj_en AND qen AND NOT (q1 AND NOT q2).
+* Measured (blk_pulsegen, tt, 2026-12-22, scratch, the block as committed
+* with 12-unit loads): pulses 34.4-36.65 ps wide; steps 8.945, 8.96, 8.91
+* ps; mid 0.32 ps before pulse 0's centre; the p sides' peaks within 13 mV
+* of vbi; 35.7 mV on the lines between pulses (the trim's steps, the skip,
+* inj_en's changes); 27.1 mW. The sign-off run's figures are in the
+* README.
+* Known shortfalls (same runs and slow_hot): the step and the width are free
+* CML delays (F21 is not built): at slow_hot the steps are 12.2-12.5 ps (3.5
+* ps over T0/8) and the pulses 47.8-51.2 ps; at slow_hot the p sides' peaks
+* read -10 to -19 mV against vbi (pls0p rests 369 mV under vbi there against
+* 355 at tt: the string's mirror current grows against the stages' swing,
+* and the wider pulse lowers the coupled rest more, inferred); the pulses
+* narrow by about 0.8 ps a stage and output 3's peak sits 10 mV under output
+* 2's (the chain's erosion and the dummy's capacitor); the trim's largest
+* step is 0.43 ps against 0.2 (F24); 26.9 mW at tt against 12-15 mW (the
+* seven stagger and mid stages take 6.5 mW, the ten output followers 5.0).
+* No operating point at slow_hot and fast_cold with the final block (at
+* slow_cold one: pulse 42.1 ps, mid +1.46 ps, scratch). Before the stagger,
+* slow_cold reached one only in ngspice's transient-op fallback after
+* Newton, gmin and source stepping had failed (scratch op, 2026-12-21); the
+* HBT model's self-heating meets NaN, and a chain of three of the line's
+* stages with ideal inputs already needs true gmin stepping (slow models at
+* 27 C and -40 C, not at 0 C or -20 C). Small changes (the gate's units,
+* the dummies, the followers' size) turn the slow_cold result either way;
+* no circuit cause is known (doc/failures.md, 38).
 .subckt pg_buf ip in op on vcs vcc gnd
 XQa on ip e gnd npn13G2 Nx=1
 XQb op in e gnd npn13G2 Nx=1
@@ -119,14 +187,16 @@ XQ1u q uap h1 gnd npn13G2 Nx=1                $ half 1: upper on u_a, lower on l
 XQ2u r uan h1 gnd npn13G2 Nx=1
 XQ1l h1 lap s1 gnd npn13G2 Nx=1
 XQ2l r lan s1 gnd npn13G2 Nx=1
-XM1 w1 vgn gnd gnd sg13_lv_nmos w=460.8u l=2u ng=384   $ 384 units: 0.4 mA a half (0.2 mA left the pulse at +0.22 V, pgout)
-XS1 s1 g w1 gnd sg13_lv_nmos w=8u l=0.13u ng=2         $ into the gate while g is high
-XH1 hd gb w1 gnd sg13_lv_nmos w=8u l=0.13u ng=2        $ into the hold cascode while g is low
+XM1 w1 vgn gnd gnd sg13_lv_nmos w=331.2u l=2u ng=276   $ 276 units: 0.41 mA a half at tt (384 gave 0.56 mA, a 0.56 V swing); 0.42 V into 0.5 kohm,
+*                                                a stagger stage's swing: the gate drives d0 as d0 drives d1
+XS1 s1 g w1 gnd sg13_lv_nmos w=8u l=0.13u ng=2         $ into the gate while g is high (vdd)
+XH1 hd gb w1 gnd sg13_lv_nmos w=8u l=0.13u ng=2        $ into the hold cascode while g is low: gb is a fixed
+*                                                level between 0 and vdd (vgh), so S and H steer as a pair
 XQ3u q ubp h2 gnd npn13G2 Nx=1                $ half 2: upper on u_b, lower on l_b
 XQ4u r ubn h2 gnd npn13G2 Nx=1
 XQ3l h2 lbp s2 gnd npn13G2 Nx=1
 XQ4l r lbn s2 gnd npn13G2 Nx=1
-XM2 w2 vgn gnd gnd sg13_lv_nmos w=460.8u l=2u ng=384
+XM2 w2 vgn gnd gnd sg13_lv_nmos w=331.2u l=2u ng=276
 XS2 s2 g w2 gnd sg13_lv_nmos w=8u l=0.13u ng=2
 XH2 hd gb w2 gnd sg13_lv_nmos w=8u l=0.13u ng=2
 XRk1 h1 gnd gnd rhigh w=0.5u l=118u           $ 5 uA keep-alive: an upper pair whose lower device is off
@@ -142,11 +212,21 @@ XRr vcc r gnd rppd w=4u l=7.2u
 .ends pg_and
 
 .subckt pg_out q port ref vcc gnd
-XQf vcc q fe gnd npn13G2 Nx=2                 $ output follower
-XRs fe gnd gnd rppd w=1u l=14u                $ 3.8 kohm: about 0.4 mA
-XCl fe port cap_cmim w=26u l=26u              $ 1 pF against the pair's ~0.1 pF: about 0.9 of the swing passes
+XQf vcc q fe gnd npn13G2 Nx=1                 $ output follower; Nx=1 for the Nx=2 pair it drives (was Nx=2 for Nx=5)
+XRs fe gnd gnd rppd w=1u l=28u                $ 7.3 kohm: about 0.2 mA (0.1 mA widened the pulse by 6 ps: this current pulls the falling side)
+XCl fe port cap_cmim w=26u l=26u              $ 1 pF against the pair's few tens of fF: nearly all of the swing passes
 XRd port ref gnd rppd w=0.5u l=5.8u           $ 3 kohm to the rest level: with 1 pF, 3 ns (the pulse is 35 ps, 1.7% duty)
 .ends pg_out
+
+.subckt pg_stg ip in op on vcs vcc gnd
+* stagger stage (F20): its delay is the step between two cores' pulses
+XQa on ip e gnd npn13G2 Nx=1                  $ Nx=1 at 0.38 mA: near the device's peak fT, the least load on the stage before
+XQb op in e gnd npn13G2 Nx=1
+XRa vcc op gnd rppd w=2u l=8.3u               $ 1.1 kohm: 0.42 V at 0.38 mA, the output stage's swing; with two output
+XRb vcc on gnd rppd w=2u l=8.3u               $ stages and the next stage on it the delay is 8.93 ps at tt (1 kohm at 0.41 mA: 8.0-8.3)
+XQt e vcs t gnd npn13G2 Nx=1
+XRt t gnd gnd rppd w=2u l=6.08u               $ 0.83 kohm: 0.38 mA from vcs's 0.3 V (the least current for the swing and the step)
+.ends pg_stg
 
 .subckt pg_inv a y vdd gnd
 XMp y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
@@ -165,24 +245,37 @@ XMn1 y a x gnd sg13_lv_nmos w=0.6u l=0.13u
 XMn2 x b gnd gnd sg13_lv_nmos w=0.6u l=0.13u
 .ends pg_nand
 
+.subckt pg_nand3 a b c y vdd gnd
+XMp1 y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMp2 y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMp3 y c vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMn1 y a x1 gnd sg13_lv_nmos w=0.9u l=0.13u
+XMn2 x1 b x2 gnd sg13_lv_nmos w=0.9u l=0.13u
+XMn3 x2 c gnd gnd sg13_lv_nmos w=0.9u l=0.13u
+.ends pg_nand3
+
+
 .subckt pg_tg a y c cb vdd gnd
 XMn a c y gnd sg13_lv_nmos w=0.3u l=0.13u
 XMp a cb y vdd sg13_lv_pmos w=0.6u l=0.13u
 .ends pg_tg
 
-.subckt pg_dff d q c cb vdd gnd
-* falling-edge flop: master transparent while c is high, slave while c is low
+.subckt pg_dff d q c cb clrb vdd gnd
+* falling-edge flop: master transparent while c is high, slave while c is
+* low; clrb low clears it (q = 0) and gives each latch one DC state: a
+* latch that holds at DC has two solutions, and the operating point's gmin
+* steps fold between them (doc/failures.md, 41)
 XT1 d m c cb vdd gnd pg_tg
-XI1 m mb vdd gnd pg_inv
+XI1 m clrb mb vdd gnd pg_nand
 XI2 mb mf vdd gnd pg_inv
 XT2 mf m cb c vdd gnd pg_tg
 XT3 mb s cb c vdd gnd pg_tg
 XI3 s q vdd gnd pg_inv
-XI4 q sf vdd gnd pg_inv
+XI4 q clrb sf vdd gnd pg_nand
 XT4 sf s c cb vdd gnd pg_tg
 .ends pg_dff
 
-.subckt pulsegen ref_p ref_n refc inj_en inj_skip trim6 trim5 trim4 trim3 trim2 trim1 trim0 pls_p pls_n mid_p mid_n vbi vcs vdd vcc gnd
+.subckt pulsegen ref_p ref_n refc inj_en inj_skip trim6 trim5 trim4 trim3 trim2 trim1 trim0 pls0p pls0n pls1p pls1n pls2p pls2n pls3p pls3n mid_p mid_n vbi vcs vdd vcc gnd
 * ---- nMOS bias vgn: 25 uA, 0.3 V over 12 kohm (a CML tail's ratio), mirrored
 XQbias pb vcs eb gnd npn13G2 Nx=1
 XRbias eb gnd gnd rppd w=0.5u l=22u           $ 12 kohm: 25 uA
@@ -206,19 +299,20 @@ XQd1 vcc s7p dd gnd npn13G2 Nx=1
 XQd2 vcc s7n dd gnd npn13G2 Nx=1
 XQdt dd vcs ddt gnd npn13G2 Nx=1
 XRdt ddt gnd gnd rppd w=1u l=4.4u
-* ---- interpolators: xA (s0, s3), xB (s4, s7) at 48/80 units, xM (s2, s5) at the code
+* ---- interpolators: xA (s0, s3) at 69/59 units, xB (s4, s7) at 45/83, xM (s2, s5) at the code
 XxA s0p s0n s3p s3n iap ian naA nbA vcc gnd pg_x
 XhA iap ian xap xan vcs vcc gnd pg_buf        $ sharpener: the interpolator's slow edge (30 fF) made the gate a partial pulse
 XQxA1 naA vdh dA1 gnd npn13G2 Nx=1
-XMxA1 dA1 vgn gnd gnd sg13_lv_nmos w=57.6u l=2u ng=48   $ 48/80: the pulse centre on mid at code 64 (32/96 gave mid_err -2.8 ps, pgout)
+XMxA1 dA1 vgn gnd gnd sg13_lv_nmos w=82.8u l=2u ng=69   $ xA 69/59, xB 45/83: the mean puts pulse 0's centre on mid at code 64,
+*                                              the difference sets the width (48/80 for both, with the first stagger sizes: 31.3 ps, mid 1.3 ps early)
 XQxA2 nbA vdh dA2 gnd npn13G2 Nx=1
-XMxA2 dA2 vgn gnd gnd sg13_lv_nmos w=96u l=2u ng=80
+XMxA2 dA2 vgn gnd gnd sg13_lv_nmos w=70.8u l=2u ng=59
 XxB s4p s4n s7p s7n ibp ibn naB nbB vcc gnd pg_x
 XhB ibp ibn xbp xbn vcs vcc gnd pg_buf        $ sharpener, as xA's
 XQxB1 naB vdh dB1 gnd npn13G2 Nx=1
-XMxB1 dB1 vgn gnd gnd sg13_lv_nmos w=57.6u l=2u ng=48
+XMxB1 dB1 vgn gnd gnd sg13_lv_nmos w=54u l=2u ng=45
 XQxB2 nbB vdh dB2 gnd npn13G2 Nx=1
-XMxB2 dB2 vgn gnd gnd sg13_lv_nmos w=96u l=2u ng=80
+XMxB2 dB2 vgn gnd gnd sg13_lv_nmos w=99.6u l=2u ng=83
 XxM s2p s2n s5p s5n imp imn na nb vcc gnd pg_x
 XhM imp imn xmp xmn vcs vcc gnd pg_buf        $ sharpener, as xA's: mid passes the same stage
 * trim DAC: bit k is 2^k units of 1.04 uA (l=2u: the units' drains differ by
@@ -269,43 +363,83 @@ XfM2 xmn fmn vcc gnd pg_fol
 XfS1 sh fsh vcc gnd pg_fol
 XfS2 sl fsl vcc gnd pg_fol
 * ---- pulse gate: xA AND NOT xB, steered by gen; hold cascode into pr
-Xgp xap xan fbn fbp xbn xbp fap fan pq pr gen genb hd vgn vcc gnd pg_and
+Xgp xap xan fbn fbp xbn xbp fap fan pq pr gen vgh hd vgn vcc gnd pg_and
 XQh pr vdh hd gnd npn13G2 Nx=2
 XRhk hd gnd gnd rhigh w=0.5u l=118u
 * ---- mid gate: xM through both halves, always on (its hold cascode stays off)
 Xgm xmp xmn fsh fsl sh sl fmp fmn mq mr vdd gnd hdm vgn vcc gnd pg_and
 XQhm mr vdh hdm gnd npn13G2 Nx=2
 XRhkm hdm gnd gnd rhigh w=0.5u l=118u
+* ---- stagger (F20): core k's pulse after k+1 stages; the gate drives d0 alone
+Xd0 pr pq d0p d0n vcs vcc gnd pg_stg
+Xd1 d0p d0n d1p d1n vcs vcc gnd pg_stg
+Xd2 d1p d1n d2p d2n vcs vcc gnd pg_stg
+Xd3 d2p d2n d3p d3n vcs vcc gnd pg_stg
+Xdx d3p d3n dxp dxn vcs vcc gnd pg_stg        $ dummy: d3 sees the load d0-d2 see
+XCx1 dxp gnd cap_cmim w=2u l=2u               $ 6 fF: the dummy's output edge near a loaded stage's (its Miller load on d3;
+XCx2 dxn gnd cap_cmim w=2u l=2u               $ no cap gave a 9.6 ps step into d3, 16 fF 8.6 ps, 6 fF 8.9 ps at tt)
+* ---- mid's stage: the delay pulse 0 passes in d0, with d0's load
+Xdm mr mq dmp dmn vcs vcc gnd pg_stg
+Xdmx dmp dmn dmxp dmxn vcs vcc gnd pg_stg     $ dummy, as d1 on d0
+XCx3 dmxp gnd cap_cmim w=2u l=2u              $ 6 fF, as the pulse chain's dummy
+XCx4 dmxn gnd cap_cmim w=2u l=2u
 * ---- outputs: each coupled through 1 pF and held at its rest level through
-* 3 kohm. pls_n rests at vbi (its high level), pls_p at vlo (aimed at vbi -
-* 0.4 V, 0.45 V under it at tt), mid_p and mid_n (a square wave, half the
-* time on each level) at vmd, halfway, so that every output swings between
-* about vbi and vlo. The rest
-* levels are vbi less a vgn-mirror current through rppd: a ratio of rppd times
-* the tails' 0.3 V, like the swings. No loop (F1: the level loop of the first
-* form took the deck's operating point out of the solver's reach).
-Xop1 pr pls_p vlo vcc gnd pg_out
-Xop2 pq pls_n vbi vcc gnd pg_out
-Xom1 mr mid_p vmd vcc gnd pg_out
-Xom2 mq mid_n vmd vcc gnd pg_out
-XRr1 vbi vmd gnd rppd w=0.5u l=7.4u           $ 3.9 kohm: vmd half a step under vbi
-XRr2 vmd vlo gnd rppd w=0.5u l=7.4u           $ the same again: vlo (0.45 V under vbi at tt, blk_pulsegen)
-XMr vlo vgn gnd gnd sg13_lv_nmos w=40.8u l=2u ng=34   $ 34 units of the vgn mirror: about 58 uA at tt, more than
-*                                               34 x 1.04 uA (set from 48 units, which gave 0.56 V; not re-set to 0.4 V)
-XCr1 vmd gnd cap_cmim w=26u l=26u             $ 1 pF each: the outputs' coupled kicks stay small
-XCr2 vlo gnd cap_cmim w=26u l=26u
+* 3 kohm. pls<k>n rests at vbi (its high level), pls<k>p at vlo, the pulses'
+* coupled excursion under vbi, so that the p side's peak reaches vbi (F25);
+* mid_p and mid_n (a square wave, half the time on each level) at vmd, half
+* of mid's coupled swing under vbi, so that their high level is vbi too.
+* The rest levels are vbi less a vgn-mirror current through rppd: a ratio of
+* rppd times the tails' 0.3 V, like the swings. No loop (F1: the level loop
+* of the first form took the deck's operating point out of the solver's
+* reach).
+Xo0p d0p pls0p vlo vcc gnd pg_out
+Xo0n d0n pls0n vbi vcc gnd pg_out
+Xo1p d1p pls1p vlo vcc gnd pg_out
+Xo1n d1n pls1n vbi vcc gnd pg_out
+Xo2p d2p pls2p vlo vcc gnd pg_out
+Xo2n d2n pls2n vbi vcc gnd pg_out
+Xo3p d3p pls3p vlo vcc gnd pg_out
+Xo3n d3n pls3n vbi vcc gnd pg_out
+Xom1 dmp mid_p vmd vcc gnd pg_out
+Xom2 dmn mid_n vmd vcc gnd pg_out
+XRr1 vbi vmd gnd rppd w=0.5u l=7.23u          $ 3.9 kohm: vmd 0.21 V under vbi, half of mid's coupled swing
+XRr2 vmd vlo gnd rppd w=0.5u l=4.73u          $ 2.6 kohm: vlo 0.35 V under vbi, the pulses' coupled excursion (F25)
+XMr vlo vgn gnd gnd sg13_lv_nmos w=40.8u l=2u ng=34   $ 34 units of the vgn mirror: 54 uA at tt, more than 34 x 1.04 uA
+*                                               (the units' current follows their drain voltage)
+XCr1 vmd gnd cap_cmim w=26u l=26u             $ 1 pF each: the outputs' coupled kicks stay small (the four pulses
+XCr2 vlo gnd cap_cmim w=26u l=26u             $ lift vlo about 15 mV, back within the period)
 * ---- inj_skip retiming and the gate's enable (vdd)
 Xic1 refc cb vdd gnd pg_inv
 Xic2 cb c vdd gnd pg_inv
-Xf1 inj_skip q1 c cb vdd gnd pg_dff
-Xf2 q1 q2 c cb vdd gnd pg_dff
+Xf1 inj_skip q1 c cb inj_en vdd gnd pg_dff
+Xf2 q1 q2 c cb inj_en vdd gnd pg_dff
 Xiq2 q2 q2b vdd gnd pg_inv
 Xnk q1 q2b kb vdd gnd pg_nand
-Xne inj_en kb genb0 vdd gnd pg_nand
+Xf0 inj_en qen c cb inj_en vdd gnd pg_dff
+* inj_en retimed like inj_skip: the gate's steering turns on only at refc's
+* falling edge, between pulses, so the first pulse after inj_en rises is a
+* whole one (unretimed, a rise 0.3-0.5 ns after an edge cut into the pulse).
+* inj_en also enters the gate itself, so a low inj_en turns the pulses off
+* at once, and it clears the three flops: with injection off (the logic's
+* reset, the whole multiplier's operating point) every latch has one state
+Xne qen kb inj_en genb0 vdd gnd pg_nand3
 Xib0 genb0 gen0 vdd gnd pg_inv
-Xib1 gen0 genb vdd gnd pg_inv4
-Xig genb gen vdd gnd pg_inv4
-* gen and genb each drive four 8 um switch gates: 4x inverters, so the
-* steering settles within about 100 ps of refc's fall, long before the next
-* pulse (with minimum inverters it took 400 ps and reached the pulse)
+* the steering: gen drives the gate's switches S (0 or vdd); the rest
+* side's switches H sit on a fixed gate, vgh = 0.9 V. With S's gate at vdd
+* the shared sink node w rises to about 0.55 V and H, 0.35 V above it, is
+* off; with S's gate low H carries the tail with w near 0.3 V. So the two
+* switches steer the tail as a pair does, and the tail's current always
+* has a way into a load. With H on genb = NOT gen the steering had to
+* pass through both gates low: H's current fell as genb fell, the sink
+* ran out of headroom before S closed, and the rest side lost its current
+* for about 100 ps at each turn-on: a spurious pulse of a third of a pulse
+* (240 mV on pls0, blk_pulsegen glitch_mv, tt) at inj_en's rise and at
+* each skip's end
+Xig0 gen0 gq vdd gnd pg_inv
+Xig gq gen vdd gnd pg_inv4
+* gen drives four 8 um switch gates: a 4x stage, so the steering settles
+* within about 100 ps of refc's fall, long before the next pulse
+XRh1 vdd vgh gnd rppd w=0.5u l=19u            $ 10 kohm and 30 kohm: vgh = 0.75 vdd, 30 uA
+XRh2 vgh gnd gnd rppd w=0.5u l=56u
+XCh vgh gnd cap_cmim w=26u l=26u              $ 1 pF: the switches' gate charge does not move vgh
 .ends pulsegen

@@ -34,14 +34,22 @@
 //   one edge later, from state RST.
 //   RST (reset asserted, and until the first edge after release): the
 //   outputs present the preset, from the inputs:
-//     warm = 1: band = warm_band, dac = warm_word[13:6], osc_en = inj_en = 1
+//     warm = 1: band = warm_band, dac = warm_word[13:6], osc_en = 1, inj_en = 0
 //     warm = 0: band = 16, dac = 128, osc_en = inj_en = 0
 //   so that a deck started from its DC operating point finds the codes there
 //   (Verilator starts every register at zero, which is state RST with the
-//   synchroniser asserting reset). Caveat: ngspice-45's d_cosim drives no
-//   output at the operating point (its outputs stay 0 until the first time
-//   step plus its delay), so a deck must make this preset itself for the
-//   operating point; the cosim demo deck shows how and measures it.
+//   synchroniser asserting reset). With warm the oscillator so runs from
+//   the operating point at the stored codes, and the reference path runs for
+//   the clk edges the synchroniser takes, without injection: the logic never
+//   injects in reset (design review F23; architecture, section Logic, steps
+//   4 and 6). A pulse train that started with the reference would come
+//   while the reference path's delays still settle (about 10 ns) and move
+//   the locked phase; in the product injection starts only after
+//   acquisition, with the reference long running. Caveat: ngspice-45's
+//   d_cosim drives no output at the operating point (its outputs stay 0
+//   until the first time step plus its delay), so a deck must make this
+//   preset itself for the operating point; the cosim demo deck shows how
+//   and measures it.
 //   With warm, the sigma-delta runs on warm_word from the first clk edge even
 //   in RST (it resets from rst_n, not from the synchroniser): dac shows
 //   warm_word[13:6] until that edge, then the sigma-delta's code of
@@ -50,7 +58,9 @@
 //   At the first edge after release RST loads band = warm_band and the word
 //   = warm_word and goes to TRACK (warm = 1), or goes to IDLE (warm = 0). The
 //   registers load the very codes the preset showed, and the sigma-delta goes
-//   on from its state, so band and dac do not glitch.
+//   on from its state, so band and dac do not glitch. inj_en rises at that
+//   edge: injection and tracking start together, at the first TRACK cycle,
+//   the third clk edge after rst_n rises.
 //   TRACK: osc_en = inj_en = 1; band holds; the word follows the sampler's
 //   signs (kabel_track); dac is its sigma-delta code (kabel_sdm).
 //   IDLE: osc_en = 1, inj_en = 0, band = 16, dac = 128, for good. This is a
@@ -180,7 +190,7 @@ module kabel_ctrl #(
   assign band   = in_rst ? band_preset : band_q;
   assign dac    = (in_rst & !(warm & sdm_run)) ? dac_preset : sdm_code;
   assign osc_en = in_rst ? warm : 1'b1;
-  assign inj_en = in_rst ? warm : tracking;
+  assign inj_en = tracking;  // never in RST, with or without warm (F23)
 
   // The word register itself is read through word_d only.
   /* verilator lint_off UNUSEDSIGNAL */

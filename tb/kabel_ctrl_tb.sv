@@ -11,15 +11,19 @@
 // make -s -C tb run. A case that fails stays in and is counted.
 //
 // Cases
-//   warm_preset      t = 0 and reset with warm: outputs show the stored codes;
-//                    without warm: 16, 128, 0, 0; presets follow the inputs.
+//   warm_preset      t = 0 and reset with warm: band and dac show the stored
+//                    codes, osc_en 1, inj_en 0 (no injection in reset,
+//                    design review F23); without warm: 16, 128, 0, 0;
+//                    presets follow the inputs.
 //   track_entry      release with warm at several words: TRACK on the third
 //                    clk edge, word = warm_word; band never differs from
 //                    warm_band; dac is warm_word[13:6] at release and, from
 //                    the first clk edge on (the sigma-delta runs on the
 //                    stored word while the synchroniser still holds RST),
-//                    within the sigma-delta's bound around warm_word/64;
-//                    osc_en and inj_en stay 1.
+//                    within the sigma-delta's bound around warm_word/64 and
+//                    bit-exact against the model of its equations, across
+//                    the TRACK entry; osc_en stays 1; inj_en is 0 up to the
+//                    third edge and 1 from it, in every DUT.
 //   track_dir        each sign sum (+4, +2, 0, -2, -4) moves the word by
 //                    exactly POL*GAIN*s a cycle, for POL = +1 and -1 and
 //                    GAIN = 1 and 8; the dac mean moves the same way.
@@ -49,12 +53,28 @@
 //   idle_path        reset and release without warm: IDLE on the third edge,
 //                    band 16, dac 128, osc_en 1, inj_en 0 for 2000 cycles
 //                    under random bb.
-//   reset_reassert   rst_n falls in TRACK: outputs show the preset at once.
+//   reset_reassert   rst_n falls in TRACK: outputs show the preset at once
+//                    (inj_en falls at once).
 //   track_frac       the product's configuration (FRAC = 5): each sign sum
 //                    moves the accumulator by exactly POL*GAIN*s a cycle,
 //                    the word is its top 14 bits (so 32 cycles of s move the
 //                    word by POL*s), and it saturates at 16383.96875 and at
 //                    0 without wrapping.
+//   inj_gate         warm, from TRACK: rst_n falls, is held three edges,
+//                    rises for one edge (the synchroniser not yet through),
+//                    falls for two, rises again. Every change of each DUT's
+//                    inj_en is logged: exactly one fall, at rst_n's fall, and
+//                    one rise, at the third clk edge after the last release;
+//                    band never changes; dac changes only on clk edges or
+//                    at a fall of rst_n, and matches the model edge by edge
+//                    after the release.
+// Every warm start (the cases that use warm_track: track_dir, word_sat_top,
+// word_sat_bottom, sdm_mean, sdm_shaping, reset_reassert, track_frac,
+// inj_gate) checks the entry as track_entry does (warm_check), in all four
+// DUTs: band = warm_band and osc_en 1 throughout; dac = warm_word[13:6] up
+// to the first clk edge after release, then the model's codes; inj_en 0 and
+// state RST in reset and up to the third edge; from the third edge state
+// TRACK and inj_en 1, band and dac going on unchanged.
 module kabel_ctrl_tb;
 
   // ---------------------------------------------------------------- inputs
@@ -88,6 +108,11 @@ module kabel_ctrl_tb;
   kabel_ctrl dut_f (
       .clk, .rst_n, .div_clk, .div_state, .bb, .warm, .warm_band, .warm_word,
       .band(band_f), .dac(dac_f), .osc_en(osc_en_f), .inj_en(inj_en_f));
+
+  // The four DUTs' enables as vectors {p, n, g, f}.
+  logic [3:0] inj_all, osc_all;
+  assign inj_all = {inj_en_p, inj_en_n, inj_en_g, inj_en_f};
+  assign osc_all = {osc_en_p, osc_en_n, osc_en_g, osc_en_f};
 
   // Lone sigma-delta with its own input.
   logic        sdm_en = 1'b0;
@@ -150,15 +175,85 @@ module kabel_ctrl_tb;
     #2 rst_n = 1'b1;
   endtask
 
-  // Warm start at (w0, b0) with s = 0, then n edges after the release.
+  // The sigma-delta's equations (kabel_sdm), one clk edge on the state i1s,
+  // i2s: returns the code.
+  function automatic int sdm_ref(input int x, input bit en, inout int i1s, inout int i2s);
+    int xc, i1, i2, v, q, y, i1n, s2;
+    xc = (x > 16320) ? 16320 : x;
+    i1 = en ? i1s : 0;
+    i2 = en ? i2s : 0;
+    v = xc + i1 + i2;
+    q = v >>> 6;  // floor(v/64) for negative v as well
+    y = (q < 0) ? 0 : (q > 255 ? 255 : q);
+    i1n = i1 + xc - 64 * y;
+    s2 = i2 + i1n;
+    i1s = i1n;
+    i2s = (s2 < 0) ? 0 : (s2 > 63 ? 63 : s2);
+    return y;
+  endfunction
+
+  // The DUTs' sigma-delta from the warm start on (it leaves reset with rst_n
+  // and runs on warm_word from the first edge; s = 0 keeps word_d there).
+  int e_i1, e_i2, e_code;
+  task automatic entry_model_start();
+    e_i1 = 0;
+    e_i2 = 0;
+    e_code = -1;
+  endtask
+  task automatic entry_model_step(input logic [13:0] w);
+    e_code = sdm_ref(int'(w), 1'b1, e_i1, e_i2);
+  endtask
+
+  // Warm start at (w, b) under s = 0, k clk edges after the release (k < 0:
+  // rst_n low; k = 0: released, before the first edge). All four DUTs:
+  // band = b and osc_en = 1 throughout; inj_en = 0 and state RST up to the
+  // third edge, inj_en = 1 and state TRACK from it; dac = w[13:6] up to the
+  // first edge, then the model's code.
+  task automatic warm_check(input logic [13:0] w, input logic [4:0] b, input int k,
+                            input string tag);
+    logic [3:0] inj_want;
+    logic [1:0] st_want;
+    int dac_want;
+    inj_want = (k >= 3) ? 4'b1111 : 4'b0000;
+    st_want = (k >= 3) ? 2'(ST_TRACK) : 2'(ST_RST);
+    dac_want = (k <= 0) ? int'(w[13:6]) : e_code;
+    if (band_p !== b || band_n !== b || band_g !== b || band_f !== b)
+      note_err($sformatf("%s word %0d, edge %0d: band %0d/%0d/%0d/%0d, not %0d", tag, w, k,
+                         band_p, band_n, band_g, band_f, b));
+    if (osc_all !== 4'b1111)
+      note_err($sformatf("%s word %0d, edge %0d: osc_en %4b", tag, w, k, osc_all));
+    if (inj_all !== inj_want)
+      note_err($sformatf("%s word %0d, edge %0d: inj_en %4b, not %4b", tag, w, k, inj_all,
+                         inj_want));
+    if (dut_p.state !== st_want || dut_n.state !== st_want || dut_g.state !== st_want ||
+        dut_f.state !== st_want)
+      note_err($sformatf("%s word %0d, edge %0d: state %0d/%0d/%0d/%0d, not %0d", tag, w, k,
+                         dut_p.state, dut_n.state, dut_g.state, dut_f.state, st_want));
+    if (int'(dac_p) != dac_want || int'(dac_n) != dac_want || int'(dac_g) != dac_want ||
+        int'(dac_f) != dac_want || $isunknown({dac_p, dac_n, dac_g, dac_f}))
+      note_err($sformatf("%s word %0d, edge %0d: dac %0d/%0d/%0d/%0d, not %0d", tag, w, k,
+                         dac_p, dac_n, dac_g, dac_f, dac_want));
+  endtask
+
+  // Warm start at (w0, b0) with s = 0, then n edges after the release,
+  // checking the preset in reset and the entry edge by edge (warm_check).
   task automatic warm_track(input logic [13:0] w0, input logic [4:0] b0, input int n);
     warm = 1'b1;
     warm_word = w0;
     warm_band = b0;
     bb = 4'b0011;
     do_reset(4);
+    warm_check(w0, b0, -1, "warm_track");
     release_rst();
-    repeat (n) tick();
+    #0.5;
+    warm_check(w0, b0, 0, "warm_track");
+    entry_model_start();
+    for (int k = 1; k <= n; k++) begin
+      tick();
+      entry_model_step(w0);
+      warm_check(w0, b0, k, "warm_track");
+    end
+    if (n < 3) note_err($sformatf("warm_track: %0d edges do not reach TRACK", n));
   endtask
 
   // Deterministic pseudo-random numbers (xorshift32).
@@ -189,9 +284,12 @@ module kabel_ctrl_tb;
       tick();
       #2;
       if (band_p !== warm_band || dac_p !== warm_word[13:6] || osc_en_p !== 1'b1 ||
-          inj_en_p !== 1'b1)
+          inj_en_p !== 1'b0)
         note_err($sformatf("warm preset band %0d dac %0d osc %0b inj %0b for %0d/%0d",
                            band_p, dac_p, osc_en_p, inj_en_p, warm_band, warm_word));
+      if (osc_all !== 4'b1111 || inj_all !== 4'b0000)
+        note_err($sformatf("warm preset: osc_en %4b inj_en %4b over the four DUTs", osc_all,
+                           inj_all));
     end
     warm = 1'b0;
     tick();
@@ -199,6 +297,9 @@ module kabel_ctrl_tb;
     if (band_p !== 5'd16 || dac_p !== 8'd128 || osc_en_p !== 1'b0 || inj_en_p !== 1'b0)
       note_err($sformatf("cold preset band %0d dac %0d osc %0b inj %0b",
                          band_p, dac_p, osc_en_p, inj_en_p));
+    if (osc_all !== 4'b0000 || inj_all !== 4'b0000)
+      note_err($sformatf("cold preset: osc_en %4b inj_en %4b over the four DUTs", osc_all,
+                         inj_all));
     if (dut_p.state !== 2'(ST_RST)) note_err("state left RST while reset");
     case_end("warm_preset");
   endtask
@@ -213,19 +314,24 @@ module kabel_ctrl_tb;
     warm_band = b;
     bb = 4'b0011;  // s = 0: the word stays at w
     do_reset(4);
+    warm_check(w, b, -1, "track_entry");
     release_rst();
     entered_at = -1;
     first_mod_checked = 0;
-    // Just after the asynchronous release: still the preset.
+    // Just after the asynchronous release: still the preset, no injection.
     #0.5;
-    if (band_p !== b || dac_p !== w[13:6] || osc_en_p !== 1'b1 || inj_en_p !== 1'b1)
-      note_err($sformatf("word %0d: band %0d dac %0d at release", w, band_p, dac_p));
+    if (band_p !== b || dac_p !== w[13:6] || osc_en_p !== 1'b1 || inj_en_p !== 1'b0)
+      note_err($sformatf("word %0d: band %0d dac %0d inj_en %0b at release", w, band_p, dac_p,
+                         inj_en_p));
+    warm_check(w, b, 0, "track_entry");
+    entry_model_start();
     for (edges_after = 1; edges_after <= 12; edges_after++) begin
       // Sample 1 ns after each edge and mid-cycle.
       for (int ph = 0; ph < 2; ph++) begin
         if (ph == 0) begin
           @(posedge clk);
           #1;
+          entry_model_step(w);
           if (entered_at < 0 && dut_p.state === 2'(ST_TRACK)) begin
             entered_at = edges_after;
             if (dut_p.u_track.word !== w)
@@ -235,9 +341,12 @@ module kabel_ctrl_tb;
         if (band_p !== b)
           note_err($sformatf("word %0d: band %0d, not %0d, %0d edges after release",
                              w, band_p, b, edges_after));
-        if (osc_en_p !== 1'b1 || inj_en_p !== 1'b1)
-          note_err($sformatf("word %0d: osc_en %0b inj_en %0b after release",
-                             w, osc_en_p, inj_en_p));
+        // inj_en 0 through RST, 1 from the first TRACK cycle on.
+        if (osc_en_p !== 1'b1 || inj_en_p !== ((edges_after >= 3) ? 1'b1 : 1'b0) ||
+            inj_en_p !== (dut_p.state === 2'(ST_TRACK)))
+          note_err($sformatf("word %0d: osc_en %0b inj_en %0b %0d edges after release",
+                             w, osc_en_p, inj_en_p, edges_after));
+        warm_check(w, b, edges_after, "track_entry");
         begin
           int xc = (int'(w) > 16320) ? 16320 : int'(w);
           int lo = (xc - 63) >>> 6;
@@ -379,13 +488,7 @@ module kabel_ctrl_tb;
       longint sum = 0;
       real mean, target, err_lsb;
       int lo = 255, hi = 0;
-      warm = 1'b1;
-      warm_word = words[i];
-      warm_band = 5'd16;
-      bb = 4'b0011;
-      do_reset(4);
-      release_rst();
-      repeat (3) tick();
+      warm_track(words[i], 5'd16, 3);
       if (dut_p.state !== 2'(ST_TRACK)) note_err("not in TRACK");
       repeat (4096) begin
         tick();
@@ -410,17 +513,8 @@ module kabel_ctrl_tb;
   int m_i1_min, m_i1_max;
 
   function automatic int model_step(input int x, input bit en);
-    int xc, i1, i2, v, q, y, i1n, s2;
-    xc = (x > 16320) ? 16320 : x;
-    i1 = en ? m_i1 : 0;
-    i2 = en ? m_i2 : 0;
-    v = xc + i1 + i2;
-    q = v >>> 6;  // floor(v/64) for negative v as well
-    y = (q < 0) ? 0 : (q > 255 ? 255 : q);
-    i1n = i1 + xc - 64 * y;
-    s2 = i2 + i1n;
-    m_i1 = i1n;
-    m_i2 = (s2 < 0) ? 0 : (s2 > 63 ? 63 : s2);
+    int y;
+    y = sdm_ref(x, en, m_i1, m_i2);
     if (m_i1 < m_i1_min) m_i1_min = m_i1;
     if (m_i1 > m_i1_max) m_i1_max = m_i1;
     return y;
@@ -538,13 +632,7 @@ module kabel_ctrl_tb;
     real pa, pb, fa, fb, slope;
     int lo_word = 16383, hi_word = 0;
     case_begin();
-    warm = 1'b1;
-    warm_word = 14'd8192;
-    warm_band = 5'd16;
-    bb = 4'b0011;
-    do_reset(4);
-    release_rst();
-    repeat (3) tick();
+    warm_track(14'd8192, 5'd16, 3);
     // Settle 1024 cycles, then record NFFT cycles. The input of each code
     // is word_d just before its edge.
     @(posedge clk);
@@ -671,13 +759,7 @@ module kabel_ctrl_tb;
 
   task automatic case_reset_reassert();
     case_begin();
-    warm = 1'b1;
-    warm_word = 14'd5000;
-    warm_band = 5'd9;
-    bb = 4'b0011;
-    do_reset(4);
-    release_rst();
-    repeat (10) tick();
+    warm_track(14'd5000, 5'd9, 10);
     bb = 4'b1111;
     repeat (50) tick();
     if (dut_p.state !== 2'(ST_TRACK)) note_err("not in TRACK");
@@ -686,15 +768,126 @@ module kabel_ctrl_tb;
     warm_band = 5'd2;
     #1 rst_n = 1'b0;
     #0.1;
-    if (band_p !== 5'd2 || dac_p !== 8'(7000 / 64) || osc_en_p !== 1'b1 || inj_en_p !== 1'b1)
-      note_err($sformatf("after rst_n fell: band %0d dac %0d", band_p, dac_p));
+    if (band_p !== 5'd2 || dac_p !== 8'(7000 / 64) || osc_en_p !== 1'b1 || inj_en_p !== 1'b0)
+      note_err($sformatf("after rst_n fell: band %0d dac %0d inj_en %0b", band_p, dac_p,
+                         inj_en_p));
+    if (inj_all !== 4'b0000) note_err($sformatf("after rst_n fell: inj_en %4b", inj_all));
     case_end("reset_reassert");
+  endtask
+
+  // ------------------------------------------------------------ inj_gate
+  // Monitors: every change of each DUT's inj_en (time and value), and of
+  // band and dac, while mon is set.
+  localparam int LOGN = 8;
+  bit mon = 1'b0;
+  realtime inj_t[4][LOGN];
+  logic inj_v[4][LOGN];
+  int inj_n[4];
+  int band_changes, dac_bad;
+  realtime rst_falls[4];
+  int n_rst_falls;
+
+  task automatic log_inj(input int d, input logic v);
+    if (inj_n[d] < LOGN) begin
+      inj_t[d][inj_n[d]] = $realtime;
+      inj_v[d][inj_n[d]] = v;
+    end
+    inj_n[d]++;
+  endtask
+
+  // A dac change is allowed on a clk edge (8k + 4 ns) or at a fall of rst_n.
+  task automatic log_dac();
+    realtime t = $realtime;
+    real ph = t - 8.0 * $floor(t / 8.0);
+    bit ok = (ph > 4.0 - 1e-6 && ph < 4.0 + 1e-6);
+    for (int i = 0; i < n_rst_falls; i++)
+      if (t > rst_falls[i] - 1e-6 && t < rst_falls[i] + 1e-6) ok = 1'b1;
+    if (!ok) dac_bad++;
+  endtask
+
+  always @(inj_en_p) if (mon) log_inj(0, inj_en_p);
+  always @(inj_en_n) if (mon) log_inj(1, inj_en_n);
+  always @(inj_en_g) if (mon) log_inj(2, inj_en_g);
+  always @(inj_en_f) if (mon) log_inj(3, inj_en_f);
+  always @(band_p or band_n or band_g or band_f) if (mon) band_changes++;
+  always @(dac_p or dac_n or dac_g or dac_f) if (mon) log_dac();
+
+  // rst_n falls at posedge + 2 and is held for n edges; checks the preset.
+  task automatic gate_fall(input logic [13:0] w, input logic [4:0] b, input int n);
+    @(posedge clk);
+    #2;
+    rst_falls[n_rst_falls] = $realtime;
+    n_rst_falls++;
+    rst_n = 1'b0;
+    for (int k = 0; k < n; k++) begin
+      #0.5 warm_check(w, b, -1, "inj_gate");
+      tick();
+      warm_check(w, b, -1, "inj_gate");
+    end
+  endtask
+
+  task automatic gate_one(input logic [13:0] w, input logic [4:0] b);
+    realtime t_rise;
+    warm_track(w, b, 6);
+    for (int d = 0; d < 4; d++) inj_n[d] = 0;
+    band_changes = 0;
+    dac_bad = 0;
+    n_rst_falls = 0;
+    t_rise = -1.0;
+    mon = 1'b1;
+    gate_fall(w, b, 3);
+    // A short release: one edge, the synchroniser not yet through.
+    release_rst();
+    #0.5 warm_check(w, b, 0, "inj_gate");
+    entry_model_start();
+    tick();
+    entry_model_step(w);
+    warm_check(w, b, 1, "inj_gate");
+    gate_fall(w, b, 2);
+    // The release that goes through.
+    release_rst();
+    #0.5 warm_check(w, b, 0, "inj_gate");
+    entry_model_start();
+    for (int k = 1; k <= 8; k++) begin
+      @(posedge clk);
+      if (k == 3) t_rise = $realtime;
+      #1;
+      entry_model_step(w);
+      warm_check(w, b, k, "inj_gate");
+      #4 warm_check(w, b, k, "inj_gate");
+    end
+    mon = 1'b0;
+    for (int d = 0; d < 4; d++) begin
+      if (inj_n[d] != 2)
+        note_err($sformatf("word %0d: DUT %0d's inj_en changed %0d times, not 2", w, d,
+                           inj_n[d]));
+      else if (inj_v[d][0] !== 1'b0 || inj_t[d][0] != rst_falls[0] ||
+               inj_v[d][1] !== 1'b1 || inj_t[d][1] != t_rise)
+        note_err($sformatf({"word %0d: DUT %0d's inj_en %0b at %0.3f ns, %0b at %0.3f ns;",
+                            " want 0 at %0.3f, 1 at %0.3f"},
+                           w, d, inj_v[d][0], inj_t[d][0], inj_v[d][1], inj_t[d][1],
+                           rst_falls[0], t_rise));
+    end
+    if (band_changes != 0) note_err($sformatf("word %0d: band changed %0d times", w, band_changes));
+    if (dac_bad != 0)
+      note_err($sformatf("word %0d: dac changed %0d times off the clk edges and rst_n falls", w,
+                         dac_bad));
+  endtask
+
+  task automatic case_inj_gate();
+    case_begin();
+    gate_one(14'd10000, 5'd21);
+    gate_one(14'd0, 5'd0);
+    gate_one(14'd16383, 5'd31);
+    gate_one(14'd8191, 5'd16);
+    case_end("inj_gate");
   endtask
 
   // ------------------------------------------------------------ t = 0
   initial begin
     #0.5;
-    if (band_p !== 5'd21 || dac_p !== 8'(10000 / 64) || osc_en_p !== 1'b1 || inj_en_p !== 1'b1) begin
+    if (band_p !== 5'd21 || dac_p !== 8'(10000 / 64) || osc_en_p !== 1'b1 || inj_en_p !== 1'b0 ||
+        osc_all !== 4'b1111 || inj_all !== 4'b0000) begin
       t0_ok = 1'b0;
       t0_msg = $sformatf("t = 0: band %0d dac %0d osc %0b inj %0b", band_p, dac_p, osc_en_p,
                          inj_en_p);
@@ -716,6 +909,7 @@ module kabel_ctrl_tb;
     case_idle_path();
     case_reset_reassert();
     case_track_frac();
+    case_inj_gate();
     $display("kabel_ctrl_tb: %0d passed, %0d failed", n_cases - failures, failures);
     $display("failures = %0d", failures);
     $finish;

@@ -11,8 +11,9 @@
 *   inj_skip        a level from the 125 MHz logic; the pulse generator
 *                   retimes it and drops the first pulse after it rises (F18)
 * Signal path (architecture, section Signal flow):
-*   refbuf -> pulsegen -> pulse on rest levels -> osc_array's injection pair
-*          on core 0 (one pulse generator: design review F2, F3)
+*   refbuf -> pulsegen -> four pulses on rest levels, T0/8 apart ->
+*          osc_array's injection pair on each core (one pulse generator:
+*          design review F2, F3; injection in the ring's own mode: F20)
 *   pulsegen's mid-pulse edge (it runs with injection off) -> replica
 *          injection stage in osc_array -> fifth tapbuf -> sampler clock (DR-3)
 *   core 3's tapbuf, inverted -> sampler data: at lock its rising crossing
@@ -67,16 +68,17 @@ Xbias vcs vbb vbi vtn vdd_bias vcc_bias gnd bias
 
 * ---- reference path ----
 Xref inp inn ref_p ref_n vcs vcc_ref gnd refbuf
-* the one pulse generator (F2): the pulse on rest levels near vbi into core
-* 0's injection pair, gated by inj_en; its mid-pulse edge runs while the
-* oscillator runs and drives the replica stage; ref500 clocks inj_skip's
-* retiming
+* the one pulse generator (F2): four pulses on rest levels near vbi, one
+* into each core's injection pair, core k's k T0/8 after core 0's (the
+* ring's own mode, design review F20), gated by inj_en; its mid-pulse edge
+* (core 0's pulse centre) runs while the oscillator runs and drives the
+* replica stage; ref500 clocks inj_skip's retiming
 Xpg ref_p ref_n ref500 inj_en inj_skip trim6 trim5 trim4 trim3 trim2 trim1 trim0
-+ pls_p pls_n mid_p mid_n vbi vcs vdd_pg vcc_pg gnd pulsegen
++ pls0p pls0n pls1p pls1n pls2p pls2n pls3p pls3n mid_p mid_n vbi vcs vdd_pg vcc_pg gnd pulsegen
 
 * ---- the oscillator: cells, coils, output and tap buffers ----
 Xosc o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n t0p t0n tsp tsn
-+ band4 band3 band2 band1 band0 vtune pls_p pls_n mid_p mid_n rk_p rk_n osc_en
++ band4 band3 band2 band1 band0 vtune pls0p pls0n pls1p pls1n pls2p pls2n pls3p pls3n mid_p mid_n rk_p rk_n osc_en
 + vbb vtn vbi vcs vdd_osc vdd_oscl vcc_osc gnd oscillator
 
 * ---- sampler: data from core 3 inverted, clock from the replica path ----

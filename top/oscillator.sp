@@ -19,14 +19,14 @@
 * Ports: o0p o0n ... o7p o7n   output phases 0..7 (CML on vcc)
 *        t0p t0n               core 0's tap, to div4
 *        tsp tsn               core 3's tap, to the sampler's data input
-*        band4..band0 vtune pls_p pls_n mid_p mid_n rk_p rk_n en
+*        band4..band0 vtune pls0p pls0n pls1p pls1n pls2p pls2n pls3p pls3n mid_p mid_n rk_p rk_n en
 *        vbb vtn vbi vcs vdd_osc vdd vcc gnd
 .include coils.sp
 .subckt oscillator o0p o0n o1p o1n o2p o2n o3p o3n o4p o4n o5p o5n o6p o6n o7p o7n
-+ t0p t0n tsp tsn band4 band3 band2 band1 band0 vtune pls_p pls_n mid_p mid_n rk_p rk_n en
++ t0p t0n tsp tsn band4 band3 band2 band1 band0 vtune pls0p pls0n pls1p pls1n pls2p pls2n pls3p pls3n mid_p mid_n rk_p rk_n en
 + vbb vtn vbi vcs vdd_osc vdd vcc gnd
 Xarr c0p c0n c1p c1n c2p c2n c3p c3n b0p b0n b1p b1n b2p b2n b3p b3n bt0 bt1 bt2 bt3
-+ band4 band3 band2 band1 band0 vtune pls_p pls_n mid_p mid_n rk_p rk_n en vbb vtn vbi
++ band4 band3 band2 band1 band0 vtune pls0p pls0n pls1p pls1n pls2p pls2n pls3p pls3n mid_p mid_n rk_p rk_n en vbb vtn vbi
 + vdd_osc vdd gnd osc_array
 Xcoil c0p c0n c1p c1n c2p c2n c3p c3n b0p b0n b1p b1n b2p b2n b3p b3n vdd_osc bt0 bt1 bt2 bt3 gnd coils
 * output buffers

@@ -12,30 +12,33 @@ fractional bits below it) and a second-order sigma-delta into an 8-bit
 resistor-string DAC on MOS varactors.
 
 This is the first closed loop with the first loop's review repaired in part
-(design review F1-F19): every block is a transistor netlist on the kit, and
-the logic holds the tracking filter, the sigma-delta and the warm start. The
-loop locks on the blocks' behavioural views (behav/, from the first loop).
-The whole transistor deck, wired as the product and with no aid, locks at
-tt in the sign-off run (rows locked and settle met there: 1.10 ppm, 10
-cycles, settle at its limit; spur, dj and preset error not met); at slow_hot
-its 40-cycle run reaches its end unlocked (beta 0.053 with a 57 ps pulse),
-and the cold corners stop at an operating point (design review F1, open). The band search, acquisition, lock detection, the register block, the
+(design review F1-F19) and the locked loop's review's first repairs (F20-F27:
+injection in the ring's own mode). Every block is a transistor netlist on
+the kit, and the logic holds the tracking filter, the sigma-delta and the
+warm start. The ring is injected in its own mode: one pulse generator gives
+four pulses, T0/8 apart, one into an injection pair on each core at that
+core's own zero-kick instant, and the cores' degeneration (a capacitor
+between the emitters, no resistor) keeps their amplitude from turning into
+phase. The band search, acquisition, lock detection, the register block, the
 event-driven model, the drawn oscillator cell and the logic's flow are the
-next issues; signoff/pending lists every row, cell and case not met or not
-built yet.
+next issues; the reference-held pulse line and the operating point over
+codes and corners are the next one (design review F21, F22, F24);
+signoff/pending lists every row, cell and case not met or not built yet.
 
 ## Block diagram
 
 ```
- ref (50 ohm) -> refbuf -+-> pulsegen (one; inj_en, inj_skip retimed, trim[6:0]) -+
-                         |     pulse on rest levels -> injection pair on core 0 --+--+  osc_array: four npn13G2
-                         |     mid-pulse edge (runs with injection off)             |  cores, emitter sinks,
-                         |        -> replica injection stage -> tapbuf -> sampler clock  5-bit MIM banks, MOS
-                         |                      sampler data <- tapbuf <- core 3 (inv.)  varactors; idle pairs (the
-                         +-> cml2cmos -> presc4 -> CLK125 -> logic (and skip retiming)   same devices) on cores 1-3;
- core 0 -> tapbuf -> div4 -> div7 -> cml2cmos -> presc4 -> DIV125, Gray state -> logic   coils: coupled pi, Q 10-12
+ ref (50 ohm) -> refbuf -+-> pulsegen (one; inj_en and inj_skip retimed, trim[6:0]) ---+
+                         |     four pulses on rest levels, T0/8 apart (the ring's own  |   osc_array: four npn13G2
+                         |     mode) -> an injection pair on each core k at its own     |   cores, emitter sinks, a
+                         |     zero-kick instant                                        +-> capacitor between the
+                         |     mid-pulse edge (runs with injection off)                     emitters, 5-bit MIM banks,
+                         |        -> replica injection stage -> tapbuf -> sampler clock     MOS varactors; coils:
+                         |                      sampler data <- tapbuf <- core 3 (inv.)     coupled pi, Q 10-12
+                         +-> cml2cmos -> presc4 -> CLK125 -> logic (and the retiming)
+ core 0 -> tapbuf -> div4 -> div7 -> cml2cmos -> presc4 -> DIV125, Gray state -> logic
  sampler -> cml2cmos -> deser4 -> bb[3:0] at CLK125 -> logic
- logic -> band[4:0]; word -> sigma-delta -> dac[7:0] -> rppd string -> vtune
+ logic -> band[4:0]; word -> sigma-delta -> dac[7:0] -> rppd string -> vtune; osc_en, inj_en
  four cores' bases -> 8 x outbuf (AC-coupled) -> eight phases, 15 fF a side
  bias (no reset, own start-up) -> vcs, vbb, vbi, vtn;  por -> presc4, deser4, logic reset
 ```

@@ -41,17 +41,19 @@ counted in the tune and spacing benches, since they include the buffers.
 
 ## Injection interface (pulsegen to osc_array)
 
-- pulsegen drives `pls_p pls_n` (the injection pulse, about 35 ps wide, once a
-  reference period) and `mid_p mid_n` (an edge at the pulse centre: the
-  reference delayed by half the pulse width, from a tap at half the delay
-  line, DR-3). Both are AC-coupled inside pulsegen onto the bias `vbi` through
-  rppd resistors, with the same coupling network, so that the injection pair
-  and its replica in osc_array see the same levels. At rest pls_n is high and
-  pls_p low.
-- trim[3:0] (1.2 V CMOS) trims the delay of the mid tap in 16 steps, over a
-  range that covers the sampler offset and the core-spacing error (second
-  review of the plan, case 1). The injection instance ties it to mid-code
-  1000, so that both instances stay identical.
+- pulsegen drives four pulses, `pls0p pls0n` .. `pls3p pls3n`, one into
+  each core's injection pair (design review F20: the ring injected in its
+  own mode), pulse k T0/8 after pulse 0 (8.9 ps at 14 GHz, a chain of
+  equal CML stages after the one pulse gate), each about 35 ps wide, once a
+  reference period; and `mid_p mid_n`, an edge at pulse 0's centre that runs
+  with injection off (DR-3, F2). Each output is an npn follower on vcc
+  coupled through 1 pF onto a rest level held through 3 kohm: pls<k>n rests
+  at vbi, pls<k>p 0.35 V under it, so that the pulse's high level is vbi
+  (F25); mid halfway. At rest pls<k>n is high and pls<k>p low.
+- inj_en and inj_skip are retimed on refc's falling edge: a pulse is
+  dropped or resumed whole, never cut (F18).
+- trim[6:0] (1.2 V CMOS) moves the mid edge over at least +-10 ps (F17); the
+  pulses do not move with it.
 
 ## Level converters and CMOS
 

@@ -559,6 +559,182 @@ doc/notes/NAME.md; here is the short form.
       train's grid, and how the injection's kick relaxes over the following
       cycles).
 
+## Injection in the ring's own mode (design review F20-F27, runs of 2026-12-21, evening)
+
+49. **The ring's common part came from the cores, not the injection.** The
+    ring alone under four staggered ideal current pulses (development bench
+    ring: the oscillator level without the pulse generator, the pairs at
+    rest, band 15, vtune 0.62 V, tt) reproduced the review's F27: beta 0.39
+    at 2 mA a core, dj 4.8 ps per unit of beta, common part 3.8 and spacing
+    2.2. What the common part is: each output's edges jump late by about 1.5
+    ps at the pulse and relax back with the amplitude (about 290 ps); the
+    same trajectory on the cores' bases (1.8 ps), so not the buffers. A
+    conductance pulse (20 mS, 18 ps) took 20% of the amplitude and the
+    edges jumped early by 1.3 ps: the shift follows the amplitude's kick
+    either way, about 6 ps per unit of dA/A. It is not a static
+    amplitude-to-frequency slope: with the sinks' bias offset by -40 to +40
+    mV the swing moved from 0.58 to 0.83 Vppd and the frequency by under 6
+    MHz. Read on the run's emitters: their mean rose 25 mV after each pulse
+    and came back with the amplitude, so each device's mean Vbe and charge
+    move with the amplitude at fixed bias current. Cause: the emitters were
+    nearly shorted together at 14 GHz (400 fF, 28 ohm), so each Vbe swung
+    with the whole base swing. Tried (ring bench, one amplitude each): 190
+    ohm with 300 fF 4.0 ps per unit of beta, 200 fF 1.8, 150 fF 1.25-1.29,
+    100 fF 1.35 (swing 0.58 Vppd); smaller devices (10 or 8 units a side
+    instead of 16) 5.2 and 5.5; the charge split into the collectors 3.9-4.1
+    (the same); a conductance beside the current (amplitude-neutral) 1.8 at
+    20 mS but spacing 2.1, 5.7 at 40 mS. Fix: the degeneration's capacitor
+    cut (below, 50).
+
+50. **The degeneration took the loop gain at slow_hot's lowest code.** With
+    190 ohm and 150 fF the ring did not start at slow_hot, code 31, DAC code
+    0 (start bench: the swing fell 0.6 a ns); 300 ohm -0.47, 190 ohm with
+    200 fF -0.07, 11-unit sinks -0.60, 150 ohm -0.86 a ns. Cause: the
+    resistor's loss at 12.4 GHz, where the capacitor's reactance is larger.
+    Fix: no resistor; the sinks' triode resistance (about 240 ohm across)
+    is the resistive part, and 200 fF: +0.75 a ns, settled at 0.40 Vppd by
+    6 ns; the ring alone 0.87-0.90 ps per unit of beta (common 0.35-0.40,
+    spacing 0.56) at tt; wanted mode at four corners and base-collector
+    forward bias 0.43-0.44 V at fast_cold (start bench); loop-gain margin
+    0.86 at slow_hot, 1.64 at tt (passive bench). 175 fF: 1.2 ps per unit
+    of beta, +0.48 a ns.
+
+51. **The range moved up with the new cores.** The degeneration at 200 fF
+    and the 2 mA pairs (Nx=2) on every core took capacitance off the bases:
+    band 15 from 14.00 to 14.50 GHz at tt. With the fixed capacitor at 280
+    fF the former bank no longer spanned both ends with 1% to spare
+    (slow_hot's top 14.559 GHz, fast_cold's bottom 13.670 GHz against
+    14.423 and 13.583; at 289 fF 14.463 and 13.609). Fix: every bank bit 8%
+    larger and the fixed capacitor 289 fF (tune at slow_hot and fast_cold
+    with the bank at +5% and +8%, scratch folders; the sign-off run has the
+    four corners).
+
+52. **The four pulses eroded along the stagger chain** (the pulse
+    generator's helper, blk_pulsegen at tt). First trial: widths 31.3 to
+    28.8 ps and heights 627 to 556 mV from output 0 to 3, output 3's high
+    level 130 mV under vbi. Cause: the gate's own pulse was about 30 ps at
+    the crossing and each stage reaches about 80% of its swing on a 35 ps
+    pulse. Fix: xA and xB split separately (69/59 and 45/83) to widen the
+    pulse; about 0.8 ps a stage of erosion remains. Output 0's drive
+    differed (the gate swung 0.56 V against a stage's 0.42 V: 276 units in
+    place of 384); an unloaded dummy stage made the last step 9.64 ps (6
+    fF on it: 8.88 ps); followers at 0.1 mA widened the pulses by 6 ps
+    (kept at 0.2 mA).
+
+53. **Turning the pulses on left a third of a pulse on every line.** In
+    the loop bench's timing run inj_en's rise made a pulse of 0.45 V (a
+    real one is 0.76 V), 100 ps wide, kicking output 0 by up to 4 ps; in
+    blk_pulsegen the same at every turn-on of the steering (inj_en's rise
+    and each skip's end: glitch_mv 202-247 mV at tt). Cause: the gate's
+    tail is steered by two nMOS switches, S into the gate and H into the
+    rest side's cascode, with H's gate the complement of S's. H's current
+    fell as its gate fell, the sink's node dropped out of the sink's
+    headroom before S closed, and the rest side's load lost its current
+    for about 100 ps. Not the order of the edges: a slower H edge (a 4x
+    pull-up with a 1x pull-down) and series resistors on both gates left
+    202-247 mV. Fix: H's gate on a fixed 0.9 V (vgh), S's at 0 or vdd, so
+    the two steer as a pair (glitch_mv 35.9 mV at tt). inj_en is retimed
+    on refc's falling edge like inj_skip (the first pulse after it rises is
+    whole: en_restart 1) and clears the three retiming flops, so that with
+    injection off each latch has one DC state.
+
+54. **The pulse generator's operating point is a lottery.** blk_pulsegen's
+    first operating point failed at tt with unrelated changes (a different
+    gate drive, the reference resting 10 mV off its mean) and came back with
+    others. Seven runs of the operating point alone, vcc and vdd moved by up
+    to 20 and 10 mV (scratch, pgop): the helper's block 5 of 7 with the
+    reference at its mean, 1 of 7 with it resting 10 mV off; 6 of 7 with
+    inj_en low at DC; the make-before-break drives of 53 3 of 7, the fixed
+    vgh 6 of 7. With self-heating off in every npn13G2 (diagnosis only) each
+    failing case converged; with it on in any one kind of cell alone (the
+    followers, the output followers, single devices of the top level) the
+    case still failed. No single cause found; the whole deck's operating
+    point over codes is the next issue's (design review F22; signoff/pending,
+    whole_deck_op, pulsegen_op). blk_pulsegen finds no operating point at
+    slow_hot, slow_cold and fast_cold with this issue's block.
+
+55. **The aim from the oscillator level missed the whole deck's timing**
+    (design review F23; the loop bench's helper, tt). The pulse delay and the
+    sampler clock settle over about 10-15 reference cycles after the
+    reference starts (the reference buffer's 2.5 ns coupling): a pulse
+    146.05 ps after its edge at the first cycle, 140.93 ps after 15; a short
+    run's delays 143.12 ps after 2 ns of reference, 141.75 after 4 ns; and
+    the oscillator level's locked phase sat 0.89 ps off the whole deck's.
+    The run's start error read +1.71 ps (aimed +2) only because two errors
+    of about 0.8 ps cancelled, settle 12 and beta from the decay 0.146.
+    Fix: the logic holds injection off in reset (warm start: inj_en rises
+    at its first TRACK cycle), so the reference runs from 1.2 ns and the
+    first pulse comes about 12 reference cycles later, with the reference
+    path settled; the short whole-deck run has the reference running the
+    same way and gives the pulse and clock delays of the running deck.
+
+56. **The locked run's mixed operating point turned the oscillator on
+    between its two solutions.** Symptom: the loop bench at tt (blocks of
+    this issue, 23:40) found no operating point for the locked run, where
+    the short run with the logic as sources had one. Found: ngspice's mixed
+    operating point (XSPICE's alternation of analog and event-driven
+    solutions) solves the analog part first with every dac_bridge output at
+    0 V, whatever its out_undef (an op-only run printed band, dac and osc_en
+    all at 0 V), and then solves it again from there with the bridges'
+    resolved outputs: Newton from the first solution, and the gmin and
+    source steps from scratch when that fails. The first solution had the
+    oscillator off; and with osc_array's enable low its shunt held the bias
+    block's vtn at 0.18 V through the 5 kohm gate filter (a reference with
+    about 15 uA of drive, which took about 100 ns to come back after en
+    rose). Op-only decks at tt, seven words around the preset: 0 of 7 with
+    osc_en through the bridge, 0 of 7 with every output's preset in the
+    analog domain (max of the bridge and the preset) and also 0 of 10 with
+    the oscillator off from the start and the codes through B sources; 7 of
+    7 with the oscillator off and the codes as plain sources, but then the
+    ring did not start within 30 ns (vtn's recovery); 7 of 7 with osc_en's
+    preset alone in the analog domain (the oscillator enabled in both
+    solutions, one gmin step), kept. A transmission gate now opens vtn's
+    path when en is low, so the enable's shunt no longer loads vtn (the
+    operating point with it and osc_en through the bridge still failed, 0 of
+    7). The same deck converged or not with its sources renamed or reordered
+    (diagnosis): the whole deck's operating point stays at the edge of
+    Newton's reach (35, 54); the loop bench retries its whole-deck decks at
+    up to seven words one LSB apart (16 kHz each) and prints the word used.
+
+57. **The word's correction came from a different deck.** Symptom: the loop
+    bench at tt with 12-unit tails (00:03-00:21, scratch variant): locked
+    2.67 ppm, spur -47.2 dBc, dj 0.559 ps, but preset_err 1.58 MHz and
+    start error +2.82 ps against +2 aimed (settle void); output 0 ran at
+    +1.751 MHz before the first pulse after the short run had read +1.396
+    MHz at the preset word and the word had been corrected by it. Cause: the
+    short run had the logic as sources (a static DAC code, word >> 6) and
+    read the frequency at 2.6-4.75 ns, while the run's first pulse meets
+    the oscillator at about 15 ns with the sigma-delta's average on the DAC
+    and vtune pumped by the varactors (48). With the frequency 1.6 MHz high
+    the locked phase sits about 1 ps early ((df/f) T_ref / beta), so the
+    start error read 0.8 ps late although output 0 met the aimed crossing
+    against the pulse to 0.01 ps. Fix: the short run is the locked run's own
+    deck up to its first pulse: the frequency over the period before that
+    pulse, output 0's crossing against it, carried to the corrected
+    frequency (an edge at t moves t df/f).
+
+58. **vtune pumped at the start, and a locked phase from another deck.**
+    Symptom: the loop bench at tt with the short run of 57 (scratch runs of
+    2026-12-22, 8-, 12- and 16-unit tails): locked 2.7-5.5 ppm, spur -44.9
+    to -48.4 dBc, dj 0.45, 0.59 and 0.69 ps at beta 0.206, 0.251 and 0.256,
+    but preset_err 1.50-2.28 MHz, and the start error +2.10, +2.33 and +2.27
+    ps against +2 aimed (settle void in two). The run's wave file: vtune
+    rose from the preset's 0.6276 V to 0.6329 V within 2 ns of the start and
+    fell back over the run (0.6302 V at 100 ns): the oscillation, rectified
+    in the varactors' channels, draws charge from vtune, which the DAC's
+    pole returns over about 100 ns, so the frequency fell through the locked
+    run. Fix: the preset's switch holds vtune at the DAC's level through the
+    oscillator's start (opens at 10 ns), where a settled warm start has it;
+    the short run then read -0.35 MHz at the preset word (+1.73 before). The
+    start error stayed +2.44 ps (10-unit tails): the whole deck locked 0.16,
+    0.44, 0.76 and 0.56 ps earlier than the oscillator level's locked phase
+    in the four runs. Fix: the short run goes on for nine pulses past its
+    first, and their approach to lock, fitted as e_inf + A r^c, gives the
+    whole deck's own locked phase and beta (on the 10-unit run's own first
+    nine cycles: 29.275 ps against its final 29.356 ps). Beta from the
+    decay read 0.197 with 10-unit tails, under the row's 0.2: the tails are
+    11 units.
+
 ## Blocks built by helpers (full records in doc/notes/)
 
 - **bias** (buf.md section 3, bias2.md section 3): a low-current second

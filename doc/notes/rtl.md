@@ -14,7 +14,9 @@ other registers reset asynchronously from the synchronised reset to
 constants (word 8192, band 16, code 128, sigma-delta states 0). While the
 state is RST, that is during reset and up to the first edge after release,
 the outputs are a multiplexer of the inputs: warm = 1 gives band =
-warm_band, dac = warm_word[13:6], osc_en = inj_en = 1; warm = 0 gives 16,
+warm_band, dac = warm_word[13:6], osc_en = 1, inj_en = 0 (injection starts
+with tracking at the first TRACK cycle, design review F23; until the evening
+of 2026-12-21 the preset held inj_en = 1); warm = 0 gives 16,
 128, 0, 0. At the first edge after release the band register loads
 warm_band, the word loads warm_word, the sigma-delta makes its first code
 from a zero state (= warm_word[13:6]), and the state goes to TRACK (warm) or

@@ -6,35 +6,44 @@ DR-10, F11, F14, F23):
 1. Presets at the oscillator level (benches/loop_deck.py, osc_level: the
    oscillator with every load the whole multiplier puts on the cores, the
    reference buffer, the pulse generator, the bias block, vtune held at the
-   DAC's level), at the whole run's own step, method and options:
+   DAC's level), at the whole run's own step, method and options; runs that
+   need nothing from each other run side by side, one ngspice thread each:
    - free-running runs (the reference at rest, so no pulse) find the bank code
-     nearest 28 x fref at vtune = vdd/2 (bisection: code 0 is the highest
-     frequency), then the vtune that gives 28 x fref in that band (secant),
+     nearest 28 x fref at vtune = vdd/2 (code 0 is the highest frequency: four
+     codes side by side, then the four around the crossing the first round
+     predicts), then the vtune that gives 28 x fref in that band (secant),
      then the 14-bit word whose DAC average gives that vtune (the DAC's DC
-     levels at the two codes around it, from one DC run of the dac block);
-   - one run with injection, the reference slipping 70 MHz/28 above the
-     oscillator: the kick of each injection against its phase gives the
-     phase response, whose stable zero is the locked phase (output 0's
-     rising crossing against the pulse centre) and whose slope there is
-     beta; the same run gives the delay from a reference edge to the pulse
-     centre and to the sampler's clock, and the sampler data's crossing
-     against output 0, so the sampler's null at the locked phase;
-   - one run of the pulse generator alone with its trim code stepped: the
-     mid edge against the code; the code that puts the sampler's clock on
-     its data's crossing at the locked phase stands in for the calibration
-     of the next logic issue.
-2. One short run of the whole multiplier: the locked run's own deck (the
-   logic in d_cosim at the preset word, the reference from 1.2 ns) through
-   its first pulse, which comes when the logic raises inj_en, and nine
-   pulses after it (F14: the oscillator level was 6.8-9.7 MHz off the whole
-   deck; F23: its pulse centre and sampler clock 1.2 and 2.4 ps off, and its
-   locked phase 0.2-0.8 ps off the whole deck's in the runs of this issue).
-   Before the first pulse the oscillator runs free in the state the locked
-   run's first pulse meets: its frequency there corrects the word once, and
-   output 0's crossing at that pulse is read against the reference edges;
-   the nine pulses' approach to lock, fitted as e_inf + A r^c, give the
-   whole deck's own locked phase and beta (1 - r). Both, carried to the
-   corrected frequency, place the locked run's reference.
+     levels at every code, from one DC run of the dac block beside the band
+     search);
+   - one run of the pulse generator alone with its trim code stepped, beside
+     the band search: the mid edge and pulse 0's centre against the code;
+   - one run with injection, beside the short run (2.), the reference
+     slipping 70 MHz/28 above the oscillator: the kick of each injection
+     against its phase gives the phase response, whose stable zero is the
+     locked phase (output 0's rising crossing against the pulse centre) and
+     whose slope there is beta_pre; the same run gives the delay from a
+     reference edge to the pulse centre and to the sampler's clock, and the
+     sampler data's crossing against output 0, so the sampler's null at the
+     locked phase; the trim code that puts the sampler's clock on its data's
+     crossing there stands in for the calibration of the next logic issue,
+     and the move of pulse 0's centre from the middle code to it is carried
+     into the aim.
+2. One short run of the whole multiplier at the middle trim code: the
+   locked run's own deck (the logic in d_cosim at the preset word, the
+   reference from 1.2 ns) through its first pulse, which comes when the
+   logic raises inj_en (F14: the oscillator level was 6.8-9.7 MHz off the
+   whole deck; F23: its pulse centre and sampler clock 1.2 and 2.4 ps off).
+   Until that pulse the oscillator runs free in the state the locked run's
+   first pulse meets, with the reference path and mid running and inj_en
+   low: its frequency there corrects the word once; the pulse's centre
+   against its reference edge and output 0's crossing against that centre
+   give the aim, with the oscillator level's locked phase against the pulse
+   centre (at zero frequency error) carried to the word's residual error
+   and the chosen trim's move of the pulse. (A form that ran on for five
+   pulses and fitted their approach to lock found the whole deck's own
+   locked phase 0.38 ps before the oscillator level's at -0.305 MHz, 0.18 ps
+   after the frequency's share; it cost 33.5 ns of the whole deck, about 30
+   minutes: doc/failures.md, 59.)
 3. The run: the whole multiplier as the product wires it (top/kabel_octa.sp:
    no tie-off, no shunt, no .nodeset), the logic in d_cosim, warm-started at
    the preset codes, started from its operating point and a 20 ps current
@@ -43,8 +52,11 @@ DR-10, F11, F14, F23):
    starts), and then runs; the logic holds injection off in
    reset and raises inj_en at its first TRACK cycle (the reset
    synchroniser's third CLK125 edge), and the pulse generator retimes it, so
-   the first pulse comes at a reference edge about 12 periods later, with
-   the reference path settled (design review F23; doc/failures.md, 55).
+   the first pulse comes at reference edge 7-10 (the prescaler's state at
+   the operating point sets where CLK125's first edge falls), with the
+   reference path settled (design review F23; doc/failures.md, 55). The
+   run stops 41 cycles after the edge of the short run's first pulse (the
+   same logic from the same operating point).
    The edge is timed from the short run's phase and the whole deck's delay
    so that at the first pulse output 0 sits 2 ps late against the locked
    phase (the error there is measured and printed as start_err_ps). 40
@@ -125,6 +137,7 @@ import os
 import resource
 import subprocess
 import time
+from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 import kabel_bench as kb
@@ -153,13 +166,16 @@ START_FIT = 1.0e-9          # start error: output 0's edges over the last 1 ns b
 START_GAP = 50e-12          # ... stopping 50 ps before it
 START_BAND = 0.3e-12        # settle is void unless the start error lies within START_LATE +- 0.3 ps
 OP_TRIES = 8                # the whole deck's operating point: orders of a deck tried (op_retry)
-LOCK_CYCLES = 9             # the short run's cycles from its first pulse: the whole deck's locked phase
-N_PRE = 12                  # reference edges before the first pulse, at most (the logic's reset
-                            # synchroniser, three CLK125 edges, and the pulse generator's retiming: 7-10 at tt)
+N_PRE = 10                  # reference edges before the first pulse, at most (the logic's reset
+                            # synchroniser, three CLK125 edges, whose first comes 0-3 edges after the
+                            # reference starts as the prescaler's state at the operating point has it,
+                            # and the pulse generator's retiming: edges 7-10)
 BETA_BAND = 2.5e-12         # beta from the decay: the steps whose errors lie within +-2.5 ps
 T_PRE = 3.2e-9              # the phase-response run: the reference's first edge
 SLIP = 70e6                 # ... and its offset above the oscillator
 PRE_CYCLES = 12
+WORKERS = 4                 # oscillator-level runs side by side in a preset round (one ngspice thread each)
+BAND_PROBES = (3, 11, 19, 27)   # the band search's first round, at vtune vdd/2
 FIGURES = (["freq_err_ppm", "start_err_ps", "settle_cycles", "spur_dbc", "dj_pp_ps", "dj4_pp_ps"]
            + [f"dj_out{k}_ps" for k in range(8)] + ["dj_common_ps", "dj_spacing_ps", "power_mw", "preset_err_mhz",
            "ripple_osc_mv", "bb_mean", "null_offset_ps", "beta", "beta_pre", "lock_phase_ps", "s_per_cycle",
@@ -210,9 +226,9 @@ def osc_run(vdd, vcc, band, vt, tag, trim=ld.TRIM_MID, inj_en=0, ref=None, t_sto
     ref_lines = ref if ref else ld.reference(1.0, FREF, 0)      # at rest throughout
     deck = (ld.head(f"kabel-octa loop bench: oscillator level, {tag}", whole=False)
             + ld.osc_level(vdd, vcc, band, vt, trim, inj_en) + ref_lines + ld.kick("xosc.")
-            + ld.tran(STEP, t_stop, saves) + ".control\nrun\n" + wrdata("osc_wave.txt", pairs) + ".endc\n.end\n")
+            + ld.tran(STEP, t_stop, saves) + ".control\nrun\n" + wrdata(f"osc_{tag}_wave.txt", pairs) + ".endc\n.end\n")
     op_retry(deck, f"osc_{tag}", 60)
-    return read_wave(kb.run_dir() / "osc_wave.txt", names)
+    return read_wave(kb.run_dir() / f"osc_{tag}_wave.txt", names)
 
 
 def free_frequency(t, o0, t_from=T_FIT, t_to=T_FREE - 20e-12):
@@ -229,10 +245,60 @@ def osc_freq(vdd, vcc, band, vt, tag):
     return free_frequency(t, w["o0"])[0]
 
 
+def side_by_side(calls):
+    """Run independent oscillator-level calls (each its own ngspice run, one
+    thread, its own files in the run folder) WORKERS at a time; returns their
+    results in order. A failure of any raises."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(c) for c in calls]
+        return [f.result() for f in futures]
+
+
 def preset(vdd, vcc):
-    """(band, vtune, slope Hz/V) for 28 x fref, by free-running runs at the oscillator level."""
+    """(band, vtune, slope Hz/V) for 28 x fref, by free-running runs at the
+    oscillator level. The band: the code nearest 28 x fref at vtune vdd/2
+    (code 0 is the highest frequency), found in rounds of runs side by side:
+    BAND_PROBES first, then the four codes around the one that the
+    straight line between the two probes that bracket 28 x fref predicts,
+    until two adjacent codes bracket it (the search a bisection makes in
+    five runs one after another, in two rounds). Then the vtune that gives
+    28 x fref in that band, by secant steps from vdd/2 +- 0.1 V."""
     mid = vdd / 2
-    band, f = kb.band_bisect(lambda b: osc_freq(vdd, vcc, b, mid, f"b{b}"), F_TARGET)
+    f = {}
+
+    def run(codes):
+        codes = sorted(set(c for c in codes if 0 <= c <= 31 and c not in f))
+        for c, fc in zip(codes, side_by_side([lambda c=c: osc_freq(vdd, vcc, c, mid, f"b{c}") for c in codes])):
+            f[c] = fc
+
+    run(BAND_PROBES)
+    for _ in range(4):
+        above = [c for c in f if f[c] > F_TARGET]
+        below = [c for c in f if f[c] <= F_TARGET]
+        if above and below:
+            lo, hi = max(above), min(below)
+            if hi - lo == 1:
+                break
+            p = lo + int((f[lo] - F_TARGET) / (f[lo] - f[hi]) * (hi - lo))
+            run([p - 1, p, p + 1, p + 2])
+        elif below:             # every code run lies below: higher frequencies at lower codes
+            if 0 in f:
+                break
+            run(range(min(below) - 4, min(below)))
+        else:
+            if 31 in f:
+                break
+            run(range(max(above) + 1, max(above) + 5))
+    known = sorted(f)
+    above = [c for c in known if f[c] > F_TARGET]
+    below = [c for c in known if f[c] <= F_TARGET]
+    if above and below and min(below) - max(above) == 1:
+        band = min((max(above), min(below)), key=lambda b: abs(f[b] - F_TARGET))
+    elif not below and 31 in f or not above and 0 in f:
+        band = 31 if not below else 0       # the range's end: vtune may still reach it
+    else:
+        raise kb.BenchError(f"the band search found no two adjacent codes about {F_TARGET / 1e9} GHz at vtune "
+                            f"{mid:.2f} V: " + ", ".join(f"{b}: {f[b] / 1e9:.4f}" for b in known))
     print(f"# preset: band frequencies at vtune {mid:.2f} V (GHz): " + ", ".join(f"{b}: {f[b] / 1e9:.4f}" for b in sorted(f)))
     v0, v1 = mid, mid + (0.1 if f[band] < F_TARGET else -0.1)
     f0, f1 = f[band], osc_freq(vdd, vcc, band, v1, "v1")
@@ -379,7 +445,9 @@ def trim_delays(vdd, vcc, codes):
     form of this deck did, the bit weights at slow_hot came out up to 11 ps
     off, each reading pulled toward the code before it; the sign-off run of
     2026-12-21). The code changes 0.75 period after an edge; the reading is
-    the edge HOLD periods later, 0.25 period before the next change."""
+    the edge HOLD periods later, 0.25 period before the next change. At
+    the locked run's own step (it was 0.5 ps: 160,000 steps, 13-27 minutes
+    beside the other presets, 2026-12-22)."""
     HOLD = 4
     period, n = T_REF, len(codes)
     t_first = 1.0e-9
@@ -402,16 +470,18 @@ Vcc vcc 0 {vcc}
 Vinj inj_en 0 {vdd}
 Vskip inj_skip 0 0
 {chr(10).join(f"Vtr{b} trim{b} 0 pwl({' '.join(pwl[b])})" for b in range(ld.TRIM_BITS))}
-{ld.reference(t_first, FREF, HOLD * n + 1)}{ld.tran(0.5e-12, t_stop, ['v(inp)', 'v(inn)', 'v(mid_p)', 'v(mid_n)'])}.control
+{ld.reference(t_first, FREF, HOLD * n + 1)}{ld.tran(STEP, t_stop, ['v(inp)', 'v(inn)', 'v(mid_p)', 'v(mid_n)', 'v(pls0p)', 'v(pls0n)'])}.control
 run
-{wrdata('trim_wave.txt', [('inp', 'inn'), ('mid_p', 'mid_n')])}.endc
+{wrdata('trim_wave.txt', [('inp', 'inn'), ('mid_p', 'mid_n'), ('pls0p', 'pls0n')])}.endc
 .end
 """
     kb.ngspice(deck, "trim")
-    t, w = read_wave(kb.run_dir() / "trim_wave.txt", ["ref", "mid"])
+    t, w = read_wave(kb.run_dir() / "trim_wave.txt", ["ref", "mid", "pls"])
     rx = crossings(t, w["ref"])
     mx = crossings(t, w["mid"])
-    out = {}
+    half = (float(np.max(w["pls"])) + float(np.min(w["pls"]))) / 2
+    up, dn = crossings(t, w["pls"] - half, True), crossings(t, w["pls"] - half, False)
+    out, centre = {}, {}
     for i, code in enumerate(codes):
         edge = rx[(rx > t_first + HOLD * (i + 1) * period - 0.3e-9) & (rx < t_first + HOLD * (i + 1) * period + 0.3e-9)]
         if len(edge) != 1:
@@ -420,24 +490,38 @@ run
         if len(m) == 0:
             raise kb.BenchError(f"trim run: no mid edge for code {code}")
         out[code] = m[0] - edge[0]
-    return out
+        u, d = up[(up > edge[0]) & (up < edge[0] + 0.5e-9)], dn[(dn > edge[0]) & (dn < edge[0] + 0.6e-9)]
+        if len(u) == 0 or len(d) == 0:
+            raise kb.BenchError(f"trim run: no pulse after the edge of code {code}")
+        centre[code] = (u[0] + d[0]) / 2 - edge[0]
+    return out, centre
 
 
-def choose_trim(vdd, vcc, offset):
+TRIM_CODES = [ld.TRIM_MID, 0] + [1 << b for b in range(ld.TRIM_BITS)] + [(1 << ld.TRIM_BITS) - 1]
+
+
+def choose_trim(delays, offset):
     """The code whose mid edge cancels the sampler's offset at the locked
     phase (a later mid edge moves the clock later): each bit's weight from
-    one run, then the binary code nearest the offset."""
-    codes = [ld.TRIM_MID, 0] + [1 << b for b in range(ld.TRIM_BITS)] + [(1 << ld.TRIM_BITS) - 1]
-    d = trim_delays(vdd, vcc, codes)
+    the trim run (trim_delays over TRIM_CODES), then the binary code nearest
+    the offset. Returns the code and the move of pulse 0's centre from code
+    TRIM_MID to it, by the same bits' weights (the trim's interpolator
+    shares the pulse gate's bias line, design review F24)."""
+    d, pc = delays
     weights = [d[1 << b] - d[0] for b in range(ld.TRIM_BITS)]
     model = lambda code: d[0] + sum(weights[b] for b in range(ld.TRIM_BITS) if (code >> b) & 1)
+    pw = [pc[1 << b] - pc[0] for b in range(ld.TRIM_BITS)]
+    pmodel = lambda code: pc[0] + sum(pw[b] for b in range(ld.TRIM_BITS) if (code >> b) & 1)
     span = (d[(1 << ld.TRIM_BITS) - 1] - d[0], model((1 << ld.TRIM_BITS) - 1) - d[0])
     want = d[ld.TRIM_MID] + offset
     code = min(range(1 << ld.TRIM_BITS), key=lambda c: abs(model(c) - want))
+    shift = pmodel(code) - pmodel(ld.TRIM_MID)
     print(f"# trim: bit weights {[round(x * 1e12, 3) for x in weights]} ps; range {span[0] * 1e12:.2f} ps "
           f"(sum of the bits {span[1] * 1e12:.2f} ps); offset at code {ld.TRIM_MID} {offset * 1e12:+.2f} ps: code {code}, "
-          f"residue {(want - model(code)) * 1e12:+.2f} ps by the bits' sum")
-    return code
+          f"residue {(want - model(code)) * 1e12:+.2f} ps by the bits' sum; pulse 0's centre over the codes "
+          f"{min(pc.values()) * 1e12:.2f}..{max(pc.values()) * 1e12:.2f} ps after the edge, moved "
+          f"{shift * 1e12:+.3f} ps from code {ld.TRIM_MID}")
+    return code, shift
 
 
 # ---------------------------------------------------------------- 2, 3. whole multiplier
@@ -480,7 +564,7 @@ def ref_edges(t, ref, t_from):
                      if u > t_from and len(zero[zero < u])])
 
 
-def whole_free(vdd, vcc, band, word, vt, trim, osc, so):
+def whole_free(vdd, vcc, band, word, vt, trim, so):
     """The short run of the whole multiplier (design review F14, F23): the
     locked run's own deck, the logic in d_cosim warm-started at the preset
     word, the reference from T_WREF, run until just after the first pulse,
@@ -499,10 +583,10 @@ def whole_free(vdd, vcc, band, word, vt, trim, osc, so):
     crossing against the pulse centre at lock) comes from the oscillator
     level's phase response: a relation between the pulse and the
     oscillator, not an absolute delay."""
-    t_stop = T_WREF + (N_PRE + LOCK_CYCLES) * T_REF + 0.3e-9
+    t_stop = T_WREF + N_PRE * T_REF + 0.5e-9
 
     deck = whole_deck(vdd, vcc, "kabel-octa loop bench: whole multiplier to its first pulses",
-                      ld.cosim_logic(band, word, so, vdd), ld.reference(T_WREF, FREF, N_PRE + LOCK_CYCLES + 1), vt,
+                      ld.cosim_logic(band, word, so, vdd), ld.reference(T_WREF, FREF, N_PRE + 1), vt,
                       t_stop, trim)
     text, seconds, tries = op_retry(deck, "whole_free", 30)
     t, w = read_run_wave()
@@ -538,39 +622,13 @@ def whole_free(vdd, vcc, band, word, vt, trim, osc, so):
     c = ckx[(ckx > rx) & (ckx < rx + T_REF / 2)]
     if len(c) == 0:
         raise kb.BenchError("the short run's sampler clock does not rise after the first pulse's edge")
-    # the whole deck's own locked phase at this word: output 0's phase in
-    # each cycle from the first pulse (as measure() reads it: the circular
-    # mean of its edges against the cycle's reference edge), fitted with
-    # e(c) = e_inf + A r^c over LOCK_CYCLES cycles; beta = 1 - r
-    if len(ref_x) < i1 + LOCK_CYCLES:
-        raise kb.BenchError(f"the short run shows {len(ref_x) - i1} reference edges from its first pulse, not {LOCK_CYCLES}")
-    errs = []
-    for k in range(LOCK_CYCLES):
-        a = ref_x[i1 + k]
-        e = x0[(x0 >= a) & (x0 < a + T_REF)]
-        errs.append(float(np.angle(np.mean(np.exp(2j * math.pi * F_TARGET * (e - a)))) / (2 * math.pi * F_TARGET)))
-    errs = np.array(errs)
-    errs = errs[0] + wrap(errs - errs[0], 1 / F_TARGET)
-    best = None
-    for r in np.linspace(0.5, 0.97, 471):
-        A = np.column_stack([np.ones(LOCK_CYCLES), r ** np.arange(LOCK_CYCLES)])
-        coef, res, *_ = np.linalg.lstsq(A, errs, rcond=None)
-        sse = float(np.sum((A @ coef - errs) ** 2))
-        if best is None or sse < best[0]:
-            best = (sse, r, coef[0], coef[1])
-    _, r, e_inf, amp = best
-    rms = math.sqrt(best[0] / LOCK_CYCLES)
-    print(f"# whole multiplier to its first pulse ({t_stop * 1e9:.2f} ns, {seconds:.0f} s): the first pulse after "
-          f"reference edge {i1}, its centre {(centre - rx) * 1e12:.2f} ps after the edge (oscillator level "
-          f"{osc['delay'] * 1e12:.2f} ps), {(d[0] - u[0]) * 1e12:.1f} ps wide; output 0 free-running before it at "
-          f"{1 / T / 1e9:.6f} GHz ({(1 / T - F_TARGET) / 1e6:+.3f} MHz), crossing {e0 * 1e12:+.2f} ps after the pulse "
-          f"centre (locked phase {osc['e_lock'] * 1e12:+.2f} ps); sampler clock {(c[0] - rx) * 1e12:.2f} ps after the "
-          f"edge")
-    print(f"# whole multiplier, its first {LOCK_CYCLES} pulses: output 0's phase against the reference edges "
-          + ", ".join(f"{x * 1e12:+.3f}" for x in errs) + f" ps; fitted: lock at {e_inf * 1e12:+.3f} ps, ratio {r:.3f} "
-          f"a cycle (beta {1 - r:.3f}), {rms * 1e12:.3f} ps rms off the fit")
-    return dict(f=1 / T, T=T, e0=e0, centre=centre, rx=rx, i1=i1, vt=vt, word=word, tries=tries, e_inf=e_inf,
-                beta=1 - r)
+    print(f"# whole multiplier to its first pulse ({t_stop * 1e9:.2f} ns, {seconds:.0f} s, trim {trim}): the first "
+          f"pulse after reference edge {i1}, its centre {(centre - rx) * 1e12:.2f} ps after the edge, "
+          f"{(d[0] - u[0]) * 1e12:.1f} ps wide; output 0 free-running before it at {1 / T / 1e9:.6f} GHz "
+          f"({(1 / T - F_TARGET) / 1e6:+.3f} MHz), crossing {e0 * 1e12:+.2f} ps after the pulse centre; sampler clock "
+          f"{(c[0] - rx) * 1e12:.2f} ps after the edge")
+    return dict(f=1 / T, T=T, e0=e0, centre=centre, rx=rx, i1=i1, vt=vt, word=word, tries=tries,
+                delay=centre - rx, ck=c[0] - rx)
 
 
 def build_cosim():
@@ -590,18 +648,20 @@ def build_cosim():
 CURRENTS = ["vsvdd", "vsvcc", "vsosc"] + [f"v.xtop.{p}" for p in PROBES]
 
 
-def main_run(vdd, vcc, band, word, vt, t_first, so, trim):
+def main_run(vdd, vcc, band, word, vt, t_first, so, trim, i1):
     """The locked run: the reference from t_first, the logic's warm start
     raising inj_en at its first TRACK cycle (the reset synchroniser's third
     CLK125 edge), the first pulse at the reference edge after the pulse
-    generator's retiming, at most N_PRE edges after t_first; CYCLES cycles
-    from there. The supplies' and the blocks' currents go to a second file
-    (run_currents.txt), averaged over the measured cycles in measure()."""
-    t_stop = t_first + (N_PRE + CYCLES) * T_REF + 0.3e-9
+    generator's retiming, at reference edge i1 as in the short run (the same
+    logic from the same operating point: the count of edges is the logic's);
+    CYCLES cycles from there and one to spare. The supplies' and the blocks'
+    currents go to a second file (run_currents.txt), averaged over the
+    measured cycles in measure()."""
+    t_stop = t_first + (i1 + CYCLES + 1) * T_REF + 0.3e-9
     currents = "wrdata run_currents.txt " + " ".join(f"i({c})" for c in CURRENTS) + "\n"
     deck = whole_deck(vdd, vcc, "kabel-octa loop bench: the locked run", ld.cosim_logic(band, word, so, vdd),
                       ld.reference(t_first, FREF, N_PRE + CYCLES + 2), vt, t_stop, trim, currents)
-    text, seconds, tries = op_retry(deck, "run", 75)
+    text, seconds, tries = op_retry(deck, "run", 90)
     return text, seconds, t_stop, tries
 
 
@@ -668,34 +728,48 @@ def body():
     name, vdd, vcc, temp = kb.corner()
     start = time.time()
     so = build_cosim()
-    levels = dac_levels(vdd)
-    band, vt, slope = preset(vdd, vcc)
-    word, vt_word = word_for(vt, levels)
-    osc = phase_response(vdd, vcc, band, vt_word, F_TARGET)
-    trim = choose_trim(vdd, vcc, osc["offset"])
-    # the short run of the whole multiplier; the word corrected once by the
-    # oscillator level's slope
-    free = whole_free(vdd, vcc, band, word, vt_word, trim, osc, so)
+    with ThreadPoolExecutor(max_workers=2) as background:
+        # beside the band search: the DAC's levels and the trim run, which
+        # need nothing from it
+        levels_run = background.submit(dac_levels, vdd)
+        trim_run = background.submit(trim_delays, vdd, vcc, TRIM_CODES)
+        band, vt, slope = preset(vdd, vcc)
+        levels = levels_run.result()
+        word, vt_word = word_for(vt, levels)
+        # beside the short run: the oscillator level's phase response, which
+        # gives the sampler's offset at the locked phase (the trim for the
+        # locked run) and beta_pre. The short run runs at the middle trim code;
+        # the trim moves pulse 0's centre (shift), which the aim carries.
+        osc_run_ = background.submit(phase_response, vdd, vcc, band, vt_word, F_TARGET)
+        free = whole_free(vdd, vcc, band, word, vt_word, ld.TRIM_MID, so)
+        osc = osc_run_.result()
+        trim, shift = choose_trim(trim_run.result(), osc["offset"])
+    print(f"# the short run against the oscillator level: pulse centre {free['delay'] * 1e12:.2f} against "
+          f"{osc['delay'] * 1e12:.2f} ps after the reference edge, sampler clock {free['ck'] * 1e12:.2f} against "
+          f"{osc['ck'] * 1e12:.2f} ps")
+    # the word corrected once by the oscillator level's slope
     miss = free["f"] - F_TARGET
     word, vt_new = word_for(free["vt"] - miss / slope, levels)
     df = slope * (vt_new - free["vt"])
     # the run's start error (output 0 at the first pulse, against its final
     # phase, both read against the reference edges): the short run's, with
     # output 0 moved by the corrected frequency from the start (an edge at
-    # time t comes t df/f later), the locked phase moved by it ((df/f) T_ref
-    # / beta earlier for a faster oscillator), and the reference moved by
-    # delta (a later reference: output 0 earlier against it)
+    # time t comes t df/f later); the locked phase: the oscillator level's
+    # (output 0 against the pulse centre at zero frequency error) on the
+    # whole deck's pulse centre, moved by the trim's move of the pulse and
+    # by the frequency error the word leaves ((df/f) T_ref / beta earlier
+    # for a faster oscillator); and the reference moved by delta (a later
+    # reference: output 0 earlier against it)
+    resid = free["f"] + df - F_TARGET
     x_run = free["e0"] + free["centre"] - free["rx"] - free["centre"] * df / free["f"]
-    lock_run = free["e_inf"] - df / free["f"] * T_REF / free["beta"]
+    lock_run = osc["e_lock"] + free["delay"] + shift - resid / F_TARGET * T_REF / osc["beta"]
     delta = float(wrap(x_run - lock_run - START_LATE, 1 / F_TARGET))
     t_first = T_WREF + delta
-    first_off = osc["delay0"] + osc["edge0"] - osc["delay"]
     print(f"# preset: band {band}, word {word} (code {word >> 6}, vtune {vt_new:.5f} V), trim {trim}; the whole "
           f"multiplier was {miss / 1e6:+.3f} MHz off before its first pulse at word {free['word']}; first reference "
           f"edge at {t_first * 1e9:.4f} ns, output 0 aimed {START_LATE * 1e12:.1f} ps late against the locked phase at "
-          f"the first pulse (at the oscillator level the first pulse from rest came {first_off * 1e12:+.2f} ps off "
-          f"the train's grid); {time.time() - start:.0f} s before the run")
-    text, seconds, t_stop, tries = main_run(vdd, vcc, band, word, vt_new, t_first, so, trim)
+          f"the first pulse; {time.time() - start:.0f} s before the run")
+    text, seconds, t_stop, tries = main_run(vdd, vcc, band, word, vt_new, t_first, so, trim, free["i1"])
     fig = measure(text, t_first, osc, vdd, vcc)
     fig["s_per_cycle"] = seconds / (t_stop / T_REF)
     fig["mem_peak_mb"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_maxrss / 1024

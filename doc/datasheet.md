@@ -100,6 +100,31 @@ the emitter degeneration (doc/failures.md, 1), which the loop-gain margin
 (project row mode_loop_gain) holds. The passive method itself cannot tell
 the two modes apart (design review F19; signoff/pending, passive_method).
 
+## Injection in the ring's own mode (design review F20, F25, F27)
+
+One pulse generator gives four pulses, one into an injection pair on each
+core (npn13G2 Nx=2 on an 11-unit tail, 2.75 mA), core k's pulse k T0/8
+after core 0's (the lagging mode's order), each at its own core's
+zero-kick instant; between pulses each pair rests fully steered into its
+core's n base, and in a pulse the p side rises to vbi (F25). Every core sees
+the same devices and the same kicks, so no core is kicked against the
+others (F15 was about simultaneous pulses), and the cores' degeneration (a
+200 fF capacitor between the emitters, no resistor) keeps the amplitude's
+kick from turning into phase (doc/failures.md, 49-50).
+
+| figure | tt | slow_hot | slow_cold | fast_cold | run |
+|---|---|---|---|---|---|
+| the ring alone under four ideal 2 mA current pulses, 35 ps wide, T0/8 apart: beta; dj per unit of beta (worst output); common part per unit of beta | 0.28; 0.76 ps; 0.46 ps | 0.32; 1.25; 0.67 | 0.29; 1.46; 1.23 | 0.25; 0.85; 0.49 | ring bench, band 15, vtune 0.62 V, scratch, 2026-12-21 (the cores as built here, the pairs with 8-unit tails at rest) |
+| the same with the cores as first built (190 ohm with 400 fF) | 0.39; 4.8 ps; 3.8 ps | - | - | - | ring bench, scratch, 2026-12-21 (F27's case) |
+| pulse steps (output k's centre less output k-1's), T0/8 = 8.93 ps | 8.945, 8.96, 8.91 ps | no operating point (pulsegen_op) | (42.1 ps pulse; steps not read) | no operating point | blk_pulsegen, scratch, 2026-12-22 |
+| pulse width, output 0; the four outputs | 36.65; 34.4-36.65 ps | - | 42.1 ps | - | blk_pulsegen, scratch |
+| the p side's peak against vbi, worst output | -13 mV (-86 mV as first built) | - | - | - | blk_pulsegen, scratch |
+| the pulse lines between pulses (trim steps, skip, inj_en) | 35.7 mV (a third of a pulse, 240 mV, before the steering was repaired) | - | 44.8 mV | - | blk_pulsegen, scratch |
+
+Each core's locked phase against its own pulse: the stagger's steps equal
+T0/8 within 0.03 ps at tt, so every core crosses its pulse centre where
+core 0 does (lock_phase_ps, below), within 0.1 ps.
+
 ## The locked run (rows locked, settle, 3, 4, 8: loop bench, whole transistor deck)
 
 In the sign-off run of 6a3a20e (2026-12-21) the whole deck locked at tt

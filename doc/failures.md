@@ -735,6 +735,42 @@ doc/notes/NAME.md; here is the short form.
     decay read 0.197 with 10-unit tails, under the row's 0.2: the tails are
     11 units.
 
+59. **The loop bench did not finish in the CI's 80 minutes.** Symptom: the
+    CI of b13e072 (clean clone, 2026-12-22) stopped the loop bench at tt
+    after its 80 minutes, so the rows at tt had no value and the sign-off
+    failed (5103 s in all). Cause: the bench ran every run one after
+    another: the DAC's 256 DC points (2.7 min), a bisection of five band
+    runs and three secant runs (77 s each), the phase-response run (30 ns
+    at the oscillator level) and the trim run at a 0.5 ps step (82 ns,
+    160,000 steps: 13-27 min), then the short whole-deck run to nine pulses
+    after its first (43.5 ns, up to five reference cycles of it spent
+    before a first pulse that comes at edge 7-10) and the locked run sized
+    for a first pulse at edge 12 (105.5 ns). The whole deck's step also
+    costs more than the first loop's review measured (13 ms): 58 ms an
+    accepted step at tt with the machine's eight cores busy (ngspice rusage
+    over 0.6 ns of the short run's deck, 2026-12-22: 9032 equations, 3.4
+    iterations a step, 79% of it loading devices; 679 PSP MOS, 330 npn13G2
+    and about 500 r3_cmc resistors). Fix: runs that need nothing from each
+    other go side by side, one ngspice thread each (the DAC's levels and the
+    trim run beside the band search; the band search in two rounds of four
+    codes; the phase response beside the short run, which runs at the
+    middle trim code, the trim's move of pulse 0's centre carried into the
+    aim from the trim run); the trim run at the locked run's own step; the
+    locked run 41 cycles from the short run's first-pulse edge. A form whose
+    short run went on for five pulses past its first (33.5 ns) and fitted
+    their approach to lock (scratch, tt, 2026-12-22 04:51-05:37: presets 10
+    min with helpers' runs beside it, the short run 1827 s, 77 ms an
+    accepted step) found the whole deck's locked phase +24.06 ps after the
+    pulse centre against the oscillator level's +24.44 ps at -0.305 MHz,
+    0.18 ps apart once the frequency's share ((df/f) T_ref / beta) is taken
+    out; with that run's 77 ms a step its locked run would take about 90
+    minutes. So the short run stops after its first pulse (21.7 ns: the
+    frequency, the pulse centre and output 0's crossing at it, the sampler
+    clock, with inj_en low until then, as the design review's F23 asks) and
+    the locked phase against the pulse centre is the oscillator level's,
+    carried to the word's residual frequency error. The bench's time-out is
+    97 minutes.
+
 ## Blocks built by helpers (full records in doc/notes/)
 
 - **bias** (buf.md section 3, bias2.md section 3): a low-current second
@@ -766,6 +802,16 @@ doc/notes/NAME.md; here is the short form.
   bases); weak, short trim (RC at the mid line's input); trim moving the
   pulse (own followers); a non-monotonic trim step (bit weights); short pulse
   at fast_cold (loads); mid starting off its mean (plain output pair).
+- **dll** (blocks/dll.sp header; runs of 2026-12-22): vgd slow at power-up
+  (25 uA into 1 pF and 17 sink gates: 50 uA, no capacitor); the latch's
+  limit near the point where the line stops (7 sink units, not 8); the
+  bench's measures void (an expression in a meas, an indexed echo: a
+  vector built first, scalars copied); the loop rang at tt (3.2 ps a mV of
+  vctl: 2 kohm in each latch tail's emitter, the integrator degenerated);
+  a single XOR locked the line 6.7-14 ps long (two halves with the inputs
+  swapped; an edge-rate offset remains, pending pulse_line_dll); the loop
+  too slow to settle in 300 ns (3 kohm and 2.5 pF: lock in 120-162 ns);
+  open: slow_hot at 510 MHz (the integrator at its lower limit).
 - **div4, div7, cml2cmos** (div.md).
 - **logic** (rtl.md): a keyword used as a name, format and width lint
   errors; Icarus's enum typing; a mutant of the sigma-delta's enable that no

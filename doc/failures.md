@@ -769,7 +769,7 @@ doc/notes/NAME.md; here is the short form.
     clock, with inj_en low until then, as the design review's F23 asks) and
     the locked phase against the pulse centre is the oscillator level's,
     carried to the word's residual frequency error. The bench's time-out is
-    97 minutes.
+    92 minutes, so that the sign-off run stays within 100.
 
 ## Blocks built by helpers (full records in doc/notes/)
 

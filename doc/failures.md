@@ -768,8 +768,15 @@ doc/notes/NAME.md; here is the short form.
     frequency, the pulse centre and output 0's crossing at it, the sampler
     clock, with inj_en low until then, as the design review's F23 asks) and
     the locked phase against the pulse centre is the oscillator level's,
-    carried to the word's residual frequency error. The bench's time-out is
-    92 minutes, so that the sign-off run stays within 100.
+    carried to the word's residual frequency error. Even so the bench needs
+    about 95-110 minutes at tt (15,200 and 71,600 whole-deck steps at 58-77
+    ms, and the presets), and the sign-off run starts it only after tune
+    and start have freed their slots (the aborted run of 37eb5ae: the loop
+    not started 10 minutes into the sign-off). Its limit is therefore 50
+    minutes, so that the sign-off run stays within 100, and its rows at tt
+    stand in signoff/pending until the whole deck's step costs about half:
+    a whole-deck probe without the DAC, deser4 and the divider's presc4
+    (diagnosis only) cut the step by 26%; the MOS are 60% of it.
 
 ## Blocks built by helpers (full records in doc/notes/)
 

@@ -61,8 +61,8 @@ issue unless said; the sign-off run is the .ci/run named in the README.
 | id | finding (short) | test or run that covers it | state |
 |---|---|---|---|
 | F20 | injection into one core sets a dj floor (11 ps per unit of beta) | the ring alone under ideal staggered pulses (bench ring: dj per output, common and spacing parts per unit of beta); the loop bench's dj per output with its common and spacing parts (kabel_meas djparts, cases in tests/cases/meas) at every corner; rows dj and spur | built: a pair on every core, each pulse at its core's zero-kick instant, T0/8 apart (blk_pulsegen stagger 8.91-8.96 ps at tt); the common part cut in the cores (the emitters' capacitor 400 -> 200 fF and no resistor: doc/failures.md, 49-50): the ring alone 4.6-4.9 -> 0.87-0.90 ps per unit of beta at tt, 0.85-1.46 at the other corners (ring bench). Whole deck at tt (scratch, 2026-12-22): dj 0.45 ps at beta 0.206 (8-unit tails), 0.59 ps at 0.251 (12 units); figures of the sign-off run in the README |
-| F21 | the pulse width follows a free CML delay | blk_pulsegen pulse_width, trim and stagger rows at four corners; loop beta at four corners | open: the next issue (the reference-held line); blk_pulsegen at tt: 36.65 ps, stagger error 0.03 ps; slow_cold 42.1 ps; no operating point at slow_hot and fast_cold (signoff/pending) |
-| F22 | the whole deck's operating point is luck | an op bench over a grid of codes at every corner (the next issue); here: the locked run's operating point at tt | partly: the locked run's mixed operating point turned the oscillator on between its two solutions; osc_en's preset now holds it on in both (7 of 7 op-only decks at tt), the enable no longer loads vtn (a transmission gate), vbb's tails 18.5 -> 10 mA; the loop bench retries a deck's operating point in other orders of its lines and prints op_tries (doc/failures.md, 54, 56). The op bench and the fixes at the cause stay open (signoff/pending, whole_deck_op) |
+| F21 | the pulse width follows a free CML delay | blk_pulsegen pulse_width, trim and stagger rows at four corners; loop beta at four corners | open: the next issue (the reference-held line); blk_pulsegen at tt: 36.65 ps, stagger error 0.03 ps; slow_cold 42.1 ps; no operating point at slow_hot and fast_cold (signoff/pending). Begun: the delay-locked bias (blocks/dll.sp, bench blk_dll) locks from power-up at the four corners (120-162 ns; a middle stage 35.00-35.78 ps against T0/2 = 35.71 ps at 500 MHz; runs of 2026-12-22), not yet wired into the pulse generator, and short of 510 MHz at slow_hot (signoff/pending, pulse_line_dll) |
+| F22 | the whole deck's operating point is luck | an op bench over a grid of codes at every corner (the next issue); here: the locked run's operating point at tt | partly: the locked run's mixed operating point turned the oscillator on between its two solutions; osc_en's preset now holds it on in both (7 of 7 op-only decks at tt), the enable no longer loads vtn (a transmission gate), vbb's tails 18.5 -> 10 mA; the loop bench retries a deck's operating point in other orders of its lines and prints op_tries (doc/failures.md, 54, 56). The op bench and the fixes at the cause stay open (signoff/pending, whole_deck_op, with the first op bench's scratch findings) |
 | F23 | settle and beta do not see what they name | the loop bench's start_err_ps (settle is nan unless it lies within 2 +- 0.3 ps), beta from the locked run's own decay, the aim from the whole deck's own timing (the short run is the locked run's deck up to its first pulse), the logic holding injection off in reset so the reference path settles before the first pulse | built: at tt (scratch, 8-unit tails) start error +2.10 ps, settle 8 cycles, beta 0.206 from the decay (the phase response's 0.206); the sign-off run's figures in the README |
 | F24 | the skip calibration cannot run on the trim as built | blk_pulsegen trim rows; logic bench case from +-10 ps | open: the next issue and the logic issue (signoff/pending: trim_step, replica_trim_calibration) |
 | F25 | the pulse's high level under vbi | blk_pulsegen high_vs_vbi_mv at four corners | built: the p side rests 0.35 V under vbi, its coupled excursion: high level -13 mV against vbi at tt (-86 mV before), -19.5 mV at slow_hot (blk_pulsegen, scratch); no figure at the corners without an operating point |

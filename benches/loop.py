@@ -174,7 +174,8 @@ BETA_BAND = 2.5e-12         # beta from the decay: the steps whose errors lie wi
 T_PRE = 3.2e-9              # the phase-response run: the reference's first edge
 SLIP = 70e6                 # ... and its offset above the oscillator
 PRE_CYCLES = 12
-WORKERS = 4                 # oscillator-level runs side by side in a preset round (one ngspice thread each)
+WORKERS = 2                 # oscillator-level runs side by side in a preset round (one ngspice thread each;
+                            # four at each of four corners starved tune past its 60 minutes: doc/failures.md, 59)
 BAND_PROBES = (3, 11, 19, 27)   # the band search's first round, at vtune vdd/2
 FIGURES = (["freq_err_ppm", "start_err_ps", "settle_cycles", "spur_dbc", "dj_pp_ps", "dj4_pp_ps"]
            + [f"dj_out{k}_ps" for k in range(8)] + ["dj_common_ps", "dj_spacing_ps", "power_mw", "preset_err_mhz",

@@ -777,6 +777,12 @@ doc/notes/NAME.md; here is the short form.
     stand in signoff/pending until the whole deck's step costs about half:
     a whole-deck probe without the DAC, deser4 and the divider's presc4
     (diagnosis only) cut the step by 26%; the MOS are 60% of it.
+    The sign-off run of 8d97621 (clean clone, empty HOME, 2026-12-22,
+    5000 s) then failed: tune had not finished within its 60 minutes at
+    slow_cold and one more corner, with the loop bench's presets running
+    six ngspice runs at each of four corners beside it, and helpers' runs
+    and a scratch locked run on the same machine. Fix, not yet rerun: the
+    presets two at a time.
 
 ## Blocks built by helpers (full records in doc/notes/)
 

@@ -41,7 +41,7 @@ passive bench"). Figures name their run; runs of 2026-12-21 unless dated.
 | F8 | bias 23 mW, two pulse generators 27 mW | one pulse generator; loop power by block (p_*_mw) | partly: one pulse generator, but 22.8 mW at tt against its 12 mW (signoff/pending: pulsegen_power); bias 6.5 mW of its own at tt (blk_bias); power by block waits for a locked run |
 | F9 | a bias device at Vce 1.64 V, avalanche base current | blk_bias vce_max_v and ib_min_ua at every corner | met in blk_bias at four corners: vce_max_v 1.09/1.07/1.29/1.19 V against the model's 1.6 V, every base current positive (ib_min_ua 0.007-0.054) (blk_bias, 2026-12-21) |
 | F10 | dividers shown only at 13-15 GHz | blk_div: /28 exact at 12.2, 13.72, 14.28 and 16.3 GHz at every corner | met: /28 exact at 12.2, 13.72, 14.28 and 16.3 GHz at four corners (blk_div, 2026-12-20; doc/notes/div2.md) |
-| F11 | the whole deck's cost | xtrtol=7, KLU, .save; presets at the oscillator level; loop s_per_cycle and mem_peak_mb; CI wall time in the README | built: xtrtol=7 in the init lines, KLU and a .save list in every transient deck, presets at the oscillator level and one 3.2 ns whole-deck run; s_per_cycle and mem_peak_mb wait for a locked run; the 50-against-100-step check too (signoff/pending: step_check) |
+| F11 | the whole deck's cost | xtrtol=7, KLU, .save; presets at the oscillator level; loop s_per_cycle and mem_peak_mb; CI wall time in the README | built: xtrtol=7 in the init lines, KLU and a .save list in every transient deck, presets at the oscillator level (runs side by side) and one short whole-deck run to its first pulse; the 50-against-100-step check in the loop bench's header (F26). Open: the whole deck's step costs 58-77 ms (rusage, tt, 2026-12-22: 9032 equations, 679 PSP MOS at about 12 us an evaluation, 60% of a step), so the loop bench at tt needs about 95-110 minutes and the sign-off run, within 100, cannot hold it: its rows at tt are pending (signoff/pending, power; doc/failures.md, 59); a probe without the DAC, deser4 and a presc4 (diagnosis only) cut the step by 26%; fewer MOS in those blocks is the next issue's cost item |
 | F12 | tracking bandwidth 4.5 MHz by the linear estimate | model ftl_bw_mhz; the filter's header | filter repaired: the tracking word has five fractional bits (kabel_track FRAC = 5; logic bench case track_frac); the header's linear estimate (make -C tb bw) is 0.13-0.39 MHz at beta 0.2 and sigma 0.25 ps over the two oscillator gains measured at tt, and 1.7 MHz at sigma 0.1 ps where the varactor is steepest. The model's figure at every corner stays pending (signoff/pending: tracking_bandwidth) |
 | F13 | stale records | `make run` prints its table or says that the run failed and where its log is; this file; the datasheet's device counts; headers | repaired: `make run` prints its table or says that the run failed and where its log is; the stale headers named in the review (pulse generator, kabel_track, kabel_ctrl) corrected; this file gives the run behind each state |
 | F14 | presets 6.8-9.7 MHz off the whole deck | presets at the run's own step; one short whole-deck run corrects the word; loop preset_err_mhz (project row, 0.3 MHz) | built, not yet measured: presets at the run's step (trap at 50 steps a cycle, xtrtol=7, KLU) and one word correction from the short whole-deck run; project row preset_err (signoff/pending) |
@@ -63,7 +63,7 @@ issue unless said; the sign-off run is the .ci/run named in the README.
 | F20 | injection into one core sets a dj floor (11 ps per unit of beta) | the ring alone under ideal staggered pulses (bench ring: dj per output, common and spacing parts per unit of beta); the loop bench's dj per output with its common and spacing parts (kabel_meas djparts, cases in tests/cases/meas) at every corner; rows dj and spur | built: a pair on every core, each pulse at its core's zero-kick instant, T0/8 apart (blk_pulsegen stagger 8.91-8.96 ps at tt); the common part cut in the cores (the emitters' capacitor 400 -> 200 fF and no resistor: doc/failures.md, 49-50): the ring alone 4.6-4.9 -> 0.87-0.90 ps per unit of beta at tt, 0.85-1.46 at the other corners (ring bench). Whole deck at tt (scratch, 2026-12-22): dj 0.45 ps at beta 0.206 (8-unit tails), 0.59 ps at 0.251 (12 units); figures of the sign-off run in the README |
 | F21 | the pulse width follows a free CML delay | blk_pulsegen pulse_width, trim and stagger rows at four corners; loop beta at four corners | open: the next issue (the reference-held line); blk_pulsegen at tt: 36.65 ps, stagger error 0.03 ps; slow_cold 42.1 ps; no operating point at slow_hot and fast_cold (signoff/pending). Begun: the delay-locked bias (blocks/dll.sp, bench blk_dll) locks from power-up at the four corners (120-162 ns; a middle stage 35.00-35.78 ps against T0/2 = 35.71 ps at 500 MHz; runs of 2026-12-22), not yet wired into the pulse generator, and short of 510 MHz at slow_hot (signoff/pending, pulse_line_dll) |
 | F22 | the whole deck's operating point is luck | an op bench over a grid of codes at every corner (the next issue); here: the locked run's operating point at tt | partly: the locked run's mixed operating point turned the oscillator on between its two solutions; osc_en's preset now holds it on in both (7 of 7 op-only decks at tt), the enable no longer loads vtn (a transmission gate), vbb's tails 18.5 -> 10 mA; the loop bench retries a deck's operating point in other orders of its lines and prints op_tries (doc/failures.md, 54, 56). The op bench and the fixes at the cause stay open (signoff/pending, whole_deck_op, with the first op bench's scratch findings) |
-| F23 | settle and beta do not see what they name | the loop bench's start_err_ps (settle is nan unless it lies within 2 +- 0.3 ps), beta from the locked run's own decay, the aim from the whole deck's own timing (the short run is the locked run's deck up to its first pulse), the logic holding injection off in reset so the reference path settles before the first pulse | built: at tt (scratch, 8-unit tails) start error +2.10 ps, settle 8 cycles, beta 0.206 from the decay (the phase response's 0.206); the sign-off run's figures in the README |
+| F23 | settle and beta do not see what they name | the loop bench's start_err_ps (settle is nan unless it lies within 2 +- 0.3 ps), beta from the locked run's own decay, the aim from the whole deck's own timing (the short run is the locked run's deck up to its first pulse), the logic holding injection off in reset so the reference path settles before the first pulse | built: the short run runs the locked run's deck to its first pulse (inj_en low until then): the whole deck's frequency, pulse centre (148.52 ps after the edge at tt against the oscillator level's 149.50), sampler clock and output 0's crossing; the locked phase against the pulse centre is the oscillator level's, carried to the word's residual frequency error (a form that fitted five more pulses found the whole deck's 0.18 ps from it once the frequency's share is out; doc/failures.md, 59). At tt (scratch, 8-unit tails) start error +2.10 ps, settle 8 cycles, beta 0.206 from the decay. No figure from the sign-off run: the loop bench cannot end within it (F11) |
 | F24 | the skip calibration cannot run on the trim as built | blk_pulsegen trim rows; logic bench case from +-10 ps | open: the next issue and the logic issue (signoff/pending: trim_step, replica_trim_calibration) |
 | F25 | the pulse's high level under vbi | blk_pulsegen high_vs_vbi_mv at four corners | built: the p side rests 0.35 V under vbi, its coupled excursion: high level -13 mV against vbi at tt (-86 mV before), -19.5 mV at slow_hot (blk_pulsegen, scratch); no figure at the corners without an operating point |
 | F26 | step check | the loop bench's header: 50 against 100 steps on the same deck with the reference moved | recorded in the loop bench's header (see there); signoff/pending step_check closed |

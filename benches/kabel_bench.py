@@ -171,23 +171,47 @@ print v_dac255
 
 
 
-def band_bisect(freq_of, target):
-    """The bank code whose free-running frequency lies nearest target, by
-    bisection over codes 0-31 (code 0 is the highest frequency): freq_of(code)
-    runs and returns a frequency. Returns (band, {code: frequency})."""
+def band_search(freqs_of, target, probes=(3, 11, 19, 27)):
+    """The bank code whose free-running frequency lies nearest target (code 0
+    is the highest frequency), in rounds of runs side by side: freqs_of(codes)
+    runs every code of a list and returns their frequencies in order. The
+    probes first, then the four codes around the one that the straight line
+    between the two codes that bracket target predicts, until two adjacent
+    codes bracket it (the search a bisection makes in five runs one after
+    another, in two rounds); at a range's end, the end code. Returns (band,
+    {code: frequency})."""
     f = {}
-    lo, hi = 0, 31
-    while hi - lo > 1:
-        b = (lo + hi) // 2
-        f[b] = freq_of(b)
-        if f[b] > target:
-            lo = b
+
+    def run(codes):
+        codes = sorted(set(c for c in codes if 0 <= c <= 31 and c not in f))
+        f.update(zip(codes, freqs_of(codes)))
+
+    run(probes)
+    for _ in range(4):
+        above = [c for c in f if f[c] > target]
+        below = [c for c in f if f[c] <= target]
+        if above and below:
+            lo, hi = max(above), min(below)
+            if hi - lo == 1:
+                break
+            p = lo + int((f[lo] - target) / (f[lo] - f[hi]) * (hi - lo))
+            run([p - 1, p, p + 1, p + 2])
+        elif below:             # every code run lies below: higher frequencies at lower codes
+            if 0 in f:
+                break
+            run(range(min(below) - 4, min(below)))
         else:
-            hi = b
-    for b in (lo, hi):
-        if b not in f:
-            f[b] = freq_of(b)
-    return min((lo, hi), key=lambda b: abs(f[b] - target)), f
+            if 31 in f:
+                break
+            run(range(max(above) + 1, max(above) + 5))
+    above = [c for c in f if f[c] > target]
+    below = [c for c in f if f[c] <= target]
+    if above and below and min(below) - max(above) == 1:
+        return min((max(above), min(below)), key=lambda b: abs(f[b] - target)), f
+    if not below and 31 in f or not above and 0 in f:
+        return (31 if not below else 0), f       # the range's end: vtune may still reach it
+    raise BenchError(f"the band search found no two adjacent codes about {target / 1e9} GHz: "
+                     + ", ".join(f"{b}: {f[b] / 1e9:.4f}" for b in sorted(f)))
 
 
 def band_sources(code, prefix="vbd", node="bd"):

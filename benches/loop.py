@@ -257,49 +257,13 @@ def side_by_side(calls):
 
 def preset(vdd, vcc):
     """(band, vtune, slope Hz/V) for 28 x fref, by free-running runs at the
-    oscillator level. The band: the code nearest 28 x fref at vtune vdd/2
-    (code 0 is the highest frequency), found in rounds of runs side by side:
-    BAND_PROBES first, then the four codes around the one that the
-    straight line between the two probes that bracket 28 x fref predicts,
-    until two adjacent codes bracket it (the search a bisection makes in
-    five runs one after another, in two rounds). Then the vtune that gives
-    28 x fref in that band, by secant steps from vdd/2 +- 0.1 V."""
+    oscillator level. The band: the code nearest 28 x fref at vtune vdd/2,
+    by kb.band_search from BAND_PROBES, its rounds' runs side by side. Then
+    the vtune that gives 28 x fref in that band, by secant steps from vdd/2
+    +- 0.1 V."""
     mid = vdd / 2
-    f = {}
-
-    def run(codes):
-        codes = sorted(set(c for c in codes if 0 <= c <= 31 and c not in f))
-        for c, fc in zip(codes, side_by_side([lambda c=c: osc_freq(vdd, vcc, c, mid, f"b{c}") for c in codes])):
-            f[c] = fc
-
-    run(BAND_PROBES)
-    for _ in range(4):
-        above = [c for c in f if f[c] > F_TARGET]
-        below = [c for c in f if f[c] <= F_TARGET]
-        if above and below:
-            lo, hi = max(above), min(below)
-            if hi - lo == 1:
-                break
-            p = lo + int((f[lo] - F_TARGET) / (f[lo] - f[hi]) * (hi - lo))
-            run([p - 1, p, p + 1, p + 2])
-        elif below:             # every code run lies below: higher frequencies at lower codes
-            if 0 in f:
-                break
-            run(range(min(below) - 4, min(below)))
-        else:
-            if 31 in f:
-                break
-            run(range(max(above) + 1, max(above) + 5))
-    known = sorted(f)
-    above = [c for c in known if f[c] > F_TARGET]
-    below = [c for c in known if f[c] <= F_TARGET]
-    if above and below and min(below) - max(above) == 1:
-        band = min((max(above), min(below)), key=lambda b: abs(f[b] - F_TARGET))
-    elif not below and 31 in f or not above and 0 in f:
-        band = 31 if not below else 0       # the range's end: vtune may still reach it
-    else:
-        raise kb.BenchError(f"the band search found no two adjacent codes about {F_TARGET / 1e9} GHz at vtune "
-                            f"{mid:.2f} V: " + ", ".join(f"{b}: {f[b] / 1e9:.4f}" for b in known))
+    band, f = kb.band_search(lambda codes: side_by_side([lambda c=c: osc_freq(vdd, vcc, c, mid, f"b{c}")
+                                                         for c in codes]), F_TARGET, BAND_PROBES)
     print(f"# preset: band frequencies at vtune {mid:.2f} V (GHz): " + ", ".join(f"{b}: {f[b] / 1e9:.4f}" for b in sorted(f)))
     v0, v1 = mid, mid + (0.1 if f[band] < F_TARGET else -0.1)
     f0, f1 = f[band], osc_freq(vdd, vcc, band, v1, "v1")
@@ -729,7 +693,9 @@ def body():
     name, vdd, vcc, temp = kb.corner()
     start = time.time()
     so = build_cosim()
-    with ThreadPoolExecutor(max_workers=2) as background:
+    # three workers: the phase response must not queue behind a trim run
+    # that is still going when the short run starts
+    with ThreadPoolExecutor(max_workers=3) as background:
         # beside the band search: the DAC's levels and the trim run, which
         # need nothing from it
         levels_run = background.submit(dac_levels, vdd)

@@ -134,6 +134,14 @@ logic bench's warm start into one task (no assertion changed; make -C tb
 run: 12 passed, 0 failed); no device, no deck, no limit. The
 loop bench's limit is 80 minutes.
 
+The last full .ci/run (clean clone of 8d97621, empty HOME, 2026-12-22)
+took 5000 s (83 minutes) and ended SIGNOFF FAIL: tune did not finish within
+its 60 minutes at slow_cold and one more corner, on a machine also running
+the loop bench's presets four at a time at each corner and other runs; the
+loop bench at tt ended at its 50-minute limit (signoff/pending, power;
+doc/failures.md, 59). The table above is still the run of 6a3a20e. The
+presets now run two at a time; no sign-off run has been made since.
+
 ## The two commands
 
     make run     # sets up (builds the measurements) and runs the main job:

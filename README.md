@@ -61,16 +61,16 @@ reason and best figure; "-" is a corner the row does not judge.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | run | state |
 |---|---|---|---|---|---|---|---|
-| range_low (row 1) | at most 13.72 GHz | 12.757 | 12.099 | 12.233 | 13.452 | tune | met |
-| range_high (row 1) | at least 14.28 GHz | 15.281 | 14.452 | 14.662 | 16.121 | tune | met |
-| band_overlap (row 1) | at least 0 MHz | 192.2 | 137.2 | 153.3 | 258.8 | tune | met |
+| range_low (row 1) | at most 13.72 GHz | 12.757 | 12.099 | 12.233 | 13.452 | tune | met (the cores before the 200 fF degeneration and bank change) |
+| range_high (row 1) | at least 14.28 GHz | 15.281 | 14.452 | 14.662 | 16.121 | tune | met (the cores before the 200 fF degeneration and bank change) |
+| band_overlap (row 1) | at least 0 MHz | struck | struck | struck | struck | tune | met in that run by the cores before the 200 fF degeneration and bank change; the present cores' fine ranges, overlaps and gain are lower, and no tune run of them is on record |
 | coil_q_low, coil_q_high | 10-12 | 10.82, 10.90 | 10.82, 10.90 | 10.82, 10.90 | 10.82, 10.90 | passive | met |
 | mode (row 2) | 1 | 1 | 1 | 1 | 1 | start | met |
 | locked | at most 10 ppm | 1.10 (met at tt) | 22.4 (beta 0.053) | no value: no operating point at the oscillator level (band code 3) | no value: none for the trim run | loop | pending |
 | settle | at most 10 cycles | 10 (met at tt, at the limit) | 40 | as locked | as locked | loop | pending |
 | spur (row 3), spur_stretch | at most -40 (-45) dBc | -39.3 | -43.4 | as locked | as locked | loop | pending |
-| dj (row 4), dj_fold4 | at most 0.6 ps | 2.17, 2.19 over four periods | 2.39, 2.40 | as locked | as locked | loop | pending |
-| spacing (row 5) | at most 3 deg, 3 sigma | not built (extracted oscillator, mismatch) | | | | - | pending |
+| dj (row 4), dj_fold4 | at most 0.6 ps | 2.17, 2.19 over four periods | 2.39, 2.40 | as locked | as locked; the whole deck started in lock misses row 4 on the outputs of cores 2 and 3, from the stagger's free delays (a review's scratch run; doc/failures.md, 60) | loop | pending |
+| spacing (row 5) | at most 3 deg, 3 sigma | missed by the schematic oscillator under mismatch at tt, untrimmed (a review's scratch run; doc/failures.md, 60): the row needs a design change as well as the drawn, extracted oscillator; its bench is not built | | | | - | pending |
 | rj (row 6) | at most 1.0 ps | not built (model) | | | | - | pending |
 | lock_time (row 7) | at most 25 us | not built (model, band search) | | | | - | pending |
 | power (row 8) | at most 250 mW | 198.7 | - | - | - | loop | met |

@@ -44,28 +44,27 @@ not restate them as met.
 
 ## Frequency range (row 1: tune bench, free-running, transistors)
 
+The figures below are of the cores before the 200 fF degeneration and bank
+change (tune, sign-off run of 2239ce4, where row 1 held at every corner);
+no tune run of the present cores is on record, and their fine ranges,
+adjacent-code overlaps and oscillator gain are lower, so those three figures
+are struck and the range ends and bank step stand as the former cores' only.
+
 | figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
 | lowest frequency, code 31, DAC code 0 (fmin_ghz) | 12.732 | 12.067 | 12.208 | 13.425 |
 | highest frequency, code 0, DAC code 255 (fmax_ghz) | 15.234 | 14.410 | 14.615 | 16.071 |
-| least overlap of adjacent codes (MHz) | 190.4 | 138.5 | 151.9 | 256.3 |
+| least overlap of adjacent codes (MHz) | struck | struck | struck | struck |
 | largest bank step (MHz) | 96.2 | 93.7 | 93.6 | 98.1 |
-| least fine range of a code (MHz) | 241.4 | 188.1 | 202.2 | 308.4 |
-| oscillator gain at code 16 (MHz/V) | 260.4 | 211.5 | 230.1 | 314.4 |
+| least fine range of a code (MHz) | struck | struck | struck | struck |
+| oscillator gain at code 16 (MHz/V) | struck | struck | struck | struck |
 
-The range holds 13.72-14.28 GHz at every corner with 0.9% to spare at the
-top at slow_hot (14.410 GHz against the 1% target of 14.423 GHz) and 2.2%
-at the bottom at fast_cold (tune, sign-off run of 2239ce4). The bank was
-re-centred for 1% at each end (the fixed capacitance cut from 269 to 267 fF
-a side, 14.444 GHz at slow_hot in the run of 5e621cc); the tapbufs' longer
-bias resistors (doc/failures.md, 42) took 34 MHz off the top at slow_hot
-and 21-47 MHz off the other corners' ends, and the bank was not re-centred
-again. Frequencies are read at 50 time steps an oscillator cycle (1.4 ps);
-trap at that step reads the oscillator lower than at finer steps (13.7 MHz
-below 100 steps at tt, code 0: doc/failures.md, 28); the extracted
-oscillator will move them further (tool notes, section IHP SG13G2). The
-tuning curves at tt: doc/tuning_tt.png (tools/plots.py from the first
-loop's tune table, 2026-12-20; not regenerated for this issue's cores).
+Frequencies are read at 50 time steps an oscillator cycle (1.4 ps); trap at
+that step reads the oscillator lower than at finer steps (doc/failures.md,
+28); the extracted oscillator will move them further (tool notes, section
+IHP SG13G2). The tuning curves at tt, doc/tuning_tt.png (tools/plots.py
+from the first loop's tune table, 2026-12-20), are of the cores before the
+degeneration and bank change too.
 
 ## Start-up mode and core bias (row 2, DR-4, DR-5, design review F4: start bench)
 
@@ -230,6 +229,9 @@ Figures of the block benches are from the block records in doc/notes/
 ## Not yet characterised
 
 The eight phases across corners at the serializer load need lock at every
-corner; phase spacing under mismatch (row 5) needs the drawn, extracted
-oscillator; random jitter, lock time and the tracking loop's bandwidth and
-wander come with the model. All stand in signoff/pending.
+corner. Phase spacing under mismatch (row 5) is not characterised, but the
+schematic oscillator under mismatch already misses it at tt, untrimmed (a
+review's scratch run of eight mismatch samples; doc/failures.md, 60), so the
+row needs a design change as well as the drawn, extracted oscillator. Random
+jitter, lock time and the tracking loop's bandwidth and wander come with the
+model. All stand in signoff/pending.

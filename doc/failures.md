@@ -784,6 +784,38 @@ doc/notes/NAME.md; here is the short form.
     and a scratch locked run on the same machine. Fix, not yet rerun: the
     presets two at a time.
 
+## Documents against the netlists (a review of the documents)
+
+60. **The documents outran the netlists.** Symptom: a review held the
+    datasheet, the README's Results and signoff/pending against the
+    netlists as they stand. (a) The frequency-range figures (the datasheet's
+    table, the README's range and overlap rows) were made before the cores'
+    degeneration was cut to 200 fF with no resistor, the bank bits widened
+    by 8% and the fixed capacitor raised to 289 fF (49-51); with the
+    varactors a smaller share of the tank every code tunes over less, so
+    the fine ranges, overlaps and oscillator gain were too large, while
+    row 1 still holds. (b) Row 5 was listed only as waiting for the drawn
+    oscillator, but the schematic oscillator level (top/oscillator.sp as
+    wired, free-running at tt, band 15, DAC code 126, untrimmed, eight
+    mismatch samples of the kit's models, the output buffers loaded by
+    15 fF a side) reached 5.19 degrees from 45 against 3 (3.11 at the
+    cores' bases alone; o_k and o_k+4 moved in opposite directions, so the
+    output buffers' mismatch adds to the cores'). (c) Row 4 at fast_cold
+    was listed as no value yet, but the whole deck started in lock there
+    (band 26, DAC code 138, trim 64, ten reference periods) read 1.11 ps
+    of dj on its worst output, 0.68-1.11 ps on cores 2 and 3 against
+    0.25-0.48 ps on cores 0 and 1: the stagger's steps fall 2.35 ps short
+    of T0/8 there, so the later cores are kicked away from their zero-kick
+    instants (spur -48.2 dBc, within row 3). Figures of (b) and (c): the
+    review's scratch runs, not benches of this project. Cause: the records
+    were not redone when the cores changed, and rows not yet benched were
+    listed as unmeasured. Fix: the datasheet and README name the tuning
+    figures as the former cores' and strike the overlap, fine range and
+    gain; row 5 (needs a design change as well as the layout) and row 4 at
+    fast_cold (the stagger's free delays: pulse_stagger, pulse_line_dll)
+    are stated as missed in signoff/pending, the README and the datasheet.
+    No circuit changed.
+
 ## Blocks built by helpers (full records in doc/notes/)
 
 - **bias** (buf.md section 3, bias2.md section 3): a low-current second

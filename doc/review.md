@@ -68,3 +68,4 @@ issue unless said; the sign-off run is the .ci/run named in the README.
 | F25 | the pulse's high level under vbi | blk_pulsegen high_vs_vbi_mv at four corners | built: the p side rests 0.35 V under vbi, its coupled excursion: high level -13 mV against vbi at tt (-86 mV before), -19.5 mV at slow_hot (blk_pulsegen, scratch); no figure at the corners without an operating point |
 | F26 | step check | the loop bench's header: 50 against 100 steps on the same deck with the reference moved | recorded in the loop bench's header (see there); signoff/pending step_check closed |
 | F27 | F20's fix checked with ideal pulses | bench ring | reproduced (ring bench, tt: 4.8 ps per unit of beta, common 3.8, spacing 2.2 with the cores as they were) and used to judge the cores' changes (doc/failures.md, 49-50) |
+| D1 | stale tuning figures; rows 4 (fast_cold) and 5 listed as unmeasured | a review's scratch runs (doc/failures.md, 60) | recorded: tuning figures named as the former cores', overlap, fine range and gain struck; rows 4 and 5 pending as missed |

@@ -52,8 +52,8 @@ design_review.rst, failures.md, notes/, plots).
 
 ## Results
 
-Figures of the whole sign-off run of 2026-12-21 (.ci/run on a clean clone
-of commit 6a3a20e with an empty HOME: `signoff run signoff/kabel_octa.toml`,
+Figures of the whole sign-off run of 2026-12-22 (.ci/run on a clean clone
+of commit 6be35c8 with an empty HOME: `signoff run signoff/kabel_octa.toml`,
 every bench at every corner; its report is build/signoff/kabel_octa/report.json).
 Its last line: SIGNOFF OPEN (not signed off): every check that failed stands
 in signoff/pending, which CI prints. "pending" rows stand there with their
@@ -61,86 +61,68 @@ reason and best figure; "-" is a corner the row does not judge.
 
 | row | limit | tt | slow_hot | slow_cold | fast_cold | run | state |
 |---|---|---|---|---|---|---|---|
-| range_low (row 1) | at most 13.72 GHz | 12.757 | 12.099 | 12.233 | 13.452 | tune | met (the cores before the 200 fF degeneration and bank change) |
-| range_high (row 1) | at least 14.28 GHz | 15.281 | 14.452 | 14.662 | 16.121 | tune | met (the cores before the 200 fF degeneration and bank change) |
-| band_overlap (row 1) | at least 0 MHz | struck | struck | struck | struck | tune | met in that run by the cores before the 200 fF degeneration and bank change; the present cores' fine ranges, overlaps and gain are lower, and no tune run of them is on record |
+| range_low (row 1) | at most 13.72 GHz | 12.828 | 12.230 | 12.312 | 13.496 | tune | met |
+| range_high (row 1) | at least 14.28 GHz | 15.304 | 14.544 | 14.687 | 16.100 | tune | met |
+| band_overlap (row 1) | at least 0 MHz | 148.1 | 102.4 | 116.0 | 198.3 | tune | met |
 | coil_q_low, coil_q_high | 10-12 | 10.82, 10.90 | 10.82, 10.90 | 10.82, 10.90 | 10.82, 10.90 | passive | met |
 | mode (row 2) | 1 | 1 | 1 | 1 | 1 | start | met |
-| locked | at most 10 ppm | 1.10 (met at tt) | 22.4 (beta 0.053) | no value: no operating point at the oscillator level (band code 3) | no value: none for the trim run | loop | pending |
-| settle | at most 10 cycles | 10 (met at tt, at the limit) | 40 | as locked | as locked | loop | pending |
-| spur (row 3), spur_stretch | at most -40 (-45) dBc | -39.3 | -43.4 | as locked | as locked | loop | pending |
-| dj (row 4), dj_fold4 | at most 0.6 ps | 2.17, 2.19 over four periods | 2.39, 2.40 | as locked | as locked; the whole deck started in lock misses row 4 on the outputs of cores 2 and 3, from the stagger's free delays (a review's scratch run; doc/failures.md, 60) | loop | pending |
+| locked | at most 10 ppm | 0.50 | 9.77 (beta 0.129) | no value: the short whole-deck run found no operating point in eight orders of the deck | as slow_cold | loop | pending |
+| settle | at most 10 cycles | 7 | void: start error -1.78 ps | as locked | as locked | loop | pending |
+| spur (row 3), spur_stretch | at most -40 (-45) dBc | -47.6 | -43.9 | as locked | as locked | loop | pending |
+| dj (row 4), dj_fold4 | at most 0.6 ps | 0.53, 0.53 over four periods | 0.86, 0.87 | as locked | as locked; the whole deck started in lock misses row 4 on the outputs of cores 2 and 3, from the stagger's free delays (a review's scratch run; doc/failures.md, 60) | loop | pending |
 | spacing (row 5) | at most 3 deg, 3 sigma | missed by the schematic oscillator under mismatch at tt, untrimmed (a review's scratch run; doc/failures.md, 60): the row needs a design change as well as the drawn, extracted oscillator; its bench is not built | | | | - | pending |
 | rj (row 6) | at most 1.0 ps | not built (model) | | | | - | pending |
 | lock_time (row 7) | at most 25 us | not built (model, band search) | | | | - | pending |
-| power (row 8) | at most 250 mW | 198.7 | - | - | - | loop | met |
+| power (row 8) | at most 250 mW | 192.7 | - | - | - | loop | met (its pending row stays: see there) |
 | model_agreement, tracking_bandwidth, tracking_wander, range_fault | | not built (model) | | | | - | pending |
 | logic_bench | 0 failures | 0 | - | - | - | logic | met |
 | logic_setup_slack, logic_hold_slack, logic_drc | at least 0 ns, 0 | not built (flow) | | | | - | pending |
-| mode_gain_ratio (stretch) | at least 1.74 | 1.109 | 1.122 | 1.115 | 1.100 | passive | missed (stretch, gates nothing) |
+| mode_gain_ratio (stretch) | at least 1.74 | 1.107 | 1.118 | 1.113 | 1.099 | passive | missed (stretch, gates nothing) |
 | powerup_clk125 (project, DR-6) | at most 1000 ns | 375.6 | - | - | - | powerup | met |
-| mode_loop_gain (project) | at least 0.5 | 1.86 | 0.64 | 2.09 | 2.88 | passive | met |
-| core_headroom (project, F4) | at most 0.5 V | 0.302 | 0.146 | 0.318 | 0.423 | start | met |
-| preset_err (project, F14) | at most 0.3 MHz | 0.53 | 1.63 | as locked | as locked | loop | pending |
-| injection_beta (project, F3) | 0.2-0.3 | 0.200 | 0.053 (pulse 57 ps) | no value | 0.254 (the phase-response run; the bench stopped later) | loop | pending |
-| pulse_width (project, F7) | 30-40 ps | 37.3 | 53.9 | 41.3 | no value: the bench's operating point failed (26.9 printed after it) | blk_pulsegen | pending |
-| mid_edge (project, F7) | within 1 ps | -2.28 | -3.21 | -1.11 | as above (-2.80 printed) | blk_pulsegen | pending |
-| trim_step (project, F17) | at most 0.2 ps | 0.43 | 4.76 | 0.60 | as above (0.41 printed) | blk_pulsegen | pending |
-| trim_range_low, trim_range_high (project, F17) | at most -10, at least +10 ps | -12.8, +10.3 | -17.1, +14.3 | -14.7, +11.4 | as above (-10.0, +8.0 printed) | blk_pulsegen | pending |
-| skip_once (project, F18) | exactly 1 | 1 | 1 | 1 | as above (1 printed) | blk_pulsegen | pending |
+| mode_loop_gain (project) | at least 0.5 | 1.54 | 0.79 | 1.59 | 1.67 | passive | met |
+| core_headroom (project, F4) | at most 0.5 V | 0.294 | 0.135 | 0.342 | 0.420 | start | met |
+| preset_err (project, F14) | at most 0.3 MHz | 1.45 | 2.24 | as locked | as locked | loop | pending |
+| injection_beta (project, F3) | 0.2-0.3 | 0.214 | 0.129 | no value (the phase response's 0.255) | no value (the phase response's 0.318) | loop | pending |
+| pulse_width (project, F7) | 30-40 ps | 36.6 | no value: no operating point (pulsegen_op) | 42.3 | as slow_hot | blk_pulsegen | pending |
+| mid_edge (project, F7) | within 1 ps | -0.28 | as pulse_width | +1.32 | as pulse_width | blk_pulsegen | pending |
+| trim_step (project, F17) | at most 0.2 ps | 0.43 | as pulse_width | 0.66 | as pulse_width | blk_pulsegen | pending |
+| trim_range_low, trim_range_high (project, F17) | at most -10, at least +10 ps | -12.9, +10.6 | as pulse_width | -14.9, +11.8 | as pulse_width | blk_pulsegen | pending |
+| pulse_stagger (project, F20) | within 1 ps of T0/8 | 0.03 | as pulse_width | 1.13 | as pulse_width | blk_pulsegen | pending |
+| pulse_glitch (project) | at most 50 mV | 35.8 | as pulse_width | 44.7 | as pulse_width | blk_pulsegen | pending |
+| skip_once (project, F18) | exactly 1 | 1 | as pulse_width | 1 | as pulse_width | blk_pulsegen | pending |
 
 The planted fault coil_q_slip (tests/faults/) fails coil_q_high, as it
 must (faults: 1 of 1 passed).
 
 The loop at tt (the run above): presets at the oscillator level band 15,
-vtune 0.61990 V; beta 0.200 in the phase-response run (the 8 mA injection
-tail, doc/failures.md, 46); the whole deck free-running +1.414 MHz off at
-that word, corrected once to word 8401 (code 131); trim 87. The reference's
-first edge now crosses on the grid of the edges after it and the bench aims
-the pulse train 2 ps late (doc/failures.md, 44). The 40-cycle run of the
-whole deck, wired as the product with no aid: output 0's phase against its
-final mean -0.33 ps at the first cycle, up to +0.65 ps at the fourth, within
-0.3 ps from the tenth (settle 10); the last 30 cycles 1.10 ppm (locked,
-met), spur -39.3 dBc, dj 2.17 ps (2.19 over four periods), preset error
-0.53 MHz, the sampler's mean sign -1 with its null +4.94 ps (the bench's
-trim stand-in; doc/failures.md, 47: with the word's five fractional bits a
-held sign barely moves the word in a run), vdd_osc ripple 24.8 mV; power
-198.7 mW from the pads. At slow_hot the run reached its end unlocked (22.4
-ppm, settle 40, spur -43.4 dBc, dj 2.39 ps) with beta 0.053 from a 57 ps
-pulse (F7). The same tt deck run by hand before the CI (15:15-16:17, the
-converter offset at 25 mV then) gave the same figures within 0.02 ppm and
-0.001 ps of dj.
-
-The state (doc/notes/op.md, section op3; doc/failures.md, 45; signoff/
-pending, whole_deck_op): every block is a transistor netlist and each
-block's bench runs at the four corners. The whole deck's DC operating point
-meets folds of ngspice's gmin stepping at the bias block's vcs branch and at
-dividers resting near balance; a start-up feed into vcs and a 12 mV resting
-offset in cml2cmos brought scratch sweeps at tt to 9 of 10 points. In this
-run the loop stopped at slow_cold at an oscillator-level operating point
-(band code 3) and at fast_cold at the trim run's (the pulse generator's
-fast_cold operating point, pending).
+vtune 0.63075 V; beta 0.252 in the phase-response run, 0.214 from the
+locked run's own decay; the whole deck free-running -0.305 MHz off before
+its first pulse (found with the deck's lines in their fourth order: op_tries
+5), the word corrected once to 8589 (code 134); trim 104. The 41-cycle run
+of the whole deck, wired as the product with no aid: start error +1.90 ps
+against the 2 ps aimed, settle 7 cycles; the last 30 cycles 0.50 ppm, spur
+-47.6 dBc, dj 0.53 ps on output 0 (0.38-0.53 ps over the eight outputs;
+common part 0.34 ps, largest spacing part 0.34 ps), preset error 1.45 MHz,
+the sampler's mean sign -1 with its null +2.8 ps (the bench's trim
+stand-in: signoff/pending, sampler_null_corners), vdd_osc ripple 9.8 mV;
+power 192.7 mW from the pads. At slow_hot the run reached its end at 9.77
+ppm with beta 0.129 (a 51.4 ps pulse: the free CML delays of design review
+F21), settle void (start error -1.78 ps, outside the 2 +- 0.3 ps that makes
+settle mean what it names), spur -43.9 dBc, dj 0.86 ps, preset error 2.24
+MHz. At slow_cold and fast_cold the short whole-deck run found no operating
+point with the deck's lines in any of eight orders (signoff/pending,
+whole_deck_op).
 
 Cost (DR-10, design review F11): every transient deck runs with xtrtol=7,
-KLU and a .save list. The 40-cycle run of the whole deck at tt took 53.2 s
-of ngspice a reference cycle in the CI run (29.6 s alone on the machine:
-the by-hand run of 2239ce4; this CI shared the cores with a scratch run),
-291 MB peak resident. The whole .ci/run took 73.9 minutes of wall time
-(4433 s, clean clone of 6a3a20e, empty HOME, 2026-12-21; exit 0, SIGNOFF
-OPEN), with one scratch loop run (ngspice, one thread) beside it from
-minute 20 to minute 64. The
-commits after it change records and comments in osc_array, and take the
-logic bench's warm start into one task (no assertion changed; make -C tb
-run: 12 passed, 0 failed); no device, no deck, no limit. The
-loop bench's limit is 80 minutes.
-
-The last full .ci/run (clean clone of 8d97621, empty HOME, 2026-12-22)
-took 5000 s (83 minutes) and ended SIGNOFF FAIL: tune did not finish within
-its 60 minutes at slow_cold and one more corner, on a machine also running
-the loop bench's presets four at a time at each corner and other runs; the
-loop bench at tt ended at its 50-minute limit (signoff/pending, power;
-doc/failures.md, 59). The table above is still the run of 6a3a20e. The
-presets now run two at a time; no sign-off run has been made since.
+KLU and a .save list. The loop bench at tt took 2702 s of its 50-minute
+limit (1061 s of presets, 1630 s of ngspice for the 103.5 ns locked run:
+31.5 s a reference cycle, 291 MB peak resident), with no other run on the
+machine; under load it has needed more than its limit (doc/failures.md,
+59). The last full .ci/run (clean clone of 6be35c8, empty HOME,
+2026-12-22) took 2941 s (49.0 minutes) of wall time, exit 0, SIGNOFF OPEN,
+with no other run on the machine. The commit after it records this run's
+figures in the documents and regenerates doc/tuning_tt.png from its tune
+table; no device, deck or limit changed.
 
 ## The two commands
 

@@ -44,27 +44,27 @@ not restate them as met.
 
 ## Frequency range (row 1: tune bench, free-running, transistors)
 
-The figures below are of the cores before the 200 fF degeneration and bank
-change (tune, sign-off run of 2239ce4, where row 1 held at every corner);
-no tune run of the present cores is on record, and their fine ranges,
-adjacent-code overlaps and oscillator gain are lower, so those three figures
-are struck and the range ends and bank step stand as the former cores' only.
+Figures of the present cores (a 200 fF capacitor between the emitters with
+no resistor, the bank as widened in doc/failures.md, 51, 289 fF fixed):
+tune, in the sign-off run of 6be35c8 (2026-12-22). Row 1 holds at every corner, with
+adjacent codes overlapping.
 
 | figure | tt | slow_hot | slow_cold | fast_cold |
 |---|---|---|---|---|
-| lowest frequency, code 31, DAC code 0 (fmin_ghz) | 12.732 | 12.067 | 12.208 | 13.425 |
-| highest frequency, code 0, DAC code 255 (fmax_ghz) | 15.234 | 14.410 | 14.615 | 16.071 |
-| least overlap of adjacent codes (MHz) | struck | struck | struck | struck |
-| largest bank step (MHz) | 96.2 | 93.7 | 93.6 | 98.1 |
-| least fine range of a code (MHz) | struck | struck | struck | struck |
-| oscillator gain at code 16 (MHz/V) | struck | struck | struck | struck |
+| lowest frequency, code 31, DAC code 0 (fmin_ghz) | 12.828 | 12.230 | 12.312 | 13.496 |
+| highest frequency, code 0, DAC code 255 (fmax_ghz) | 15.304 | 14.544 | 14.687 | 16.100 |
+| least overlap of adjacent codes (MHz) | 148.1 | 102.4 | 116.0 | 198.3 |
+| largest bank step (MHz) | 93.5 | 91.6 | 91.4 | 94.8 |
+| least fine range of a code (MHz) | 198.9 | 153.4 | 165.4 | 250.9 |
+| oscillator gain at code 16 (MHz/V) | 221.4 | 183.3 | 195.7 | 262.0 |
 
-Frequencies are read at 50 time steps an oscillator cycle (1.4 ps); trap at
-that step reads the oscillator lower than at finer steps (doc/failures.md,
-28); the extracted oscillator will move them further (tool notes, section
-IHP SG13G2). The tuning curves at tt, doc/tuning_tt.png (tools/plots.py
-from the first loop's tune table, 2026-12-20), are of the cores before the
-degeneration and bank change too.
+The range's ends lie 1.8% above 14.28 GHz at slow_hot and 1.6% under 13.72
+GHz at fast_cold. Frequencies are read at 50 time steps an oscillator
+cycle (1.4 ps); trap at that step reads the oscillator lower than at finer
+steps (doc/failures.md, 28); the extracted oscillator will move them further
+(tool notes, section IHP SG13G2). The tuning curves at tt:
+doc/tuning_tt.png (tools/plots.py, from the tune table of the same run,
+kept in doc/data/tune_tt.csv).
 
 ## Start-up mode and core bias (row 2, DR-4, DR-5, design review F4: start bench)
 
@@ -126,11 +126,17 @@ core 0 does (lock_phase_ps, below), within 0.1 ps.
 
 ## The locked run (rows locked, settle, 3, 4, 8: loop bench, whole transistor deck)
 
-In the sign-off run of 6a3a20e (2026-12-21) the whole deck locked at tt
-(locked 1.10 ppm and settle 10 met; spur -39.3 dBc, dj 2.17 ps, preset error
-0.53 MHz not met; beta 0.200; power 198.7 mW) and ran to its end unlocked at
-slow_hot (beta 0.053); its figures are in the README, Results. The table
-below is of the run before it, kept as that run's record.
+In the sign-off run of 6be35c8 (2026-12-22; README, Results) the whole
+deck, wired as the product with no aid, locked at tt: locked 0.50 ppm,
+settle 7 cycles from a start error of +1.90 ps, spur -47.6 dBc, dj 0.53 ps
+(output 0; common part 0.34 ps, largest spacing part 0.34 ps), 0.53 ps over
+four periods, beta 0.214 from the run's decay, power 192.7 mW, all met;
+the preset error, 1.45 MHz, is not (0.3 MHz), and the sampler's null reads
++2.8 ps. At slow_hot the run reached its end at 9.77 ppm, spur -43.9 dBc,
+dj 0.86 ps and beta 0.129, with settle void (start error -1.78 ps). At
+slow_cold and fast_cold the short whole-deck run found no operating point
+in any of eight orders of the deck. The table below is of the older run of
+2239ce4, kept as that run's record.
 
 The whole transistor deck's 40-cycle run reached its end at tt in the
 sign-off run of 2239ce4 (2026-12-21), injection-pulled but not yet locked

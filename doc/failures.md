@@ -781,8 +781,9 @@ doc/notes/NAME.md; here is the short form.
     5000 s) then failed: tune had not finished within its 60 minutes at
     slow_cold and one more corner, with the loop bench's presets running
     six ngspice runs at each of four corners beside it, and helpers' runs
-    and a scratch locked run on the same machine. Fix, not yet rerun: the
-    presets two at a time.
+    and a scratch locked run on the same machine. Fix: the presets two at a
+    time; in the sign-off run of 6be35c8 (2941 s in all, no other run on the
+    machine) the loop bench at tt ended in 2702 s of its 50 minutes.
 
 ## Documents against the netlists (a review of the documents)
 
@@ -809,12 +810,13 @@ doc/notes/NAME.md; here is the short form.
     instants (spur -48.2 dBc, within row 3). Figures of (b) and (c): the
     review's scratch runs, not benches of this project. Cause: the records
     were not redone when the cores changed, and rows not yet benched were
-    listed as unmeasured. Fix: the datasheet and README name the tuning
-    figures as the former cores' and strike the overlap, fine range and
-    gain; row 5 (needs a design change as well as the layout) and row 4 at
-    fast_cold (the stagger's free delays: pulse_stagger, pulse_line_dll)
-    are stated as missed in signoff/pending, the README and the datasheet.
-    No circuit changed.
+    listed as unmeasured. Fix: the datasheet and README give the tune
+    figures of the present cores from the sign-off run of 6be35c8 (the
+    first with them on record; doc/tuning_tt.png regenerated from it); row 5
+    (needs a design change as well as the layout) and row 4 at fast_cold
+    (the stagger's free delays: pulse_stagger, pulse_line_dll) are stated as
+    missed in signoff/pending, the README and the datasheet. No circuit
+    changed.
 
 ## Blocks built by helpers (full records in doc/notes/)
 

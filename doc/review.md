@@ -16,11 +16,11 @@ means the part is not built yet and stands in signoff/pending.
 | DR-6 | power-up deadlock: the reference path needs bias before the logic runs | bench powerup (por, bias, refbuf, cml2cmos, presc4 from 0 V at tt): clk125_first_ns, the project's row powerup_clk125 | met at tt: por_n rises at 371.7 ns and CLK125's first edge after it at 375.4 ns (powerup, tt, 2026-12-21); the power-on reset releases at all four corners (blk_por, 2026-12-21) |
 | DR-7 | reference lost while locked | model case (reference absent 1 us); logic bench case | pending: watchdog and register port on the host clock are the next logic issue |
 | DR-8 | temperature drift rails the DAC | tune: fine_min_mhz against step_max_mhz; model ramp_spur_dbc (stretch row) and a relock case | fine range measured at each corner (tune); near_rail, re-acquisition and the model's drift fit pending |
-| DR-9 | the locked run does not start in lock | logic bench cases warm_preset and track_entry; loop bench: preset within 0.3 MHz, reference 2 ps late against the predicted locked phase, settle_cycles (row settle); row locked | built; not yet run on the transistors: the loop bench has no locked run (signoff/pending: locked) |
-| DR-10 | CI cost of the whole deck | loop bench: s_per_cycle (ngspice seconds per reference cycle of the whole deck); the README records it and the wall time of the full sign-off run; 50 steps an oscillator cycle, with the dj check of that choice in the loop bench's header | built (design review F11); not yet measured on a locked run: s_per_cycle and mem_peak_mb are printed by the run |
-| DR-11 | supply feedthrough invisible with ideal shared sources | the whole deck: vdd_osc on its own pin; every rail through a bond wire (1 nH, 0.2 ohm) onto on-die decap; loop bench ripple_osc_mv | built; ripple_osc_mv not yet measured: no locked run |
+| DR-9 | the locked run does not start in lock | logic bench cases warm_preset and track_entry; loop bench: preset within 0.3 MHz, reference 2 ps late against the predicted locked phase, settle_cycles (row settle); row locked | built; at tt the whole deck starts +1.90 ps from the aimed phase and settles in 7 cycles (sign-off run of 6be35c8); slow_hot's start misses the aim (settle void), the cold corners have no operating point (signoff/pending: settle, whole_deck_op) |
+| DR-10 | CI cost of the whole deck | loop bench: s_per_cycle (ngspice seconds per reference cycle of the whole deck); the README records it and the wall time of the full sign-off run; 50 steps an oscillator cycle, with the dj check of that choice in the loop bench's header | built (design review F11); 31.5 s of ngspice a reference cycle and 291 MB at tt (sign-off run of 6be35c8) |
+| DR-11 | supply feedthrough invisible with ideal shared sources | the whole deck: vdd_osc on its own pin; every rail through a bond wire (1 nH, 0.2 ohm) onto on-die decap; loop bench ripple_osc_mv | built; ripple_osc_mv 9.8 mV at tt, 6.6 mV at slow_hot (sign-off run of 6be35c8) |
 | DR-12 | a measure that finds nothing must not pass | meas unit tests (make -C meas test): flat, truncated, cut, unparsed, NaN and missing-column cases give nan and a non-zero exit; every bench prints nan and exits 1 on a failed run or measure (benches/kabel_bench.py) | tested |
-| DR-13 | power budget arithmetic | loop bench: power by block from a current probe in each block's supply (p_*_mw), row power | built (a probe in each block's supply; one pulse generator with a probe on each of its rails); not yet measured: no locked run |
+| DR-13 | power budget arithmetic | loop bench: power by block from a current probe in each block's supply (p_*_mw), row power | built (a probe in each block's supply; one pulse generator with a probe on each of its rails); 192.7 mW at tt, the pulse generator 27.1 mW of it (sign-off run of 6be35c8) |
 
 ## The review of the first loop (F1-F19)
 
@@ -41,7 +41,7 @@ passive bench"). Figures name their run; runs of 2026-12-21 unless dated.
 | F8 | bias 23 mW, two pulse generators 27 mW | one pulse generator; loop power by block (p_*_mw) | partly: one pulse generator, but 22.8 mW at tt against its 12 mW (signoff/pending: pulsegen_power); bias 6.5 mW of its own at tt (blk_bias); power by block waits for a locked run |
 | F9 | a bias device at Vce 1.64 V, avalanche base current | blk_bias vce_max_v and ib_min_ua at every corner | met in blk_bias at four corners: vce_max_v 1.09/1.07/1.29/1.19 V against the model's 1.6 V, every base current positive (ib_min_ua 0.007-0.054) (blk_bias, 2026-12-21) |
 | F10 | dividers shown only at 13-15 GHz | blk_div: /28 exact at 12.2, 13.72, 14.28 and 16.3 GHz at every corner | met: /28 exact at 12.2, 13.72, 14.28 and 16.3 GHz at four corners (blk_div, 2026-12-20; doc/notes/div2.md) |
-| F11 | the whole deck's cost | xtrtol=7, KLU, .save; presets at the oscillator level; loop s_per_cycle and mem_peak_mb; CI wall time in the README | built: xtrtol=7 in the init lines, KLU and a .save list in every transient deck, presets at the oscillator level (runs side by side) and one short whole-deck run to its first pulse; the 50-against-100-step check in the loop bench's header (F26). Open: the whole deck's step costs 58-77 ms (rusage, tt, 2026-12-22: 9032 equations, 679 PSP MOS at about 12 us an evaluation, 60% of a step), so the loop bench at tt needs about 95-110 minutes and the sign-off run, within 100, cannot hold it: its rows at tt are pending (signoff/pending, power; doc/failures.md, 59); a probe without the DAC, deser4 and a presc4 (diagnosis only) cut the step by 26%; fewer MOS in those blocks is the next issue's cost item |
+| F11 | the whole deck's cost | xtrtol=7, KLU, .save; presets at the oscillator level; loop s_per_cycle and mem_peak_mb; CI wall time in the README | built: xtrtol=7 in the init lines, KLU and a .save list in every transient deck, presets at the oscillator level (runs side by side) and one short whole-deck run to its first pulse; the 50-against-100-step check in the loop bench's header (F26). Open: the whole deck's step costs 58-77 ms (rusage, tt, 2026-12-22: 9032 equations, 679 PSP MOS at about 12 us an evaluation, 60% of a step), so the loop bench at tt needed about 95-110 minutes under load (doc/failures.md, 59); with the presets two at a time and no other run on the machine it ended in 2702 s of its 50 minutes in the sign-off run of 6be35c8 (31.5 s of ngspice a reference cycle), and signoff/pending, power, stays while it can run past its limit under load; a probe without the DAC, deser4 and a presc4 (diagnosis only) cut the step by 26%; fewer MOS in those blocks is the next issue's cost item |
 | F12 | tracking bandwidth 4.5 MHz by the linear estimate | model ftl_bw_mhz; the filter's header | filter repaired: the tracking word has five fractional bits (kabel_track FRAC = 5; logic bench case track_frac); the header's linear estimate (make -C tb bw) is 0.13-0.39 MHz at beta 0.2 and sigma 0.25 ps over the two oscillator gains measured at tt, and 1.7 MHz at sigma 0.1 ps where the varactor is steepest. The model's figure at every corner stays pending (signoff/pending: tracking_bandwidth) |
 | F13 | stale records | `make run` prints its table or says that the run failed and where its log is; this file; the datasheet's device counts; headers | repaired: `make run` prints its table or says that the run failed and where its log is; the stale headers named in the review (pulse generator, kabel_track, kabel_ctrl) corrected; this file gives the run behind each state |
 | F14 | presets 6.8-9.7 MHz off the whole deck | presets at the run's own step; one short whole-deck run corrects the word; loop preset_err_mhz (project row, 0.3 MHz) | built, not yet measured: presets at the run's step (trap at 50 steps a cycle, xtrtol=7, KLU) and one word correction from the short whole-deck run; project row preset_err (signoff/pending) |
@@ -63,9 +63,9 @@ issue unless said; the sign-off run is the .ci/run named in the README.
 | F20 | injection into one core sets a dj floor (11 ps per unit of beta) | the ring alone under ideal staggered pulses (bench ring: dj per output, common and spacing parts per unit of beta); the loop bench's dj per output with its common and spacing parts (kabel_meas djparts, cases in tests/cases/meas) at every corner; rows dj and spur | built: a pair on every core, each pulse at its core's zero-kick instant, T0/8 apart (blk_pulsegen stagger 8.91-8.96 ps at tt); the common part cut in the cores (the emitters' capacitor 400 -> 200 fF and no resistor: doc/failures.md, 49-50): the ring alone 4.6-4.9 -> 0.87-0.90 ps per unit of beta at tt, 0.85-1.46 at the other corners (ring bench). Whole deck at tt (scratch, 2026-12-22): dj 0.45 ps at beta 0.206 (8-unit tails), 0.59 ps at 0.251 (12 units); figures of the sign-off run in the README |
 | F21 | the pulse width follows a free CML delay | blk_pulsegen pulse_width, trim and stagger rows at four corners; loop beta at four corners | open: the next issue (the reference-held line); blk_pulsegen at tt: 36.65 ps, stagger error 0.03 ps; slow_cold 42.1 ps; no operating point at slow_hot and fast_cold (signoff/pending). Begun: the delay-locked bias (blocks/dll.sp, bench blk_dll) locks from power-up at the four corners (120-162 ns; a middle stage 35.00-35.78 ps against T0/2 = 35.71 ps at 500 MHz; runs of 2026-12-22), not yet wired into the pulse generator, and short of 510 MHz at slow_hot (signoff/pending, pulse_line_dll) |
 | F22 | the whole deck's operating point is luck | an op bench over a grid of codes at every corner (the next issue); here: the locked run's operating point at tt | partly: the locked run's mixed operating point turned the oscillator on between its two solutions; osc_en's preset now holds it on in both (7 of 7 op-only decks at tt), the enable no longer loads vtn (a transmission gate), vbb's tails 18.5 -> 10 mA; the loop bench retries a deck's operating point in other orders of its lines and prints op_tries (doc/failures.md, 54, 56). The op bench and the fixes at the cause stay open (signoff/pending, whole_deck_op, with the first op bench's scratch findings) |
-| F23 | settle and beta do not see what they name | the loop bench's start_err_ps (settle is nan unless it lies within 2 +- 0.3 ps), beta from the locked run's own decay, the aim from the whole deck's own timing (the short run is the locked run's deck up to its first pulse), the logic holding injection off in reset so the reference path settles before the first pulse | built: the short run runs the locked run's deck to its first pulse (inj_en low until then): the whole deck's frequency, pulse centre (148.52 ps after the edge at tt against the oscillator level's 149.50), sampler clock and output 0's crossing; the locked phase against the pulse centre is the oscillator level's, carried to the word's residual frequency error (a form that fitted five more pulses found the whole deck's 0.18 ps from it once the frequency's share is out; doc/failures.md, 59). At tt (scratch, 8-unit tails) start error +2.10 ps, settle 8 cycles, beta 0.206 from the decay. No figure from the sign-off run: the loop bench cannot end within it (F11) |
+| F23 | settle and beta do not see what they name | the loop bench's start_err_ps (settle is nan unless it lies within 2 +- 0.3 ps), beta from the locked run's own decay, the aim from the whole deck's own timing (the short run is the locked run's deck up to its first pulse), the logic holding injection off in reset so the reference path settles before the first pulse | built: the short run runs the locked run's deck to its first pulse (inj_en low until then): the whole deck's frequency, pulse centre (148.52 ps after the edge at tt against the oscillator level's 149.50), sampler clock and output 0's crossing; the locked phase against the pulse centre is the oscillator level's, carried to the word's residual frequency error (a form that fitted five more pulses found the whole deck's 0.18 ps from it once the frequency's share is out; doc/failures.md, 59). In the sign-off run of 6be35c8: at tt start error +1.90 ps, settle 7 cycles, beta 0.214 from the decay; at slow_hot start error -1.78 ps, settle void |
 | F24 | the skip calibration cannot run on the trim as built | blk_pulsegen trim rows; logic bench case from +-10 ps | open: the next issue and the logic issue (signoff/pending: trim_step, replica_trim_calibration) |
 | F25 | the pulse's high level under vbi | blk_pulsegen high_vs_vbi_mv at four corners | built: the p side rests 0.35 V under vbi, its coupled excursion: high level -13 mV against vbi at tt (-86 mV before), -19.5 mV at slow_hot (blk_pulsegen, scratch); no figure at the corners without an operating point |
 | F26 | step check | the loop bench's header: 50 against 100 steps on the same deck with the reference moved | recorded in the loop bench's header (see there); signoff/pending step_check closed |
 | F27 | F20's fix checked with ideal pulses | bench ring | reproduced (ring bench, tt: 4.8 ps per unit of beta, common 3.8, spacing 2.2 with the cores as they were) and used to judge the cores' changes (doc/failures.md, 49-50) |
-| D1 | stale tuning figures; rows 4 (fast_cold) and 5 listed as unmeasured | a review's scratch runs (doc/failures.md, 60) | recorded: tuning figures named as the former cores', overlap, fine range and gain struck; rows 4 and 5 pending as missed |
+| D1 | stale tuning figures; rows 4 (fast_cold) and 5 listed as unmeasured | tune; a review's scratch runs (doc/failures.md, 60) | recorded: the present cores' tune figures (sign-off run of 6be35c8); rows 4 and 5 pending as missed |
